@@ -31,8 +31,9 @@ Xlatch14 q14 clkl_b dp14 dn14 vddd vss crosstap_tap_latch
 Xlatch15 q15 clkl_b dp15 dn15 vddd vss crosstap_tap_latch
 
 * ARRAY, BIAS AND LOADS
-Xarray dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5 dp6 dn6 dp7 dn7
-+ dp8 dn8 dp9 dn9 dp10 dn10 dp11 dn11 dp12 dn12 dp13 dn13 dp14 dn14 dp15 dn15
+* Odd taps enter the array with dp and dn crossed, which gives them the negative sign.
+Xarray dp0 dn0 dn1 dp1 dp2 dn2 dn3 dp3 dp4 dn4 dn5 dp5 dp6 dn6 dn7 dp7
++ dp8 dn8 dn9 dp9 dp10 dn10 dn11 dp11 dp12 dn12 dn13 dp13 dp14 dn14 dn15 dp15
 + vbn vbc outp outn vss crosstap_unit_array
 Xbias iref trim0 trim1 trim2 trim3 trim4 vbn vbc vdda vss crosstap_bias
 Xload outp outn vldp vldn vss crosstap_load

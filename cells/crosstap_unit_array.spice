@@ -89,8 +89,9 @@ Xtap14_pad5 dp14 dn14 vss crosstap_switch_pad
 Xtap14_pad6 dp14 dn14 vss crosstap_switch_pad
 Xtap14_pad7 dp14 dn14 vss crosstap_switch_pad
 
-* ODD TAPS, CROSSED
-* Odd taps put the cell outp pin on outn and outn on outp, which gives them the negative sign.
+* ODD TAPS
+* Their sign is made in the top level, which crosses dp and dn of every odd tap at the array's
+* inputs, so every cell here is wired alike.
 Xtap01_pad0 dp1 dn1 vss crosstap_switch_pad
 Xtap01_pad1 dp1 dn1 vss crosstap_switch_pad
 Xtap01_pad2 dp1 dn1 vss crosstap_switch_pad
@@ -100,52 +101,52 @@ Xtap01_pad5 dp1 dn1 vss crosstap_switch_pad
 Xtap01_pad6 dp1 dn1 vss crosstap_switch_pad
 Xtap01_pad7 dp1 dn1 vss crosstap_switch_pad
 
-Xtap03_u0 dp3 dn3 outn outp vbn vbc vss crosstap_unit_cell
-Xtap03_u1 dp3 dn3 outn outp vbn vbc vss crosstap_unit_cell
-Xtap03_u2 dp3 dn3 outn outp vbn vbc vss crosstap_unit_cell
+Xtap03_u0 dp3 dn3 outp outn vbn vbc vss crosstap_unit_cell
+Xtap03_u1 dp3 dn3 outp outn vbn vbc vss crosstap_unit_cell
+Xtap03_u2 dp3 dn3 outp outn vbn vbc vss crosstap_unit_cell
 Xtap03_pad0 dp3 dn3 vss crosstap_switch_pad
 Xtap03_pad1 dp3 dn3 vss crosstap_switch_pad
 Xtap03_pad2 dp3 dn3 vss crosstap_switch_pad
 Xtap03_pad3 dp3 dn3 vss crosstap_switch_pad
 Xtap03_pad4 dp3 dn3 vss crosstap_switch_pad
 
-Xtap05_u0 dp5 dn5 outn outp vbn vbc vss crosstap_unit_cell
-Xtap05_u1 dp5 dn5 outn outp vbn vbc vss crosstap_unit_cell
-Xtap05_u2 dp5 dn5 outn outp vbn vbc vss crosstap_unit_cell
-Xtap05_u3 dp5 dn5 outn outp vbn vbc vss crosstap_unit_cell
-Xtap05_u4 dp5 dn5 outn outp vbn vbc vss crosstap_unit_cell
-Xtap05_u5 dp5 dn5 outn outp vbn vbc vss crosstap_unit_cell
-Xtap05_u6 dp5 dn5 outn outp vbn vbc vss crosstap_unit_cell
+Xtap05_u0 dp5 dn5 outp outn vbn vbc vss crosstap_unit_cell
+Xtap05_u1 dp5 dn5 outp outn vbn vbc vss crosstap_unit_cell
+Xtap05_u2 dp5 dn5 outp outn vbn vbc vss crosstap_unit_cell
+Xtap05_u3 dp5 dn5 outp outn vbn vbc vss crosstap_unit_cell
+Xtap05_u4 dp5 dn5 outp outn vbn vbc vss crosstap_unit_cell
+Xtap05_u5 dp5 dn5 outp outn vbn vbc vss crosstap_unit_cell
+Xtap05_u6 dp5 dn5 outp outn vbn vbc vss crosstap_unit_cell
 Xtap05_pad0 dp5 dn5 vss crosstap_switch_pad
 
-Xtap07_u0 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
-Xtap07_u1 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
-Xtap07_u2 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
-Xtap07_u3 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
-Xtap07_u4 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
-Xtap07_u5 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
-Xtap07_u6 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
-Xtap07_u7 dp7 dn7 outn outp vbn vbc vss crosstap_unit_cell
+Xtap07_u0 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
+Xtap07_u1 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
+Xtap07_u2 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
+Xtap07_u3 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
+Xtap07_u4 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
+Xtap07_u5 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
+Xtap07_u6 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
+Xtap07_u7 dp7 dn7 outp outn vbn vbc vss crosstap_unit_cell
 
-Xtap09_u0 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
-Xtap09_u1 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
-Xtap09_u2 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
-Xtap09_u3 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
-Xtap09_u4 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
-Xtap09_u5 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
-Xtap09_u6 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
-Xtap09_u7 dp9 dn9 outn outp vbn vbc vss crosstap_unit_cell
+Xtap09_u0 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
+Xtap09_u1 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
+Xtap09_u2 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
+Xtap09_u3 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
+Xtap09_u4 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
+Xtap09_u5 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
+Xtap09_u6 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
+Xtap09_u7 dp9 dn9 outp outn vbn vbc vss crosstap_unit_cell
 
-Xtap11_u0 dp11 dn11 outn outp vbn vbc vss crosstap_unit_cell
-Xtap11_u1 dp11 dn11 outn outp vbn vbc vss crosstap_unit_cell
-Xtap11_u2 dp11 dn11 outn outp vbn vbc vss crosstap_unit_cell
-Xtap11_u3 dp11 dn11 outn outp vbn vbc vss crosstap_unit_cell
-Xtap11_u4 dp11 dn11 outn outp vbn vbc vss crosstap_unit_cell
+Xtap11_u0 dp11 dn11 outp outn vbn vbc vss crosstap_unit_cell
+Xtap11_u1 dp11 dn11 outp outn vbn vbc vss crosstap_unit_cell
+Xtap11_u2 dp11 dn11 outp outn vbn vbc vss crosstap_unit_cell
+Xtap11_u3 dp11 dn11 outp outn vbn vbc vss crosstap_unit_cell
+Xtap11_u4 dp11 dn11 outp outn vbn vbc vss crosstap_unit_cell
 Xtap11_pad0 dp11 dn11 vss crosstap_switch_pad
 Xtap11_pad1 dp11 dn11 vss crosstap_switch_pad
 Xtap11_pad2 dp11 dn11 vss crosstap_switch_pad
 
-Xtap13_u0 dp13 dn13 outn outp vbn vbc vss crosstap_unit_cell
+Xtap13_u0 dp13 dn13 outp outn vbn vbc vss crosstap_unit_cell
 Xtap13_pad0 dp13 dn13 vss crosstap_switch_pad
 Xtap13_pad1 dp13 dn13 vss crosstap_switch_pad
 Xtap13_pad2 dp13 dn13 vss crosstap_switch_pad

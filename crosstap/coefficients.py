@@ -39,6 +39,27 @@ def ideal_rejection_db(weights=WEIGHTS, tones=REJECTION_TONES):
     return min(figures), figures
 
 
+def taps_rejection_db(taps, tones=REJECTION_TONES):
+    """Worst rejection over the tones of a FIR with the given signed taps, in any unit.
+
+    The taps are scaled to unit gain at half the clock, where the carrier sits, so a common
+    gain error of every tap leaves the figure unchanged.
+    """
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (TAPS,) or not np.all(np.isfinite(taps)):
+        raise ValueError(f"{TAPS} finite tap values are needed")
+    gain = float(np.sum(taps * np.asarray(SIGNS)))
+    if not gain > 0.0:
+        raise ValueError("the taps have no positive gain at half the clock")
+    coefficients = taps / gain
+    figures = []
+    for level, carrier in tones:
+        bits = stimulus_bits(level, carrier)
+        output = np.convolve(bits, coefficients)[WARMUP_BITS : bits.size]
+        figures.append(rejection_db(bits[WARMUP_BITS:], output))
+    return min(figures)
+
+
 # SEARCH
 # The FIR noise is a quadratic form in the weights, so every candidate set is scored
 # from each tone's windowed bitstream spectrum without filtering the stream again.

@@ -11,15 +11,12 @@ SEARCH_TEMP = 27
 
 
 def pattern_levels(positive):
-    """Tap gate levels (dp, dn) as 0/1 for the pattern that adds every tap positively, or its complement.
+    """Array gate levels (dp, dn) as 0/1 for the pattern that adds every tap positively, or its complement.
 
-    Tap k adds positively with bit 1 on even taps and bit 0 on odd taps.
+    These are the array's own inputs, behind the top level's crossing of the odd taps, so
+    every tap adds positively with dp high.
     """
-    levels = []
-    for tap in range(TAPS):
-        bit = (tap % 2 == 0) == positive
-        levels.append((int(bit), int(not bit)))
-    return levels
+    return [(int(positive), int(not positive)) for _ in range(TAPS)]
 
 
 def dc_deck(header, netlist, vdd, temp, codes):

@@ -58,5 +58,5 @@ def test_sample_outside_the_record_fails():
 def test_full_scale_patterns_are_complements():
     positive = trim.pattern_levels(True)
     negative = trim.pattern_levels(False)
-    assert positive[0] == (1, 0) and positive[1] == (0, 1)
+    assert positive[0] == (1, 0) and positive[1] == (1, 0)
     assert all(p == (n[1], n[0]) for p, n in zip(positive, negative))

@@ -37,36 +37,36 @@ Voddp oddp 0 pwl(0 0 20n 0 20.1n {vdd} 30.06n {vdd} 30.16n 0 40n 0 40.1n {vdd})
 Voddn oddn 0 pwl(0 {vdd} 20.06n {vdd} 20.16n 0 30n 0 30.1n {vdd} 40.06n {vdd} 40.16n 0)
 Rdp0 evenp dp0 50
 Rdn0 evenn dn0 50
-Rdp1 oddp dp1 50
-Rdn1 oddn dn1 50
+Rdp1 oddn dp1 50
+Rdn1 oddp dn1 50
 Rdp2 evenp dp2 50
 Rdn2 evenn dn2 50
-Rdp3 oddp dp3 50
-Rdn3 oddn dn3 50
+Rdp3 oddn dp3 50
+Rdn3 oddp dn3 50
 Rdp4 evenp dp4 50
 Rdn4 evenn dn4 50
-Rdp5 oddp dp5 50
-Rdn5 oddn dn5 50
+Rdp5 oddn dp5 50
+Rdn5 oddp dn5 50
 Rdp6 evenp dp6 50
 Rdn6 evenn dn6 50
-Rdp7 oddp dp7 50
-Rdn7 oddn dn7 50
+Rdp7 oddn dp7 50
+Rdn7 oddp dn7 50
 Rdp8 evenp dp8 50
 Rdn8 evenn dn8 50
-Rdp9 oddp dp9 50
-Rdn9 oddn dn9 50
+Rdp9 oddn dp9 50
+Rdn9 oddp dn9 50
 Rdp10 evenp dp10 50
 Rdn10 evenn dn10 50
-Rdp11 oddp dp11 50
-Rdn11 oddn dn11 50
+Rdp11 oddn dp11 50
+Rdn11 oddp dn11 50
 Rdp12 evenp dp12 50
 Rdn12 evenn dn12 50
-Rdp13 oddp dp13 50
-Rdn13 oddn dn13 50
+Rdp13 oddn dp13 50
+Rdn13 oddp dn13 50
 Rdp14 evenp dp14 50
 Rdn14 evenn dn14 50
-Rdp15 oddp dp15 50
-Rdn15 oddn dn15 50
+Rdp15 oddn dp15 50
+Rdn15 oddp dn15 50
 
 * ARRAY
 Xarray dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5 dp6 dn6 dp7 dn7
