@@ -6,7 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crosstap import bench, measure  # noqa: E402
 from crosstap.coefficients import TAPS  # noqa: E402
 
-HALF_LSB_V = 0.5 / 64 / 2   # of the 0.5 V full-scale step on 250 ohm
+STEP_V = 0.5                # every tap at full scale moves 2 mA through 250 ohm
+HALF_LSB_V = STEP_V / 64 / 2
 
 # the common node of the first cell of every tap that has cells
 COMMON_NODES = [f"v(xdut.xarray.xtap{tap:02d}_u0.common)" for tap in range(2, 14)]
@@ -25,7 +26,7 @@ for edge in bench.SETTLE_EDGES:
     held = fall + bench.HOLD_NS - bench.READ_BEFORE_NS
     for output in ("v(outp)", "v(outn)"):
         times[f"{output} edge {edge}"] = measure.settle_time_ns(
-            time_ns, wave[output], fall, held, HALF_LSB_V, bench.PERIOD_NS)
+            time_ns, wave[output], fall, held, HALF_LSB_V, bench.PERIOD_NS, STEP_V)
         # what is left at the half period, where the next read would fall
         left = bench.sample(time_ns * 1e-9, wave[output], [fall + bench.PERIOD_NS - bench.READ_BEFORE_NS,
                                                            held])

@@ -80,12 +80,17 @@ def track_error_pct(reads, bits, latency, full_scale, scored_from):
 
 # SETTLING
 
-def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns):
+STEP_TOLERANCE = 0.2
+
+
+def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns, step_v):
     """Time from a switching edge to the last exit from band_v of the held level.
 
     The held level is the value at held_ns, after the clock has stopped. An output that moves
     by more than band_v in the half period before the edge switched on the wrong edge, and
-    reads as the whole period.
+    reads as the whole period. A step from the level at the edge to the held level that lies
+    more than STEP_TOLERANCE away from step_v is an error, so that a dead or shrunken output
+    cannot read as settled.
     """
     time_ns = _record(time_ns, "time")
     volts = _record(volts, "volts", time_ns.size)
@@ -104,6 +109,12 @@ def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns):
         return float(period_ns)
 
     held = at(held_ns)
+    if not step_v > 0.0:
+        raise ValueError("the expected step must be positive")
+    step = abs(held - at(edge_ns))
+    if abs(step - step_v) > STEP_TOLERANCE * step_v:
+        raise ValueError(f"a step of {step:.4f} V where {step_v:.4f} V is expected")
+
     after = (time_ns >= edge_ns) & (time_ns <= held_ns)
     outside = np.abs(volts[after] - held) > band_v
     if not outside.any():

@@ -116,23 +116,38 @@ def step(time, edge, tau, volts=0.5, start=1.3, tail=0.0, tail_tau=8.0):
 
 TIME = np.linspace(0.0, 40.0, 40001)
 BAND = 0.5 / 128
+STEP = 0.5
 
 
 def test_single_pole_settles_in_its_log_time():
     volts = step(TIME, 10.0, 0.35)
     expected = 0.35 * np.log(0.5 / BAND)
-    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0) == pytest.approx(expected, rel=2e-3)
+    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0, STEP) == pytest.approx(expected, rel=2e-3)
 
 
 def test_slow_tail_fails():
     # 0.6 LSB left by an 8 ns bias tail at 2.5 ns
     volts = step(TIME, 10.0, 0.35, tail=0.6 * 2 * BAND / np.exp(-2.5 / 8.0))
-    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0) > 2.5
+    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0, STEP) > 2.5
 
 
 def test_wrong_phase_edge_reads_the_whole_period():
     volts = step(TIME, 10.0 - 2.5, 0.35)
-    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0) == 5.0
+    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0, STEP) == 5.0
+
+
+def test_flat_or_shrunken_step_fails():
+    flat = np.full(TIME.size, 1.3)
+    with pytest.raises(ValueError):
+        measure.settle_time_ns(TIME, flat, 10.0, 39.0, BAND, 5.0, STEP)
+    # 6 units where 64 should move
+    shrunken = step(TIME, 10.0, 0.35, volts=0.5 * 6 / 64)
+    with pytest.raises(ValueError):
+        measure.settle_time_ns(TIME, shrunken, 10.0, 39.0, BAND, 5.0, STEP)
+    # a step twice too large fails as well, and one at the resistor corner passes
+    with pytest.raises(ValueError):
+        measure.settle_time_ns(TIME, step(TIME, 10.0, 0.35, volts=1.0), 10.0, 39.0, BAND, 5.0, STEP)
+    assert measure.settle_time_ns(TIME, step(TIME, 10.0, 0.35, volts=0.555), 10.0, 39.0, BAND, 5.0, STEP) > 0.0
 
 
 def test_worst_is_taken_in_either_order():
@@ -145,13 +160,13 @@ def test_worst_is_taken_in_either_order():
 def test_bad_settling_records_fail():
     volts = step(TIME, 10.0, 0.35)
     with pytest.raises(ValueError):
-        measure.settle_time_ns(TIME[::-1], volts, 10.0, 39.0, BAND, 5.0)
+        measure.settle_time_ns(TIME[::-1], volts, 10.0, 39.0, BAND, 5.0, STEP)
     with pytest.raises(ValueError):
-        measure.settle_time_ns(TIME, np.where(TIME > 20, np.nan, volts), 10.0, 39.0, BAND, 5.0)
+        measure.settle_time_ns(TIME, np.where(TIME > 20, np.nan, volts), 10.0, 39.0, BAND, 5.0, STEP)
     with pytest.raises(ValueError):
-        measure.settle_time_ns(TIME, volts, 10.0, 45.0, BAND, 5.0)
+        measure.settle_time_ns(TIME, volts, 10.0, 45.0, BAND, 5.0, STEP)
     with pytest.raises(ValueError):
-        measure.settle_time_ns(TIME, volts[:100], 10.0, 39.0, BAND, 5.0)
+        measure.settle_time_ns(TIME, volts[:100], 10.0, 39.0, BAND, 5.0, STEP)
 
 
 # FULL SCALE AND TRIM
