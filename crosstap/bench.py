@@ -23,7 +23,7 @@ HOLD_NS = 20.0           # clock stopped low after a chosen falling edge
 
 # STREAMS
 PREAMBLE_BITS = 24
-CONVERT_BITS = 100
+CONVERT_BITS = 40     # the tracking row needs no longer record (each convert period costs about 5 s of one core)
 IMPULSE_POSITION = 2
 IMPULSE_BITS = IMPULSE_POSITION + 20
 SETTLE_EDGES = (20, 21)  # falling edges of opposite output steps
