@@ -10,17 +10,17 @@ The array holds 64 unit cells in 16 tap groups, with w = 0, 0, 1, 3, 5, 7, 8, 8,
 
 Every cell is its own instance, so each draws its own mismatch. Cells are named by tap and index (Xtap07_u3).
 
-Even taps connect the cell outputs straight to outp and outn. Odd taps are crossed, with the cell's outp pin on the array's outn and its outn pin on outp, which gives them the negative sign. After reset every tap holds 0 (dp low, dn high), so the 32 even units steer to outn and the 32 odd units to outp, and the differential output is zero.
+Every cell is wired alike, its dp switch to outp and its dn switch to outn. The top (crosstap_fir_dac) crosses dp and dn of every odd tap at the array's inputs, which gives those taps the negative sign. After reset every tap holds 0, so the 32 even units steer to outn and the 32 odd units to outp, and the differential output is zero.
 
-Taps with fewer than 8 cells are padded with gate-only switch pairs (crosstap_switch_pad, drain, source and body on vss), so that every latch sees the switch gates of 8 cells. The array holds 64 such pairs, and taps 0, 1, 14 and 15 have only pads. A ring of 36 dummy cells with every terminal on vss stands for the ring of the 10 x 10 layout grid around the 8 x 8 core.
+Taps with fewer than 8 cells are padded with gate-only switch pairs (crosstap_switch_pad, drain, source and body on vss), so that every latch sees the switch gates of 8 cells (see the pad charge note for their width). The array holds 64 such pairs, and taps 0, 1, 14 and 15 have only pads. A ring of 36 dummy cells (crosstap_dummy_cell, the unit cell's four devices with every terminal on vss, mid and common included) surrounds the 8 x 8 core in the 10 x 10 layout grid.
 
-The array carries no wire-load capacitors, because the top adds them until the array is extracted.
+The schematic carries no wire-load capacitors. The extraction of the drawn array gives its wiring, and the top adds only the wiring outside the array.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
-| dp0, dn0 to dp15, dn15 | input | Switch gates of tap k, from its tap latch. dp high steers the tap's cells to outp on even taps and to outn on odd taps. |
+| dp0, dn0 to dp15, dn15 | input | Switch gates of tap k. dp high steers the tap's cells to outp. |
 | vbn | input | Source gates |
 | vbc | input | Cascode gates |
 | outp, outn | output | Summed cell currents, to the loads |
@@ -49,8 +49,60 @@ The settling figure starts at the dp/dn crossing, so the 0.6 ns of the clock dri
 
 The headroom was also checked at ss and 1.62 V at 27 C and 125 C, where the load resistance is higher. At 1.2 x cell current the output falls to 0.941 and 0.911 V, the common node stays above 0.570 and 0.619 V, and the cell output resistance is 94 and 40 Mohm.
 
+## Layout
+
+The array is drawn by `layout/crosstap_unit_array.tcl` (`make layout`), which places the kit's nfet_01v8 generator cells from the placement table `layout/crosstap_unit_array_placement.txt` and writes `build/gds/crosstap_unit_array.gds`. `layout/placement.py` searched and wrote the table, and `tests/test_placement.py` checks it.
+
+### Placement
+
+Core rows r and 7 - r form a pair, and each pair holds four taps, k and 15 - k of two weights: rows 3 and 4 hold taps 2, 5, 10 and 13, rows 2 and 5 taps 3, 4, 11 and 12, rows 1 and 6 taps 6 and 9 (and the pads of 0 and 15), rows 0 and 7 taps 7 and 8 (and the pads of 1 and 14). The 8 even-tap and 8 odd-tap cells of each pair are placed so that each parity's centroid lies exactly at the array centre, so the DC zero holds under any linear gradient. Among those placements the search picked the one with the closest centroids of taps k and 15 - k, then the centroids nearest the centre, then the least rejection lost under a gradient. Taps 6 to 9 sit exactly at the centre. Taps 4 and 11, and 3 and 12, share their centroids. Taps 5 and 10 lie 0.14 pitch apart, and the single cells of taps 2 and 13 are neighbours at the centre.
+
+Each tap owns one track in each row of its pair, and every track carries exactly four gates (cells and pads), so the 32 tap lines are drawn alike.
+
+| Figure (`python3 -m pytest -s tests/test_placement.py`, 2026-12-20) | Value |
+|---|---|
+| Offset of the even-tap and odd-tap centroids from the centre | 0 and 0 |
+| Ideal rejection on the fixed stimulus (dB) | 39.64 |
+| Rejection with a 3% gradient across the array in x / in y (dB) | 39.62 / 39.56 |
+
+A placement with taps k and 15 - k point-symmetric about the centre, found first when only the rejection was searched, keeps 39.64 dB in both directions, because the gradient then moves each pair the same way. It breaks the plan's condition that k and 15 - k lie close, so it was not used. Mirroring taps k and 15 - k about the centre breaks the DC zero, and the centroid check refuses such a table. The test's mirrored table (taps 2 to 7 filling the lower half column by column) leaves 0.08 unit at DC under a 3% gradient in x and gives 39.49 dB there.
+
+### Drawing
+
+| Part | Drawing |
+|---|---|
+| Unit cell, 7.4 x 18.45 um | Source and cascode turned so that their 6 um run along the row and share the mid diffusion. The two switches stand above them, each source strip joined to the cascode drain, each gate contact on top. |
+| Rails along a row | vbn and vbc in metal 1 over the source and cascode gates, vss in metal 1 over a substrate tap at the bottom of every cell |
+| Outputs | outn in metal 2 below the switches, outp in metal 2 above them. Each drain reaches its rail by one via and 1.3 um of metal 2, mirrored, so both outputs are wired alike in every cell. A vss line in metal 2 lies 0.9 um from each rail on its far side. |
+| Tap lines | Eight metal 2 tracks above each core row, dp of the row's four taps then their dn, with a vss shield between neighbours. Each switch gate rises in metal 1 through every track and meets its own. The 32 trunks run in metal 4 across the whole array, each ported at its top end. |
+| Pads | Eight pad pairs in each core row, left of the dummy column, drawn like the cell's switches at the width of crosstap_switch_pad (w=1 l=0.15) with source and drain on vss. The pad width and that net are one variable each in the script, and must follow the subcircuit. |
+| Dummies | A ring of 36 cells with the unit cell's devices, every terminal strapped to vss |
+| Trunks | vbn and vbc on the left, outp and outn on the right, all in metal 4, so no output runs beside a bias line |
+
+### Results
+
+Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 with pads of w=1 (SIGNOFF PASS, the planted missing gate contact caught by lvs), on the extracted layout, capacitance only. The per-net figures sum every capacitor on the net in that run's extracted netlist.
+
+| Figure | Value | Budget |
+|---|---|---|
+| drc (kit KLayout deck and Magic's full rules) | no error | 0 |
+| lvs | 528 devices and 37 ports match | match |
+| Area (um2) | 18809 (102.05 x 184.31 um) | |
+| Wiring capacitance, all nets (fF) | 2403 | |
+| Wiring on outp / outn, every capacitor on the net (fF) | 122.5 / 124.7 | 150 with the devices |
+| of which to vss / to the common nodes / between outp and outn (fF) | 65 / 24 to 34 / 15 | |
+| Wiring on each tap line (fF) | 62.4 to 64.6 | 25 estimated before |
+| array_settle at slow: settling from the clk pin (ns) | 2.283 | 2.5 (row), 2.31 (plan) |
+| array_settle at slow: kick_lsb / node_min_v | 0.031 LSB / 0.542 V | 0.1 LSB / 0.45 V |
+| CPU of one core: make layout / drc, lvs and pex / array_settle at slow | 1.6 s / 20 s / 273 s | 4 and 3 core-minutes |
+
+The macro benches of signoff/crosstap.toml were also run on 2026-12-20 with the array's layout key, in a copy of the project whose benches/settle.sp reads the flat probe names as array_settle does (see the probes note). `signoff sim signoff/crosstap.toml settle --corner slow` gave 2.282 ns, kick_lsb 0.031 and node_min_v 0.547 V (273 s of one core). `signoff sim signoff/crosstap.toml impulse --corner tt` gave error_pct 0.035% at trim code 16 (367 s), with the committed crosstap/trim.py and benches/impulse.py.
+
+The outputs carry about 123 fF of wiring, so with the devices' 109 fF at slow each output holds about 230 fF against the plan's 150 fF. Most of it is metal 2 over the substrate along 8 rows of 74 um and the trunk, and the drain and source strips of the switches, which lie 0.21 um apart inside the kit's device. Settling still meets its row with 0.22 ns to spare. The tap lines carry 63 fF each, of which about 43 fF goes to vss, mostly to the shields, which keep every line's load the same whatever its neighbours do.
+
 ## Not run
 
-- The array has not been drawn or extracted, so every figure is schematic.
-- The testbench bias and drivers stand in for crosstap_bias and crosstap_tap_latch. Settling from the clk pin, and the kick on vbn and vbc, need the whole macro.
-- Mismatch samples were run at slow only.
+- Mismatch samples were run at slow only, on the schematic. The extracted array has seen no mismatch run.
+- The project's benches/settle.sp still probes the common nodes by the schematic's names, which the extracted array lacks, so the settle bench of signoff/crosstap.toml was run only in the copy described above.
+- The extracted array has not been run in array_block, whose probes of inner nets name the schematic's hierarchy.
+- Wire resistance is not extracted (parasitics "c").
