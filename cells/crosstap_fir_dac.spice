@@ -39,8 +39,8 @@ Xbias iref trim0 trim1 trim2 trim3 trim4 vbn vbc vdda vss crosstap_bias
 Xload outp outn vldp vldn vss crosstap_load
 
 * ESTIMATED WIRE LOADS
-* Plain capacitors to vss stand for routing, as an extractor would write it. Metal 1 and 2 at
-* about 0.1 fF/um over the lengths of a 16-latch row beside a 10 x 10 cell array (about 150 um).
+* Plain capacitors to vss stand for the routing outside the drawn array, as an extractor would
+* write it. Metal 1 and 2 at about 0.1 fF/um over the lengths of a 16-latch row beside the array.
 Cw_clkl_b clkl_b vss 60f
 Cw_clks clks vss 50f
 Cw_q0 q0 vss 10f
@@ -59,42 +59,43 @@ Cw_q12 q12 vss 10f
 Cw_q13 q13 vss 10f
 Cw_q14 q14 vss 10f
 Cw_q15 q15 vss 10f
-* tap lines run across the array to every cell of their tap
-Cw_dp0 dp0 vss 25f
-Cw_dn0 dn0 vss 25f
-Cw_dp1 dp1 vss 25f
-Cw_dn1 dn1 vss 25f
-Cw_dp2 dp2 vss 25f
-Cw_dn2 dn2 vss 25f
-Cw_dp3 dp3 vss 25f
-Cw_dn3 dn3 vss 25f
-Cw_dp4 dp4 vss 25f
-Cw_dn4 dn4 vss 25f
-Cw_dp5 dp5 vss 25f
-Cw_dn5 dn5 vss 25f
-Cw_dp6 dp6 vss 25f
-Cw_dn6 dn6 vss 25f
-Cw_dp7 dp7 vss 25f
-Cw_dn7 dn7 vss 25f
-Cw_dp8 dp8 vss 25f
-Cw_dn8 dn8 vss 25f
-Cw_dp9 dp9 vss 25f
-Cw_dn9 dn9 vss 25f
-Cw_dp10 dp10 vss 25f
-Cw_dn10 dn10 vss 25f
-Cw_dp11 dp11 vss 25f
-Cw_dn11 dn11 vss 25f
-Cw_dp12 dp12 vss 25f
-Cw_dn12 dn12 vss 25f
-Cw_dp13 dp13 vss 25f
-Cw_dn13 dn13 vss 25f
-Cw_dp14 dp14 vss 25f
-Cw_dn14 dn14 vss 25f
-Cw_dp15 dp15 vss 25f
-Cw_dn15 dn15 vss 25f
-Cw_vbn vbn vss 40f
-Cw_vbc vbc vss 40f
-* output rails run over the whole array and out to the loads and pins
-Cw_outp outp vss 50f
-Cw_outn outn vss 50f
+* tap lines from the latch row to the array's ports, about 50 um; the array's 63 fF a line is extracted
+Cw_dp0 dp0 vss 5f
+Cw_dn0 dn0 vss 5f
+Cw_dp1 dp1 vss 5f
+Cw_dn1 dn1 vss 5f
+Cw_dp2 dp2 vss 5f
+Cw_dn2 dn2 vss 5f
+Cw_dp3 dp3 vss 5f
+Cw_dn3 dn3 vss 5f
+Cw_dp4 dp4 vss 5f
+Cw_dn4 dn4 vss 5f
+Cw_dp5 dp5 vss 5f
+Cw_dn5 dn5 vss 5f
+Cw_dp6 dp6 vss 5f
+Cw_dn6 dn6 vss 5f
+Cw_dp7 dp7 vss 5f
+Cw_dn7 dn7 vss 5f
+Cw_dp8 dp8 vss 5f
+Cw_dn8 dn8 vss 5f
+Cw_dp9 dp9 vss 5f
+Cw_dn9 dn9 vss 5f
+Cw_dp10 dp10 vss 5f
+Cw_dn10 dn10 vss 5f
+Cw_dp11 dp11 vss 5f
+Cw_dn11 dn11 vss 5f
+Cw_dp12 dp12 vss 5f
+Cw_dn12 dn12 vss 5f
+Cw_dp13 dp13 vss 5f
+Cw_dn13 dn13 vss 5f
+Cw_dp14 dp14 vss 5f
+Cw_dn14 dn14 vss 5f
+Cw_dp15 dp15 vss 5f
+Cw_dn15 dn15 vss 5f
+* bias lines from the bias block to the array's trunks, about 100 um
+Cw_vbn vbn vss 10f
+Cw_vbc vbc vss 10f
+* outputs from the array's trunks to the loads and the pins, about 150 um; the array's 123 fF is extracted
+Cw_outp outp vss 15f
+Cw_outn outn vss 15f
 .ends crosstap_fir_dac

@@ -1,4 +1,7 @@
 crosstap unit array and load block bench
+* The cell file also brings crosstap_unit_cell for the single cells, when the array itself is
+* replaced by its extraction.
+.include $ROOT/cells/crosstap_unit_array.spice
 
 .param unit = 31.25u
 .param iscale = 1
@@ -77,6 +80,22 @@ Xarray dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5 dp6 dn6 dp7 dn7
 Vnoise noisesupply 0 dc {vdd} ac 1
 Xloadnoise noisep noisen noisesupply noisesupply 0 crosstap_load
 
+* SEGMENT AGAINST LENGTH
+* Two lengths of the load's segment give its resistance at zero length (heads and the model's
+* added 0.247 um) and per um of body.
+Vsegshort segshort 0 dc 1
+Xsegshort segshort 0 0 sky130_fd_pr__res_high_po_2p85 l=2
+Vseglong seglong 0 dc 1
+Xseglong seglong 0 0 sky130_fd_pr__res_high_po_2p85 l=20
+Vsegment segment 0 dc 1
+Xsegment segment 0 0 sky130_fd_pr__res_high_po_2p85 l=11.91
+
+* LOAD CAPACITANCE
+* A second load with its outp side driven and its returns at ac ground shows the poly's own
+* capacitance on an output.
+Vloadcap loadcap 0 dc {vdd-0.5}
+Xloadcap loadcap loadcapn vdd vdd 0 crosstap_load
+
 * MIM REFERENCE
 Vcapref capref 0 dc 0
 Xcapref capref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -110,6 +129,7 @@ let load_noise_nv = 1e9*noise1.onoise_spectrum
 echo "load_noise_nv = $&load_noise_nv"
 
 save outp outn vldp vldp#branch vldn#branch vbn vbc xsingle0.mid vcapref#branch
++ vsegshort#branch vseglong#branch vsegment#branch vloadcap#branch
 + vsense0#branch vsense1#branch vsense2#branch vsense3#branch vsense4#branch vsense5#branch vsense6#branch vsense7#branch
 op
 echo "vbn_v = $&v(vbn)"
@@ -117,6 +137,17 @@ echo "vbc_v = $&v(vbc)"
 echo "mid_v = $&v(xsingle0.mid)"
 let r_op = (v(vldp) - v(outp))/(-i(vldp))
 set load_op = $&r_op
+
+* LOAD SEGMENT
+let segment_short = 1/abs(i(vsegshort))
+let segment_long = 1/abs(i(vseglong))
+let segment_ohm_per_um = (segment_long - segment_short)/18
+let segment_end_ohm = segment_short - 2*segment_ohm_per_um
+let segment_ohm = 1/abs(i(vsegment))
+let segment_end_pct = 100*segment_end_ohm/segment_ohm
+echo "segment_ohm = $&segment_ohm"
+echo "segment_end_ohm = $&segment_end_ohm"
+echo "segment_end_pct = $&segment_end_pct"
 
 * CELL MATCHING
 let i0 = i(vsense0)
@@ -142,12 +173,15 @@ echo "r_out_mohm = $&r_out_mohm"
 alter @vsense0[acmag] = 0
 alter @vldp[acmag] = 1
 alter @vcapref[acmag] = 1
+alter @vloadcap[acmag] = 1
 ac lin 1 100meg 100meg
 let omega = 2*pi*100e6
 let c_total = imag(1/v(outp))/(omega*$load_op)
 let c_mim = abs(imag(i(vcapref)))/omega
 let c_out_ff = 1e15*(c_total - c_mim)
+let c_load_ff = 1e15*abs(imag(i(vloadcap)))/omega
 echo "c_out_ff = $&c_out_ff"
+echo "c_load_ff = $&c_load_ff"
 
 * CODES AND SETTLING
 * The run is resampled on a 10 ps grid, so sample n sits at n x 10 ps.

@@ -1,0 +1,115 @@
+# Crossed corners
+
+The signoff corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. The specification's rows hold over 1.62 to 1.98 V and -40 to 125 C for every process, so we ran each block's shortest testbench, and the settling and fullscale testbenches of the macro, at the crossings of those ranges. These runs are outside CI. `make crossed-corners` repeats them from the configuration benches/crossed/crossed.toml.
+
+| Corner | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors | What it stresses |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | 1.98 | -40 | high | slow devices with the largest gate swing |
+| ss_hot_low | ss | 1.62 | 125 | high | the lowest headroom of the cell stack, with the hot load at its highest |
+| ff_hot_low | ff | 1.62 | 125 | low | fast, leaky devices at low supply |
+| ff_cold_high | ff | 1.98 | -40 | low | the fastest register and the smallest hold margin |
+| ss_passives_low | ss | 1.62 | -40 | low | slow devices with a low bias resistor and small capacitors |
+| ff_passives_high | ff | 1.62 | 125 | high | the largest load at the lowest supply, the lowest output level |
+
+The crossed configuration gives the unit array its layout, as signoff/crosstap.toml does, so array_block, array_settle and fullscale simulate the array extracted from build/gds (C only) and everything else as schematic. latch_block and bias_block hold no part of the array. The first run of the day had the array as schematic, and its array_block and settle figures are kept below beside the extracted ones. No mismatch sample was run. The block testbenches are those of the block notes, and array_block carries the six-segment load.
+
+## Runs
+
+| Run | Command | Date | CPU, one core a run |
+|---|---|---|---|
+| 1, array as schematic | `make crossed-corners` with the configuration as it then stood (settle in place of array_settle, no layout) | 2026-12-20 | latch_block 114 to 160 s, bias_block 3 to 7 s, array_block 55 to 105 s, settle 210 to 350 s a corner, 56 minutes in all with the failed fullscale runs |
+| 2, array extracted | `signoff sim benches/crossed/crossed.toml array_settle array_block fullscale --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high -j 2 --out build/crossed2` | 2026-12-20 | array_settle 263 to 452 s, array_block 119 to 183 s, fullscale 49 to 86 s a corner, 53 minutes in all |
+
+In run 1 every fullscale run stopped with a Python error, because the trim search module was being changed in the working tree at the time. Run 2 repeated fullscale once the module and the testbench agreed. Run 2 read the GDS that `make layout` had written at 09:04 that day (md5 e4f95a35), without rebuilding it. `make crossed-corners` now builds the layout, then runs latch_block, bias_block, array_block, array_settle and fullscale at the six corners, about 70 minutes of one core, or 35 minutes on two.
+
+## Clock driver, latches and register (latch_block)
+
+Run 1.
+
+| Figure | Budget | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| clk pin falling to clkl_b rising (ps) | | 61 | 66 | 54 | 50 | 83 | 54 |
+| clks rising after clkl_b falling (ps) | 60 or more | 186 | 260 | 195 | 143 | 275 | 195 |
+| clk pin to dp/dn crossing (ns) | 0.6 | 0.177 | 0.239 | 0.187 | 0.138 | 0.266 | 0.187 |
+| Lowest crossing (V) | 1.3 at 1.62 V | 1.768 | 1.450 | 1.416 | 1.743 | 1.485 | 1.416 |
+| Lowest switch common node (V) | 0.45 | 0.890 | 0.653 | 0.716 | 0.969 | 0.595 | 0.716 |
+| Tap-to-tap skew, no mismatch (ps) | 10 | 0.03 | 0.04 | 0.10 | 0.02 | 0.01 | 0.10 |
+| Hold time, lowest tested (ps) | 40 | -160 | -160 | -160 | -160 | -160 | -160 |
+| d change after clkl_b falls (ps) | | 403 | 601 | 403 | 288 | 631 | 403 |
+| Hold margin (ps) | | 563 | 761 | 563 | 448 | 791 | 563 |
+| Largest move of a held output (mV) | | 2.09 | 2.10 | 2.47 | 2.27 | 1.49 | 2.47 |
+| Latch power (mW) | | 1.91 | 1.34 | 1.39 | 1.92 | 1.25 | 1.39 |
+
+Every budget holds. The lowest crossing, 1.416 V at ff and 125 C, is the lowest of any corner run so far, and still 0.12 V above the 1.3 V that the cell stack needs at 1.62 V. The smallest hold margin, 448 ps at ff_cold_high, is where the register is fastest. ss_passives_low and ff_passives_high repeat slow and ff_hot_low for this testbench, because it holds no kit resistor or capacitor.
+
+## Bias (bias_block)
+
+Run 1.
+
+| Figure | Budget | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| Cell current, code 0 / 16 / 31 (uA) | 0.8 to 1.2 of code 16 | 24.35 / 31.30 / 37.82 | 24.32 / 31.24 / 37.66 | 24.34 / 31.28 / 37.77 | 24.37 / 31.33 / 37.84 | 24.29 / 31.22 / 37.70 | 24.34 / 31.27 / 37.76 |
+| Largest step (%) | 1.4 | 1.388 | 1.387 | 1.387 | 1.388 | 1.388 | 1.387 |
+| Monotonic | yes | yes | yes | yes | yes | yes | yes |
+| Drift at code 16 over supply and temperature (%) | 1.2 | 0.18 | 0.18 | 0.21 | 0.21 | 0.22 | 0.18 |
+| Kick at code 31 (LSB) | 0.1 | 0.0002 | 0.0005 | 0.0003 | 0.0003 | 0.0004 | 0.0003 |
+| Switch common node at DC (V) | | 0.929 | 0.679 | 0.754 | 1.013 | 0.625 | 0.754 |
+| Common node that keeps the cascode saturated (V) | | 0.503 | 0.746 | 0.706 | 0.471 | 0.496 | 0.706 |
+| Unit source margin above vdsat (V) | | 0.120 | 0.103 | 0.090 | 0.095 | 0.111 | 0.090 |
+| Cell output resistance at the cascode drain (Mohm) | 2 | 17.4 | 5.6 | 5.7 | 13.2 | 16.8 | 5.7 |
+
+Every budget holds. At 125 C the cascode needs 0.71 to 0.75 V on the common node to stay saturated, not the 0.45 V of the plan, and at ss_hot_low the common node sits at 0.679 V at DC, below that. The cascode then works in its linear region and the switch, which stays saturated with its drain at the output, takes over as the cascode. The unit source keeps 0.1 V above its vdsat, the cell current at the array's output stays within 0.2% (31.19 uA against 31.25 uA, array_block below), and the array's output resistance stays at 40 Mohm, so no row moves. The bias testbench's loss at 0.45 V (5% at 125 C against 0.4% cold) shows what would follow if the node fell that far.
+
+## Array and loads (array_block)
+
+Run 2, array extracted, except where a row says run 1.
+
+| Figure | Budget | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| Load resistance (ohm) | 250 at tt | 275.8 | 299.3 | 226.4 | 208.7 | 207.1 | 301.6 |
+| Change from 250 ohm | -15 to +14% (resistor corner) | +10.3% | +19.7% | -9.4% | -16.5% | -17.2% | +20.7% |
+| Load noise at 1 MHz (nV/rtHz) | | 1.884 | 2.565 | 2.231 | 1.639 | 1.633 | 2.575 |
+| Capacitance on outp less the MIM (fF) | 150 of array | 232.8 | 243.0 | 223.2 | 218.4 | 231.1 | 229.9 |
+| The same, array as schematic, run 1 (fF) | | 117.5 | 128.5 | 107.0 | 101.6 | 116.2 | 113.5 |
+| The load's own share (fF) | | 15.1 | 15.1 | 10.2 | 10.2 | 10.3 | 15.0 |
+| Output resistance of a cell through its switch (Mohm) | 2 | 210 | 40 | 62 | 138 | 115 | 62 |
+| Cell current, code 16 (uA) | 31.25 | 31.22 | 31.17 | 31.21 | 31.23 | 31.19 | 31.20 |
+| Full scale (mA) | | 2.000 | 1.997 | 1.999 | 2.001 | 1.998 | 1.998 |
+| Settling of the block (ns) | | 1.97 | 2.16 | 1.25 | 1.18 | 1.15 | 2.15 |
+| Lowest output at code 31 (V) | | 1.319 | 0.905 | 1.078 | 1.479 | 1.124 | 0.898 |
+| Lowest switch common node at code 31 (V) | 0.45 | 0.863 | 0.625 | 0.692 | 0.955 | 0.556 | 0.677 |
+
+The extracted array puts 208 to 228 fF of its own on each output, against 91 to 113 fF as schematic and a budget of 150 fF. This is the array's wiring, and it holds at the signoff corners too (237.2 fF on outp at slow, `signoff sim signoff/crosstap.toml array_block --corner slow`, 2026-12-20). It is the largest term in the settling times below.
+
+The resistor corner of the plan (-15% to +14%) is taken at one temperature. The load's temperature coefficient adds to it at the crossings, from -17.2% with low resistors at -40 C to +20.7% with high resistors at 125 C. The lowest output, 0.898 V at ff_passives_high, is below the 0.96 V that the plan's headroom budget assumed (277 ohm), but the common node stays 0.23 V above 0.45 V there.
+
+## Macro rows
+
+| Row | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| settling, 1 pF per side, array extracted (array_settle, run 2) (ns) | 2.5 | 2.199 | 2.486 | 1.476 | 1.309 | 1.422 | not measured (2.427) |
+| settling, array as schematic (settle, run 1) (ns) | 2.5 | 1.944 | 2.229 | 1.300 | 1.144 | 1.262 | not measured (2.163) |
+| fullscale_untrimmed, code 16 (%) | 20 | 0.222 | 0.364 | 0.228 | 0.146 | 0.428 | 0.259 |
+| fullscale_trimmed (%) | 2 | 0.222 | 0.364 | 0.228 | 0.146 | 0.428 | 0.259 |
+| Trim code | | 16 | 16 | 16 | 16 | 16 | 16 |
+| Lowest switch common node in the settle run, extracted (V) | 0.45 | 0.864 | 0.628 | 0.689 | 0.966 | 0.548 | 0.683 |
+| Bias kick one period after a full-scale step, extracted (LSB) | 0.1 | 0.038 | 0.023 | 0.009 | 0.017 | 0.020 | |
+
+The specification sets the settling row at slow and cold, where array_settle reads 2.283 ns at the signoff slow corner on the same GDS (`signoff sim signoff/unit_array.toml array_settle --corner slow --out build/corners_array_settle`, 2026-12-20, 5.4 minutes of one core). The crossings show the margin elsewhere and bind nothing. The slowest is ss_hot_low at 2.486 ns, 14 ps inside the limit, because the hot load reads 299 ohm instead of 276 ohm, and the array's junctions and the extracted wiring both add capacitance. ff_passives_high, with the same load and faster devices, reads 2.427 ns. fullscale is a DC reading, and the extraction holds capacitance only, so its figures match, within 0.001 points, those of two earlier fullscale runs of the same day with the array as schematic (`--out build/crossed_fullscale` and `build/crossed_fullscale2`).
+
+At ff_passives_high the settle reading stopped with an error in both runs. The load reads 301.6 ohm there, so a full-scale step is 0.601 V, and the reading accepts a step only within 20% of the 0.5 V that 250 ohm gives. A reading of the same record with the expected step set to 0.6 V, and the same 3.9 mV band, gives the figures in brackets (a separate script, not kept). The failure is the reading's, not the circuit's, and it stays listed as not measured.
+
+## Failures
+
+- settling at ff_passives_high: not measured in either run, because the settle reading's step check rejects the 0.601 V step of a 301.6 ohm load. The circuit settles in 2.427 ns (extracted array) by the reading above.
+- fullscale in run 1: every corner stopped with a Python error while the trim search was being changed. The figures above come from run 2.
+- The extracted array's capacitance on each output, 208 to 228 fF of its own, misses the array's 150 fF budget at every crossing, as it does at the signoff corners. No row fails on it, and settling at ss_hot_low keeps 14 ps.
+
+No block missed a row, so no block was changed for these corners.
+
+## Not run
+
+- `make crossed-corners` in its present form, as one command. Run 1 used its earlier form, and run 2 the testbenches that the change to the extracted array touches.
+- Mismatch samples at the crossed corners.
+- The convert, impulse and pins testbenches. The block testbenches cover their blocks, and convert takes 10 to 13 minutes a corner.
+- Supplies of vdda and vddd set apart from each other. Both follow the corner's supply.
