@@ -6,14 +6,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crosstap import bench, measure  # noqa: E402
 from crosstap.coefficients import TAPS  # noqa: E402
 
-STEP_V = 0.5                # every tap at full scale moves 2 mA through 250 ohm
-HALF_LSB_V = STEP_V / 64 / 2
+HALF_LSB_V = 0.5 / 64 / 2   # of the 0.5 V full-scale step on 250 ohm
 
 # the common node of the first cell of every tap that has cells
 COMMON_NODES = [f"v(xdut.xarray.xtap{tap:02d}_u0.common)" for tap in range(2, 14)]
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-wave = bench.read_wrdata(run / "settle.dat", ["time", "v(outp)", "v(outn)"] + COMMON_NODES)
+SIDES = {"v(outp)": ("v(vldp)", "i(vvldp)"), "v(outn)": ("v(vldn)", "i(vvldn)")}
+wave = bench.read_wrdata(run / "settle.dat", ["time", "v(outp)", "v(outn)", "v(vldp)", "v(vldn)", "i(vvldp)",
+                                              "i(vvldn)"] + COMMON_NODES)
 clock = bench.Clock(len(bench.settle_bits()), stops=bench.SETTLE_EDGES)
 time_ns = wave["time"] * 1e9
 
@@ -24,9 +25,14 @@ kicks = {}
 for edge in bench.SETTLE_EDGES:
     fall = clock.falls[edge]
     held = fall + bench.HOLD_NS - bench.READ_BEFORE_NS
-    for output in ("v(outp)", "v(outn)"):
+    for output, (supply, current) in SIDES.items():
+        # the step that full scale makes through this side's load at the corner
+        levels = bench.sample(wave["time"], wave[output], [fall, held])
+        currents = bench.sample(wave["time"], wave[current], [fall, held])
+        supply_v = float(bench.sample(wave["time"], wave[supply], [held])[0])
+        step_v = measure.full_scale_step_v(supply_v, levels, currents)
         times[f"{output} edge {edge}"] = measure.settle_time_ns(
-            time_ns, wave[output], fall, held, HALF_LSB_V, bench.PERIOD_NS, STEP_V)
+            time_ns, wave[output], fall, held, HALF_LSB_V, bench.PERIOD_NS, step_v)
         # what is left at the half period, where the next read would fall
         left = bench.sample(time_ns * 1e-9, wave[output], [fall + bench.PERIOD_NS - bench.READ_BEFORE_NS,
                                                            held])

@@ -132,6 +132,23 @@ def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns, step_v):
     return float(exit_ns - edge_ns)
 
 
+def full_scale_step_v(supply_v, levels_v, currents_a, full_scale=FULL_SCALE_A):
+    """The full-scale voltage step of an output through its own load.
+
+    The load is read as (supply - level) / current at whichever level carries more current, so
+    the expected step follows the resistor corner, and an output that carries less than half
+    of full scale at both levels has no load to read.
+    """
+    levels_v = _record(levels_v, "levels")
+    currents_a = np.abs(_record(currents_a, "currents"))
+    if levels_v.size != currents_a.size:
+        raise ValueError("one current is needed for each level")
+    index = int(np.argmax(currents_a))
+    if not currents_a[index] > full_scale / 2:
+        raise ValueError("no level carries enough current to read the load")
+    return float((supply_v - levels_v[index]) / currents_a[index] * full_scale)
+
+
 def worst(figures):
     """The largest of a set of named figures, with its name."""
     if not figures:

@@ -150,6 +150,25 @@ def test_flat_or_shrunken_step_fails():
     assert measure.settle_time_ns(TIME, step(TIME, 10.0, 0.35, volts=0.555), 10.0, 39.0, BAND, 5.0, STEP) > 0.0
 
 
+def test_full_scale_step_follows_the_load():
+    # 2 mA through 250 ohm from 1.8 V, and the level that carries it may come first or second
+    assert measure.full_scale_step_v(1.8, [1.3, 1.8], [2e-3, 0.0]) == pytest.approx(0.5)
+    assert measure.full_scale_step_v(1.8, [1.8, 1.3], [0.0, -2e-3]) == pytest.approx(0.5)
+    # a high resistor corner, with a trimmed current of 1.9 mA, still expects the 2 mA step
+    assert measure.full_scale_step_v(1.62, [1.62 - 1.9e-3 * 301.6, 1.62], [1.9e-3, 0.0]) == pytest.approx(0.6032)
+
+
+def test_full_scale_step_needs_a_loaded_level():
+    with pytest.raises(ValueError):
+        measure.full_scale_step_v(1.8, [1.8, 1.8], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        measure.full_scale_step_v(1.8, [1.79, 1.8], [0.2e-3, 0.0])
+    with pytest.raises(ValueError):
+        measure.full_scale_step_v(1.8, [1.3, np.nan], [2e-3, 0.0])
+    with pytest.raises(ValueError):
+        measure.full_scale_step_v(1.8, [1.3], [2e-3, 0.0])
+
+
 def test_worst_is_taken_in_either_order():
     assert measure.worst({"a": 1.2, "b": 2.1}) == (2.1, "b")
     assert measure.worst({"b": 2.1, "a": 1.2}) == (2.1, "b")

@@ -96,13 +96,12 @@ Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 with pads of w=
 | array_settle at slow: kick_lsb / node_min_v | 0.031 LSB / 0.542 V | 0.1 LSB / 0.45 V |
 | CPU of one core: make layout / drc, lvs and pex / array_settle at slow | 1.6 s / 20 s / 273 s | 4 and 3 core-minutes |
 
-The macro benches of signoff/crosstap.toml were also run on 2026-12-20 with the array's layout key, in a copy of the project whose benches/settle.sp reads the flat probe names as array_settle does (see the probes note). `signoff sim signoff/crosstap.toml settle --corner slow` gave 2.282 ns, kick_lsb 0.031 and node_min_v 0.547 V (273 s of one core). `signoff sim signoff/crosstap.toml impulse --corner tt` gave error_pct 0.035% at trim code 16 (367 s), with the committed crosstap/trim.py and benches/impulse.py.
+The macro benches of signoff/crosstap.toml were also run on 2026-12-20 with the array's layout key, in a copy of the project whose benches/settle.sp read the flat probe names (see the probes note), as the project's settle deck now does for both configurations. `signoff sim signoff/crosstap.toml settle --corner slow` gave 2.282 ns, kick_lsb 0.031 and node_min_v 0.547 V (273 s of one core). `signoff sim signoff/crosstap.toml impulse --corner tt` gave error_pct 0.035% at trim code 16 (367 s), with the committed crosstap/trim.py and benches/impulse.py.
 
 The outputs carry about 123 fF of wiring, so with the devices' 109 fF at slow each output holds about 230 fF against the plan's 150 fF. Most of it is metal 2 over the substrate along 8 rows of 74 um and the trunk, and the drain and source strips of the switches, which lie 0.21 um apart inside the kit's device. Settling still meets its row with 0.22 ns to spare. The tap lines carry 63 fF each, of which about 43 fF goes to vss, mostly to the shields, which keep every line's load the same whatever its neighbours do.
 
 ## Not run
 
 - Mismatch samples were run at slow only, on the schematic. The extracted array has seen no mismatch run.
-- The project's benches/settle.sp still probes the common nodes by the schematic's names, which the extracted array lacks, so the settle bench of signoff/crosstap.toml was run only in the copy described above.
 - The extracted array has not been run in array_block, whose probes of inner nets name the schematic's hierarchy.
 - Wire resistance is not extracted (parasitics "c").

@@ -4,4 +4,4 @@ The settle benches read the common node of the first cell of taps 2 to 13 as v(x
 
 The extraction also names a net after its schematic net only where that net is unique, which holds for the single cells of taps 2 and 13 but not for a cell among equals. The layout script therefore labels the common node of the first cell of each tap in the top cell as xtapNN_u0_common (Magic refuses '/' in a label, and moves a label to space unless the top cell has metal under it, so a small metal 1 patch sits under each).
 
-array_settle saves the flat names and copies them with `let` to the schematic's names, which settle_post.py reads. It therefore needs the extracted array, and does not run with --schematic.
+The settle deck, benches/settle.sp, which both configurations run (as settle and as array_settle), saves the flat names and copies them with `let` to the schematic's names, which settle_post.py reads. It therefore needs the extracted array, and does not run with --schematic.
