@@ -8,10 +8,22 @@ Xswitchn outn dn common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * GATE PAD
 * Gate-only switch pair. Taps with fewer than 8 cells take one per missing cell, so every latch sees the same load.
+* Half the switch width: with source and drain on vss the channel forms near 0.6 V of gate, while
+* a working switch's source sits near 0.7 V, so a full-width pad held about twice the charge up to
+* the dp/dn crossing and made taps 2 and 13 cross 7 ps late at slow.
 .subckt crosstap_switch_pad dp dn vss
-Xswitchp vss dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswitchn vss dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswitchp vss dp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswitchn vss dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends crosstap_switch_pad
+
+* DUMMY CELL
+* The unit cell's devices with every terminal on vss, mid and common included, as drawn.
+.subckt crosstap_dummy_cell vss
+Xsource vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcascode vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xswitchp vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswitchn vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends crosstap_dummy_cell
 
 .subckt crosstap_unit_array dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5 dp6 dn6 dp7 dn7 dp8 dn8 dp9 dn9 dp10 dn10 dp11 dn11 dp12 dn12 dp13 dn13 dp14 dn14 dp15 dn15
 + vbn vbc outp outn vss
@@ -166,40 +178,40 @@ Xtap15_pad7 dp15 dn15 vss crosstap_switch_pad
 
 * DUMMY RING
 * Ring of the 10 x 10 layout grid around the 8 x 8 core.
-Xdummy00 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy01 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy02 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy03 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy04 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy05 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy06 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy07 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy08 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy09 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy10 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy11 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy12 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy13 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy14 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy15 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy16 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy17 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy18 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy19 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy20 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy21 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy22 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy23 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy24 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy25 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy26 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy27 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy28 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy29 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy30 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy31 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy32 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy33 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy34 vss vss vss vss vss vss vss crosstap_unit_cell
-Xdummy35 vss vss vss vss vss vss vss crosstap_unit_cell
+Xdummy00 vss crosstap_dummy_cell
+Xdummy01 vss crosstap_dummy_cell
+Xdummy02 vss crosstap_dummy_cell
+Xdummy03 vss crosstap_dummy_cell
+Xdummy04 vss crosstap_dummy_cell
+Xdummy05 vss crosstap_dummy_cell
+Xdummy06 vss crosstap_dummy_cell
+Xdummy07 vss crosstap_dummy_cell
+Xdummy08 vss crosstap_dummy_cell
+Xdummy09 vss crosstap_dummy_cell
+Xdummy10 vss crosstap_dummy_cell
+Xdummy11 vss crosstap_dummy_cell
+Xdummy12 vss crosstap_dummy_cell
+Xdummy13 vss crosstap_dummy_cell
+Xdummy14 vss crosstap_dummy_cell
+Xdummy15 vss crosstap_dummy_cell
+Xdummy16 vss crosstap_dummy_cell
+Xdummy17 vss crosstap_dummy_cell
+Xdummy18 vss crosstap_dummy_cell
+Xdummy19 vss crosstap_dummy_cell
+Xdummy20 vss crosstap_dummy_cell
+Xdummy21 vss crosstap_dummy_cell
+Xdummy22 vss crosstap_dummy_cell
+Xdummy23 vss crosstap_dummy_cell
+Xdummy24 vss crosstap_dummy_cell
+Xdummy25 vss crosstap_dummy_cell
+Xdummy26 vss crosstap_dummy_cell
+Xdummy27 vss crosstap_dummy_cell
+Xdummy28 vss crosstap_dummy_cell
+Xdummy29 vss crosstap_dummy_cell
+Xdummy30 vss crosstap_dummy_cell
+Xdummy31 vss crosstap_dummy_cell
+Xdummy32 vss crosstap_dummy_cell
+Xdummy33 vss crosstap_dummy_cell
+Xdummy34 vss crosstap_dummy_cell
+Xdummy35 vss crosstap_dummy_cell
 .ends crosstap_unit_array

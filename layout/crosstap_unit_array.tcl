@@ -11,9 +11,9 @@ set cell_h 18.45
 set slot_w 2.6      ;# one gate pad pair
 set switch_x 1.0    ;# switch gates either side of the cell's centre line
 set switch_top 9.0
-set outn_y 6.1      ;# output rails, one either side of the switches
-set outp_y 9.9
-set rail_w 0.3
+set outn_y 6.55     ;# output rails, one either side of the switches
+set outp_y 9.45
+set rail_w 0.14
 set track_y0 11.47  ;# first tap-line track
 set track_pitch 0.9
 set track_w 0.2
@@ -94,7 +94,9 @@ proc tie_row {width} {
 # Source and cascode are turned so that their 6 um run along the row and share the mid diffusion.
 set gate_offset(crosstap_source) [nfet crosstap_source 6 3]
 set gate_offset(crosstap_cascode) [nfet crosstap_cascode 6 0.5]
-set gate_offset(crosstap_switch) [nfet crosstap_switch 2 0.15 botc 0]
+# The switches' contacts cover the middle 40% of each strip and their metal 1 the middle 20%, because
+# full-length strips 0.21 um apart added about 0.3 fF per cell to each output.
+set gate_offset(crosstap_switch) [nfet crosstap_switch 2 0.15 botc 0 diffcov 40 viasrc 20 viadrn 20]
 set gate_offset(crosstap_pad_switch) [nfet crosstap_pad_switch $pad_w 0.15 botc 0]
 
 # Source at 2.5 um, cascode 2.04 um above it so that their mid contacts coincide, switches above
@@ -120,16 +122,17 @@ rect m2 0 [expr {$outn_y - $rail_w / 2}] $cell_w [expr {$outn_y + $rail_w / 2}]
 rect m2 0 [expr {$outp_y - $rail_w / 2}] $cell_w [expr {$outp_y + $rail_w / 2}]
 foreach side {-1 1} {
     set inner [expr {$xc + $side * ($switch_x - 0.22)}]
-    rect m1 [expr {$inner - 0.115}] 4.82 [expr {$inner + 0.115}] [expr {$switch_top - 1.9}]   ;# switch sources to the cascode drain
+    rect m1 [expr {$inner - 0.115}] 4.82 [expr {$inner + 0.115}] [expr {$switch_top - 1.2}]   ;# switch sources to the cascode drain
     set gate [expr {$xc + $side * $switch_x}]
     rect m1 [expr {$gate - 0.13}] [expr {$switch_top + 0.16}] [expr {$gate + 0.13}] $column_top
 }
-# Each drain reaches its rail by a mirrored via and 1.3 um of metal 2, so both outputs are wired alike.
+# Each drain reaches its rail by a via at the middle of the strip and a mirrored metal 2 stub, so
+# both outputs are wired alike.
 set outer [expr {$switch_x + 0.22}]
-via1 [expr {$xc - $outer}] [expr {$switch_top - 0.4}]
-rect m2 [expr {$xc - $outer - 0.13}] [expr {$switch_top - 0.4}] [expr {$xc - $outer + 0.13}] $outp_y
-via1 [expr {$xc + $outer}] [expr {$switch_top - 1.6}]
-rect m2 [expr {$xc + $outer - 0.13}] $outn_y [expr {$xc + $outer + 0.13}] [expr {$switch_top - 1.6}]
+via1 [expr {$xc - $outer}] $switch_y
+rect m2 [expr {$xc - $outer - 0.13}] $switch_y [expr {$xc - $outer + 0.13}] $outp_y
+via1 [expr {$xc + $outer}] $switch_y
+rect m2 [expr {$xc + $outer - 0.13}] $outn_y [expr {$xc + $outer + 0.13}] $switch_y
 
 # DUMMY CELL, every terminal on vss
 load crosstap_dummy -silent
@@ -279,7 +282,7 @@ for {set row 0} {$row < 10} {incr row} {
     foreach {name x y} $sides {
         set y [expr {$base + $y}]
         if {$name in {outp outn}} {
-            rect m2 [expr {$core_x1 - 0.6}] [expr {$y - 0.18}] [expr {$grid_x1 + 4.25}] [expr {$y + 0.18}]
+            rect m2 [expr {$core_x1 - 0.6}] [expr {$y - $rail_w / 2}] [expr {$grid_x1 + 4.25}] [expr {$y + $rail_w / 2}]
         } else {
             via1 [expr {$core_x0 + 0.4}] $y
             rect m2 [expr {$x - 0.25}] [expr {$y - 0.18}] [expr {$core_x0 + 0.53}] [expr {$y + 0.18}]
@@ -295,8 +298,9 @@ for {set tap 0} {$tap < 16} {incr tap} {
         rect m4 [expr {$x - $trunk_w / 2}] $bottom [expr {$x + $trunk_w / 2}] $top
     }
 }
+# Each side trunk runs from its stub in the first core row to the one in the last.
 foreach {name x y} $sides {
-    rect m4 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] $top
+    rect m4 [expr {$x - 0.25}] [expr {$bottom + $y - 0.25}] [expr {$x + 0.25}] [expr {$top - $cell_h + $y + 0.25}]
 }
 rect m1 [expr {$pads_x0 - 0.4}] 0.1 $pads_x0 [expr {10 * $cell_h - 0.1}]
 rect m1 $grid_x1 0.1 [expr {$grid_x1 + 0.4}] [expr {10 * $cell_h - 0.1}]
@@ -307,7 +311,7 @@ for {set tap 0} {$tap < 16} {incr tap} {
     port_label dn$tap m4 [trunk_x $tap 1] [expr {$top - 0.3}]
 }
 foreach {name x y} $sides {
-    port_label $name m4 $x [expr {$top - 0.3}]
+    port_label $name m4 $x [expr {$top - $cell_h + $y}]
 }
 port_label vss m1 [expr {$pads_x0 - 0.2}] [expr {$top + $cell_h / 2}]
 

@@ -71,34 +71,34 @@ A placement with taps k and 15 - k point-symmetric about the centre, found first
 
 | Part | Drawing |
 |---|---|
-| Unit cell, 7.4 x 18.45 um | Source and cascode turned so that their 6 um run along the row and share the mid diffusion. The two switches stand above them, each source strip joined to the cascode drain, each gate contact on top. |
+| Unit cell, 7.4 x 18.45 um | Source and cascode turned so that their 6 um run along the row and share the mid diffusion. The two switches stand above them, each source strip joined to the cascode drain, each gate contact on top. The switches' diffusion contacts cover the middle 40% of each strip, and their metal 1 the middle 20%. |
 | Rails along a row | vbn and vbc in metal 1 over the source and cascode gates, vss in metal 1 over a substrate tap at the bottom of every cell |
-| Outputs | outn in metal 2 below the switches, outp in metal 2 above them. Each drain reaches its rail by one via and 1.3 um of metal 2, mirrored, so both outputs are wired alike in every cell. A vss line in metal 2 lies 0.9 um from each rail on its far side. |
+| Outputs | outn in metal 2 below the switches, outp in metal 2 above them, both 0.14 um wide. Each drain reaches its rail by one via at the middle of the strip and 1.45 um of metal 2, mirrored, so both outputs are wired alike in every cell. A vss line in metal 2 lies 1.43 um from each rail on its far side. |
 | Tap lines | Eight metal 2 tracks above each core row, dp of the row's four taps then their dn, with a vss shield between neighbours. Each switch gate rises in metal 1 through every track and meets its own. The 32 trunks run in metal 4 across the whole array, each ported at its top end. |
 | Pads | Eight pad pairs in each core row, left of the dummy column, drawn like the cell's switches at the width of crosstap_switch_pad (w=1 l=0.15) with source and drain on vss. The pad width and that net are one variable each in the script, and must follow the subcircuit. |
 | Dummies | A ring of 36 cells with the unit cell's devices, every terminal strapped to vss |
-| Trunks | vbn and vbc on the left, outp and outn on the right, all in metal 4, so no output runs beside a bias line |
+| Trunks | vbn and vbc on the left, outp and outn on the right, all in metal 4, so no output runs beside a bias line. Each runs from its stub in the first core row to the one in the last, where it is ported. |
 
 ### Results
 
-Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 with pads of w=1 (SIGNOFF PASS, the planted missing gate contact caught by lvs), on the extracted layout, capacitance only. The per-net figures sum every capacitor on the net in that run's extracted netlist.
+Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 with pads of w=1 and the present output wiring (SIGNOFF PASS, the planted missing gate contact caught by lvs), on the extracted layout, capacitance only. The per-net figures sum every capacitor on the net in that run's extracted netlist.
 
 | Figure | Value | Budget |
 |---|---|---|
 | drc (kit KLayout deck and Magic's full rules) | no error | 0 |
 | lvs | 528 devices and 37 ports match | match |
 | Area (um2) | 18809 (102.05 x 184.31 um) | |
-| Wiring capacitance, all nets (fF) | 2403 | |
-| Wiring on outp / outn, every capacitor on the net (fF) | 122.5 / 124.7 | 150 with the devices |
-| of which to vss / to the common nodes / between outp and outn (fF) | 65 / 24 to 34 / 15 | |
-| Wiring on each tap line (fF) | 62.4 to 64.6 | 25 estimated before |
-| array_settle at slow: settling from the clk pin (ns) | 2.283 | 2.5 (row), 2.31 (plan) |
-| array_settle at slow: kick_lsb / node_min_v | 0.031 LSB / 0.542 V | 0.1 LSB / 0.45 V |
-| CPU of one core: make layout / drc, lvs and pex / array_settle at slow | 1.6 s / 20 s / 273 s | 4 and 3 core-minutes |
+| Wiring capacitance, all nets (fF) | 2330 | |
+| Wiring on outp / outn, every capacitor on the net (fF) | 88.6 / 90.4 | 150 with the devices |
+| of which to vss / to the common nodes / to the tap lines / between outp and outn (fF) | 51 / 10 to 17 / 6 to 12 / 16 | |
+| Wiring on each tap line (fF) | 61.9 to 64.1 | 25 estimated before |
+| array_settle at slow: settling from the clk pin (ns) | 2.233 | 2.5 (row), 2.31 (plan) |
+| array_settle at slow: kick_lsb / node_min_v | 0.033 LSB / 0.541 V | 0.1 LSB / 0.45 V |
+| CPU of one core: make layout / drc, lvs and pex / array_settle at slow | 1.7 s / 16 s / 273 s | 4 and 3 core-minutes |
 
-The macro benches of signoff/crosstap.toml were also run on 2026-12-20 with the array's layout key, in a copy of the project whose benches/settle.sp read the flat probe names (see the probes note), as the project's settle deck now does for both configurations. `signoff sim signoff/crosstap.toml settle --corner slow` gave 2.282 ns, kick_lsb 0.031 and node_min_v 0.547 V (273 s of one core). `signoff sim signoff/crosstap.toml impulse --corner tt` gave error_pct 0.035% at trim code 16 (367 s), with the committed crosstap/trim.py and benches/impulse.py.
+The macro benches of signoff/crosstap.toml were also run on 2026-12-20 with the array's layout key. With the present drawing, `signoff sim signoff/crosstap.toml settle --corner slow` gave 2.231 ns, kick_lsb 0.033 and node_min_v 0.547 V (206 s of one core). With the previous output wiring (122.5 and 124.7 fF), in a copy of the project whose benches/settle.sp read the flat probe names (see the probes note), as the project's settle deck now does for both configurations, the same command gave 2.282 ns, and `signoff sim signoff/crosstap.toml impulse --corner tt` gave error_pct 0.035% at trim code 16 (367 s), with the committed crosstap/trim.py and benches/impulse.py. The impulse bench has not been run with the present drawing.
 
-The outputs carry about 123 fF of wiring, so with the devices' 109 fF at slow each output holds about 230 fF against the plan's 150 fF. Most of it is metal 2 over the substrate along 8 rows of 74 um and the trunk, and the drain and source strips of the switches, which lie 0.21 um apart inside the kit's device. Settling still meets its row with 0.22 ns to spare. The tap lines carry 63 fF each, of which about 43 fF goes to vss, mostly to the shields, which keep every line's load the same whatever its neighbours do.
+The outputs carry about 90 fF of wiring, so with the devices' 109 fF at slow each output holds about 200 fF against the plan's 150 fF. Most of it is metal 2 over the substrate along 8 rows of 74 um and the trunk, whose edges cost about as much on any metal. The rail width, the switches' contact and metal coverage and the trunk lengths were cut to the present values from 123 fF in the previous drawing (see the wiring note). Settling meets its row with 0.27 ns to spare. The tap lines carry 63 fF each, of which about 42 fF goes to vss, mostly to the shields, which keep every line's load the same whatever its neighbours do.
 
 ## Not run
 
