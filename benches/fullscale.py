@@ -13,11 +13,10 @@ vdd = float(environment("SIGNOFF_VDD"))
 temp = float(environment("SIGNOFF_TEMP"))
 
 # SEARCH AT 1.8 V AND 27 C
-code, searched = trim.search(header, netlist, run_dir)
+code, _ = trim.search(header, netlist, run_dir)
 
 # JUDGE AT THE ROW'S SUPPLY AND TEMPERATURE
-judged = trim.full_scale_by_code(header, netlist, run_dir, "trim_judge", vdd, temp,
-                                 sorted({trim.NOMINAL_CODE, code}))
+judged = trim.full_scale_at(header, netlist, run_dir, "trim_judge", [(vdd, temp)], {trim.NOMINAL_CODE, code})[0]
 
 print(f"code = {code}")
 print(f"untrimmed_error_pct = {full_scale_error_pct(judged[trim.NOMINAL_CODE]):.3f}")

@@ -1,8 +1,10 @@
-"""Full-scale trim search on the transistors of bias, array and loads."""
+"""Full-scale trim search and DC reads on the transistors of bias, array and loads."""
 
-from crosstap import spice
+import numpy as np
+
+from crosstap import bench, spice
 from crosstap.coefficients import TAPS
-from crosstap.measure import best_trim_code, full_scale_from_patterns
+from crosstap.measure import best_trim_code, full_scale_error_pct, full_scale_from_patterns
 
 CODES = 32
 NOMINAL_CODE = 16
@@ -19,22 +21,62 @@ def pattern_levels(positive):
     return [(int(positive), int(not positive)) for _ in range(TAPS)]
 
 
-def dc_deck(header, netlist, vdd, temp, codes):
-    """DC deck that echoes 'pos CODE amps' and 'neg CODE amps' for each code."""
+def crossed_levels(bits):
+    """Array gate levels (dp, dn) for tap bits as the top level delivers them.
+
+    A latch drives dp high for a 1, and the top crosses dp and dn of every odd tap at the
+    array's inputs, which gives tap k the sign (-1)^k.
+    """
+    if len(bits) != TAPS or any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"{TAPS} bits of 0 or 1 are needed")
+    return [(1 - bit, bit) if tap % 2 else (bit, 1 - bit) for tap, bit in enumerate(bits)]
+
+
+# DC SWEEP
+# Every bench source is a piecewise-linear function of one selector source, and a dc sweep of
+# the selector in whole steps reads the states in turn. Under the sign-off's ngspice settings
+# each solution takes about 160 iterations however close it starts, so a sweep point costs
+# about 0.65 s against 1.6 s for an op.
+
+def _table(levels):
+    points = ", ".join(f"{state}, {level}" for state, level in enumerate(levels))
+    return f"pwl(v(select), {points})"
+
+
+def _source(name, node, levels):
+    if len(set(levels)) == 1:
+        return f"B{name} {node} 0 V = v(vdda)*{levels[0]}"
+    return f"B{name} {node} 0 V = v(vdda)*{_table(levels)}"
+
+
+def sweep_deck(header, netlist, states, conditions, data_prefix):
+    """DC deck that sweeps through states, given as (code, levels), at each (vdd, temp) condition."""
+    if len(states) < 2:
+        raise ValueError("a sweep needs at least two states")
+    if not conditions:
+        raise ValueError("no condition to sweep at")
+    for code, levels in states:
+        if not 0 <= code < CODES or len(levels) != TAPS:
+            raise ValueError("each state needs a trim code and levels for every tap")
+    first_vdd = conditions[0][0]
     lines = [
-        "* full-scale trim search",
+        "* dc reads of bias, array and loads",
         f".include {header}",
         f".include {netlist}",
-        f"Vvdda vdda 0 {vdd}",
-        f"Vvldp vldp 0 {vdd}",
-        f"Vvldn vldn 0 {vdd}",
+        f"Vvdda vdda 0 {first_vdd}",
+        f"Vvldp vldp 0 {first_vdd}",
+        f"Vvldn vldn 0 {first_vdd}",
         "Iref 0 iref 50u",
         "Rref iref 0 10meg",
+        "Vselect select 0 0",
     ]
     for bit in range(5):
-        lines += [f"Vtrim{bit} trim{bit}_src 0 0", f"Rtrim{bit} trim{bit}_src trim{bit} 50"]
+        lines.append(_source(f"trim{bit}", f"trim{bit}_src", [(code >> bit) & 1 for code, _ in states]))
+        lines.append(f"Rtrim{bit} trim{bit}_src trim{bit} 50")
     for tap in range(TAPS):
-        lines += [f"Vdp{tap} dp{tap} 0 0", f"Vdn{tap} dn{tap} 0 0"]
+        for side, name in enumerate(("dp", "dn")):
+            lines.append(_source(f"{name}{tap}", f"{name}{tap}_src", [levels[tap][side] for _, levels in states]))
+            lines.append(f"R{name}{tap} {name}{tap}_src {name}{tap} 50")
     taps = " ".join(f"dp{tap} dn{tap}" for tap in range(TAPS))
     lines += [
         "Xbias iref trim0 trim1 trim2 trim3 trim4 vbn vbc vdda 0 crosstap_bias",
@@ -42,38 +84,128 @@ def dc_deck(header, netlist, vdd, temp, codes):
         "Xload outp outn vldp vldn 0 crosstap_load",
         ".control",
         "set num_threads=1",
-        f"option temp={temp}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
     ]
-    for code in codes:
-        for bit in range(5):
-            lines.append(f"alter vtrim{bit} = {vdd * ((code >> bit) & 1)}")
-        for tag, positive in (("pos", True), ("neg", False)):
-            for tap, (dp, dn) in enumerate(pattern_levels(positive)):
-                lines.append(f"alter vdp{tap} = {vdd * dp}")
-                lines.append(f"alter vdn{tap} = {vdd * dn}")
-            lines.append("op")
-            lines.append("let differential = vvldn#branch - vvldp#branch")
-            lines.append(f'echo "{tag} {code} $&differential"')
+    last = len(states) - 1
+    for index, (vdd, temp) in enumerate(conditions):
+        lines += [
+            f"alter vvdda = {vdd}",
+            f"alter vvldp = {vdd}",
+            f"alter vvldn = {vdd}",
+            f"option temp={temp}",
+            f"dc vselect 0 {last} 1",
+            f"wrdata {data_prefix}_{index}.dat v(select) i(vvldp) i(vvldn)",
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def full_scale_by_code(header, netlist, run_dir, name, vdd, temp, codes=range(CODES)):
-    log = spice.run(dc_deck(header, netlist, vdd, temp, codes), run_dir, name)
-    results = {}
-    rows = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] in ("pos", "neg"):
-            rows[(fields[0], int(fields[1]))] = float(fields[2])
-    for code in codes:
-        if ("pos", code) not in rows or ("neg", code) not in rows:
-            raise RuntimeError(f"{name}: no full-scale read for code {code}")
-        results[code] = full_scale_from_patterns(rows[("pos", code)], rows[("neg", code)])
+def state_reads(table, count):
+    """Currents (outp side, outn side) at each whole-number point of a sweep table.
+
+    The current of each side is the one that its load supply delivers, the negative of
+    ngspice's branch current.
+    """
+    select = np.asarray(table["v(select)"], dtype=float)
+    reads = np.empty((count, 2))
+    for state in range(count):
+        rows = np.flatnonzero(np.abs(select - state) < 1e-6)
+        if rows.size != 1:
+            raise ValueError(f"the sweep has no single point for state {state}")
+        reads[state] = (-table["i(vvldp)"][rows[0]], -table["i(vvldn)"][rows[0]])
+    if not np.all(np.isfinite(reads)):
+        raise ValueError("a sweep read is not finite")
+    return reads
+
+
+def run_sweep(header, netlist, run_dir, name, states, conditions):
+    """Side currents of every state at every condition, as one (states x 2) array per condition."""
+    spice.run(sweep_deck(header, netlist, states, conditions, name), run_dir, name)
+    results = []
+    for index in range(len(conditions)):
+        table = bench.read_wrdata(run_dir / f"{name}_{index}.dat", ["v(select)", "i(vvldp)", "i(vvldn)"])
+        results.append(state_reads(table, len(states)))
     return results
 
 
+# FULL SCALE
+
+def full_scale_states(codes):
+    """Both full-scale patterns at each code."""
+    return [(code, pattern_levels(positive)) for code in codes for positive in (True, False)]
+
+
+def full_scale_from_reads(states, reads):
+    """Full scale at each code from the side currents of full_scale_states."""
+    patterns = {}
+    for (code, levels), (outp, outn) in zip(states, reads):
+        patterns[(code, levels[0][0] == 1)] = outp - outn
+    codes = sorted({code for code, _ in states})
+    missing = [code for code in codes if (code, True) not in patterns or (code, False) not in patterns]
+    if missing:
+        raise ValueError(f"no pair of full-scale patterns at codes {missing}")
+    return {code: full_scale_from_patterns(patterns[(code, True)], patterns[(code, False)]) for code in codes}
+
+
+def full_scale_at(header, netlist, run_dir, name, conditions, codes):
+    """Full scale at each code, one {code: amps} per (vdd, temp) condition, from one ngspice run."""
+    states = full_scale_states(sorted(set(codes)))
+    return [full_scale_from_reads(states, reads) for reads in run_sweep(header, netlist, run_dir, name, states, conditions)]
+
+
 def search(header, netlist, run_dir):
-    """The code nearest 2 mA at the corner's process, 1.8 V and 27 C, with every code's full scale."""
-    by_code = full_scale_by_code(header, netlist, run_dir, "trim_search", SEARCH_VDD, SEARCH_TEMP)
-    return best_trim_code(by_code), by_code
+    """The code nearest 2 mA at the corner's process, 1.8 V and 27 C, with the figure of every code.
+
+    The search reads the positive full-scale pattern alone, whose differential current lies
+    within a few 0.01% of the two-pattern full scale, so that it takes 32 states, not 64.
+    """
+    states = [(code, pattern_levels(True)) for code in range(CODES)]
+    reads = run_sweep(header, netlist, run_dir, "trim_search", states, [(SEARCH_VDD, SEARCH_TEMP)])[0]
+    searched = {code: float(outp - outn) for code, (outp, outn) in enumerate(reads)}
+    return best_trim_code(searched), searched
+
+
+# JUDGED FIGURES
+
+def judged_figures(code, judged):
+    """Untrimmed (code 16) and trimmed errors in % of 2 mA at each judged condition, with the worst of each.
+
+    judged maps a condition name to its {code: amps}, which must hold code 16 and the chosen code.
+    """
+    if not judged:
+        raise ValueError("no judged condition")
+    figures = {}
+    for name, by_code in judged.items():
+        missing = {NOMINAL_CODE, code} - set(by_code)
+        if missing:
+            raise ValueError(f"{name}: no full scale at codes {sorted(missing)}")
+        figures[name] = {
+            "untrimmed_error_pct": full_scale_error_pct(by_code[NOMINAL_CODE]),
+            "trimmed_error_pct": full_scale_error_pct(by_code[code]),
+            "fullscale_trimmed_ma": by_code[code] * 1e3,
+        }
+    worst = {key: max(values[key] for values in figures.values()) for key in ("untrimmed_error_pct", "trimmed_error_pct")}
+    return figures, worst
+
+
+# WHOLE MACRO
+# ngspice draws the mismatch of each instance in netlist order, so a trim search on bias, array
+# and loads alone would trim another sample than the one that the macro's transient sees. The
+# macro's own deck searches instead: held in reset, every cell steers to outp or outn, and
+# the current of both loads together is the full scale.
+
+def code_sources():
+    """Trim pin sources as functions of the selector, so that select = k applies code k."""
+    return [_source(f"trim{bit}", f"trim{bit}_src", [(code >> bit) & 1 for code in range(CODES)]) for bit in range(5)]
+
+
+def reset_full_scale(reads):
+    """Full scale at each code from the side currents of a sweep over every code in reset."""
+    reads = np.asarray(reads, dtype=float)
+    if reads.shape != (CODES, 2) or not np.all(np.isfinite(reads)):
+        raise ValueError(f"{CODES} finite pairs of side currents are needed")
+    if np.any(reads <= 0.0):
+        raise ValueError("each load must carry current in reset")
+    return {code: float(outp + outn) for code, (outp, outn) in enumerate(reads)}

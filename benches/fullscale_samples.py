@@ -1,0 +1,28 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from crosstap import bench, trim  # noqa: E402
+
+header = bench.environment("SIGNOFF_HEADER")
+netlist = bench.environment("SIGNOFF_NETLIST")
+run_dir = Path(bench.environment("SIGNOFF_DIR"))
+vdd = float(bench.environment("SIGNOFF_VDD"))
+TEMPERATURES = {"n40": -40, "27": 27, "125": 125}
+
+# SEARCH AT 1.8 V AND 27 C
+# Both runs hold the same instances in the same order, so they draw the same mismatch sample.
+code, _ = trim.search(header, netlist, run_dir)
+
+# JUDGE AT THE CORNER'S SUPPLY AND EACH TEMPERATURE
+conditions = [(vdd, temp) for temp in TEMPERATURES.values()]
+judged = trim.full_scale_at(header, netlist, run_dir, "trim_judge", conditions, {trim.NOMINAL_CODE, code})
+figures, worst = trim.judged_figures(code, dict(zip(TEMPERATURES, judged)))
+
+print(f"code = {code}")
+print(f"code_moved = {int(code != trim.NOMINAL_CODE)}")
+for name, values in figures.items():
+    for key, value in values.items():
+        print(f"{key}_{name} = {value:.4f}")
+print(f"untrimmed_error_pct = {worst['untrimmed_error_pct']:.4f}")
+print(f"trimmed_error_pct = {worst['trimmed_error_pct']:.4f}")

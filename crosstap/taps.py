@@ -1,0 +1,62 @@
+"""Tap currents of bias, array and loads at DC, each tap switched alone from the all-zero pattern."""
+
+import numpy as np
+
+from crosstap import trim
+from crosstap.coefficients import SIGNS, TAPS, UNITS, taps_rejection_db
+
+REJECTION_LIMIT_DB = 38.0
+
+
+def tap_states(code=trim.NOMINAL_CODE):
+    """All-zero bits, each tap's bit alone, then both full-scale patterns, all at one trim code.
+
+    The bits pass through the top level's crossing of the odd taps (trim.crossed_levels), so
+    a tap's change carries its sign (-1)^k here, while at the array's own inputs every tap adds alike.
+    """
+    zero = [0] * TAPS
+    states = [(code, trim.crossed_levels(zero))]
+    for tap in range(TAPS):
+        bits = list(zero)
+        bits[tap] = 1
+        states.append((code, trim.crossed_levels(bits)))
+    states += [(code, trim.pattern_levels(True)), (code, trim.pattern_levels(False))]
+    return states
+
+
+def taps_from_reads(reads):
+    """Figures of one run from the side currents (outp, outn) of tap_states, in amps.
+
+    Each tap is half the change of the differential current from the all-zero pattern.
+    """
+    reads = np.asarray(reads, dtype=float)
+    if reads.shape != (TAPS + 3, 2) or not np.all(np.isfinite(reads)):
+        raise ValueError(f"{TAPS + 3} finite pairs of side currents are needed")
+    differential = reads[:, 0] - reads[:, 1]
+    taps = (differential[1 : TAPS + 1] - differential[0]) / 2.0
+    unit = float(np.sum(np.abs(taps)) / UNITS)
+    if not unit > 0.0:
+        raise ValueError("the taps carry no current")
+    return {
+        "taps": taps,
+        "unit": unit,
+        "full_scale": trim.full_scale_from_patterns(differential[TAPS + 1], differential[TAPS + 2]),
+        "outp_zero": float(reads[0, 0]),
+        "outn_zero": float(reads[0, 1]),
+    }
+
+
+def tap2_unit_ratio(taps):
+    """Tap 2, which is one cell, over the mean unit current of the same run."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (TAPS,) or not np.all(np.isfinite(taps)):
+        raise ValueError(f"{TAPS} finite taps are needed")
+    if not np.sign(taps[2]) == SIGNS[2]:
+        raise ValueError("tap 2 has the wrong sign")
+    return float(abs(taps[2]) / (np.sum(np.abs(taps)) / UNITS))
+
+
+def rejection_figures(taps):
+    """Rejection of a FIR with exactly these taps on the fixed stimulus, and 1 where it meets 38 dB."""
+    rejection = taps_rejection_db(taps)
+    return rejection, int(rejection >= REJECTION_LIMIT_DB)

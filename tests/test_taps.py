@@ -1,0 +1,163 @@
+import numpy as np
+import pytest
+
+from crosstap import taps, trim
+from crosstap.coefficients import SIGNS, TAPS, WEIGHTS, ideal_rejection_db
+
+UNIT = 31.25e-6
+
+
+def side_reads(cells, leak=0.0):
+    """Side currents (outp, outn) of tap_states for an array whose tap k holds cells[k] units.
+
+    The array is built from its own inputs: each tap's units go to outp while its dp is high.
+    """
+    rows = []
+    for _, levels in taps.tap_states():
+        outp = sum(cells[tap] for tap in range(TAPS) if levels[tap][0] == 1)
+        outn = sum(cells[tap] for tap in range(TAPS) if levels[tap][0] == 0)
+        rows.append((outp + leak, outn + leak))
+    return np.array(rows)
+
+
+def test_ideal_taps_carry_their_weights_and_signs():
+    figures = taps.taps_from_reads(side_reads(np.array(WEIGHTS) * UNIT))
+    assert figures["taps"] == pytest.approx(np.array(SIGNS) * np.array(WEIGHTS) * UNIT, abs=1e-15)
+    assert figures["unit"] == pytest.approx(UNIT)
+    assert figures["full_scale"] == pytest.approx(64 * UNIT)
+    # in the all-zero pattern the even and odd taps each put 32 units on one side
+    assert figures["outp_zero"] == pytest.approx(32 * UNIT)
+    assert figures["outn_zero"] == pytest.approx(32 * UNIT)
+    assert taps.tap2_unit_ratio(figures["taps"]) == pytest.approx(1.0)
+    rejection, ok = taps.rejection_figures(figures["taps"])
+    assert rejection == pytest.approx(ideal_rejection_db()[0], abs=1e-6)
+    assert ok == 1
+
+
+def test_common_current_does_not_move_the_taps():
+    figures = taps.taps_from_reads(side_reads(np.array(WEIGHTS) * UNIT, leak=5e-6))
+    assert figures["taps"] == pytest.approx(np.array(SIGNS) * np.array(WEIGHTS) * UNIT, abs=1e-15)
+
+
+def test_a_doubled_cell_on_tap_2_shows_in_the_ratio():
+    cells = np.array(WEIGHTS) * UNIT
+    cells[2] *= 2
+    ratio = taps.tap2_unit_ratio(taps.taps_from_reads(side_reads(cells))["taps"])
+    assert ratio == pytest.approx(2 / (65 / 64))
+
+
+def test_a_uniform_gain_leaves_the_ratio_and_a_lost_unit_fails_rejection():
+    scaled = taps.taps_from_reads(side_reads(np.array(WEIGHTS) * UNIT * 1.013))["taps"]
+    assert taps.tap2_unit_ratio(scaled) == pytest.approx(1.0)
+    short = np.array(WEIGHTS, dtype=float)
+    short[7] -= 1
+    rejection, ok = taps.rejection_figures(taps.taps_from_reads(side_reads(short * UNIT))["taps"])
+    assert rejection < 38.0 and ok == 0
+
+
+def test_reversed_sign_fails():
+    figures = taps.taps_from_reads(side_reads(np.array(WEIGHTS) * UNIT))
+    flipped = -figures["taps"]
+    with pytest.raises(ValueError):
+        taps.tap2_unit_ratio(flipped)
+
+
+def test_odd_taps_are_crossed_at_the_array_inputs():
+    levels = trim.crossed_levels([0] * TAPS)
+    assert levels[0] == (0, 1) and levels[1] == (1, 0)
+    bits = [0] * TAPS
+    bits[7] = 1
+    assert trim.crossed_levels(bits)[7] == (0, 1)
+    with pytest.raises(ValueError):
+        trim.crossed_levels([0] * 15)
+    with pytest.raises(ValueError):
+        trim.crossed_levels([2] + [0] * 15)
+
+
+@pytest.mark.parametrize("garbled", ["short", "nan", "empty", "dead"])
+def test_garbled_reads_fail(garbled):
+    reads = side_reads(np.array(WEIGHTS) * UNIT)
+    if garbled == "short":
+        reads = reads[:-1]
+    elif garbled == "nan":
+        reads[3, 0] = np.nan
+    elif garbled == "empty":
+        reads = np.zeros((0, 2))
+    elif garbled == "dead":
+        reads = np.zeros_like(reads)
+    with pytest.raises(ValueError):
+        taps.taps_from_reads(reads)
+
+
+# SWEEP READS
+
+def sweep_table(values, select=None):
+    select = np.arange(len(values), dtype=float) if select is None else select
+    values = np.asarray(values, dtype=float)
+    return {"v(select)": select, "i(vvldp)": -values[:, 0], "i(vvldn)": -values[:, 1]}
+
+
+def test_state_reads_take_whole_numbered_points():
+    values = np.array([[1e-3, 2e-3], [3e-3, 4e-3], [5e-3, 6e-3]])
+    assert trim.state_reads(sweep_table(values), 3) == pytest.approx(values)
+    with pytest.raises(ValueError):
+        trim.state_reads(sweep_table(values, np.array([0.0, 0.5, 1.0])), 3)
+    with pytest.raises(ValueError):
+        trim.state_reads(sweep_table(values), 4)
+
+
+def test_sweep_deck_needs_two_states_and_a_condition():
+    states = trim.full_scale_states([16])
+    deck = trim.sweep_deck("h.spice", "n.spice", states, [(1.8, 27), (1.62, -40)], "run")
+    assert deck.count("dc vselect 0 1 1") == 2
+    assert "alter vvdda = 1.62" in deck and "option temp=-40" in deck
+    with pytest.raises(ValueError):
+        trim.sweep_deck("h.spice", "n.spice", states[:1], [(1.8, 27)], "run")
+    with pytest.raises(ValueError):
+        trim.sweep_deck("h.spice", "n.spice", states, [], "run")
+
+
+def test_full_scale_from_both_patterns():
+    states = trim.full_scale_states([15, 16])
+    reads = []
+    for code, levels in states:
+        current = (56 + code) / 72 * 2e-3
+        reads.append((current, 0.0) if levels[0][0] == 1 else (0.0, current * 1.001))
+    by_code = trim.full_scale_from_reads(states, reads)
+    assert by_code[16] == pytest.approx(2e-3 * 1.0005)
+    assert by_code[15] == pytest.approx(71 / 72 * 2e-3 * 1.0005)
+    with pytest.raises(ValueError):
+        trim.full_scale_from_reads(states[:3], reads[:3])
+
+
+def test_reset_full_scale_adds_both_loads():
+    reads = np.array([[(56 + code) / 144 * 2e-3] * 2 for code in range(32)])
+    by_code = trim.reset_full_scale(reads)
+    assert by_code[16] == pytest.approx(2e-3)
+    assert by_code[0] == pytest.approx(56 / 72 * 2e-3)
+    reads[5, 1] = 0.0
+    with pytest.raises(ValueError):
+        trim.reset_full_scale(reads)
+    with pytest.raises(ValueError):
+        trim.reset_full_scale(reads[:31])
+
+
+# JUDGED FIGURES
+
+def test_judged_figures_per_temperature_and_worst_in_both_orders():
+    cold = {16: 2.010e-3, 15: 1.982e-3}
+    hot = {16: 2.030e-3, 15: 2.002e-3}
+    figures, worst = trim.judged_figures(15, {"n40": cold, "125": hot})
+    assert figures["n40"]["untrimmed_error_pct"] == pytest.approx(0.5)
+    assert figures["n40"]["trimmed_error_pct"] == pytest.approx(0.9)
+    assert figures["125"]["trimmed_error_pct"] == pytest.approx(0.1)
+    assert worst == pytest.approx({"untrimmed_error_pct": 1.5, "trimmed_error_pct": 0.9})
+    _, swapped = trim.judged_figures(15, {"125": hot, "n40": cold})
+    assert swapped == pytest.approx(worst)
+
+
+def test_judged_figures_need_both_codes():
+    with pytest.raises(ValueError):
+        trim.judged_figures(15, {"27": {16: 2e-3}})
+    with pytest.raises(ValueError):
+        trim.judged_figures(16, {})
