@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crosstap import bench, spice, trim  # noqa: E402
 from crosstap.coefficients import taps_rejection_db  # noqa: E402
-from crosstap.measure import best_trim_code, impulse_error_pct, impulse_taps  # noqa: E402
+from crosstap.measure import impulse_error_pct, impulse_taps  # noqa: E402
 
 header = bench.environment("SIGNOFF_HEADER")
 netlist = bench.environment("SIGNOFF_NETLIST")
@@ -45,11 +45,15 @@ def deck(select, control):
 
 # TRIM AT 1.8 V AND 27 C
 # The pin sources start low, so the dc sweep sees the macro in reset with clk low.
-spice.run(deck(0, [*SEARCH, f"dc vselect 0 {trim.CODES - 1} 1", f"wrdata trim_search.dat v(select) {probes}"]),
-          run_dir, "trim_search")
-table = bench.read_wrdata(run_dir / "trim_search.dat", ["v(select)", "i(vvldp)", "i(vvldn)"])
-searched = trim.reset_full_scale(trim.state_reads(table, trim.CODES))
-code = best_trim_code(searched)
+def read(codes):
+    name = f"trim_search_{len(codes)}"
+    spice.run(deck(codes[0], [*SEARCH, f"dc vselect {codes[0]} {codes[-1]} 1",
+                              f"wrdata {name}.dat v(select) {probes}"]), run_dir, name)
+    table = bench.read_wrdata(run_dir / f"{name}.dat", ["v(select)", "i(vvldp)", "i(vvldn)"])
+    return trim.reset_full_scale(codes, trim.state_reads(table, codes))
+
+
+code, searched = trim.windowed_search(read)
 
 # SINGLE 1 AT THE CORNER
 # The op at the search condition repeats the search's read of the chosen code, which shows

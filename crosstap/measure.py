@@ -173,11 +173,25 @@ def full_scale_error_pct(full_scale, target=FULL_SCALE_A):
     return abs(full_scale - target) / target * 100.0
 
 
+class TrimWindowError(ValueError):
+    """The best code of a searched window lies on an edge that is not the end of the code range."""
+
+
 def best_trim_code(full_scale_by_code, target=FULL_SCALE_A, codes=32):
-    """The code whose full scale lies nearest the target; the lower code wins a tie."""
-    if sorted(full_scale_by_code) != list(range(codes)):
-        raise ValueError(f"the search needs a full-scale figure for each of the {codes} codes")
-    values = np.array([full_scale_by_code[code] for code in range(codes)], dtype=float)
+    """The code whose full scale lies nearest the target; the lower code wins a tie.
+
+    The figures may cover a window of consecutive codes. A best code on an edge of the window
+    that is not the end of the code range may have a better neighbour outside it, so it is
+    refused with TrimWindowError.
+    """
+    searched = sorted(full_scale_by_code)
+    if not searched or searched != list(range(searched[0], searched[-1] + 1)) or searched[0] < 0 \
+            or searched[-1] >= codes or len(searched) < 2:
+        raise ValueError(f"the search needs full-scale figures for two or more consecutive codes of {codes}")
+    values = np.array([full_scale_by_code[code] for code in searched], dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError("a full-scale figure is not finite")
-    return int(np.argmin(np.abs(values - target)))
+    best = searched[int(np.argmin(np.abs(values - target)))]
+    if (best == searched[0] and best > 0) or (best == searched[-1] and best < codes - 1):
+        raise TrimWindowError(f"the best code {best} lies on the edge of the searched codes {searched[0]} to {searched[-1]}")
+    return best

@@ -4,12 +4,16 @@ import numpy as np
 
 from crosstap import bench, spice
 from crosstap.coefficients import TAPS
-from crosstap.measure import best_trim_code, full_scale_error_pct, full_scale_from_patterns
+from crosstap.measure import TrimWindowError, best_trim_code, full_scale_error_pct, full_scale_from_patterns
 
 CODES = 32
 NOMINAL_CODE = 16
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27
+
+# About 5.6% of full scale either side of the nominal code, against the 2.5% that mismatch moved
+# it in the samples. A best code on the window's edge widens the search to every code.
+SEARCH_WINDOW = tuple(range(12, 21))
 
 
 def pattern_levels(positive):
@@ -102,19 +106,20 @@ def sweep_deck(header, netlist, states, conditions, data_prefix):
     return "\n".join(lines) + "\n"
 
 
-def state_reads(table, count):
-    """Currents (outp side, outn side) at each whole-number point of a sweep table.
+def state_reads(table, selectors):
+    """Currents (outp side, outn side) at each of the given whole-number points of a sweep table.
 
     The current of each side is the one that its load supply delivers, the negative of
     ngspice's branch current.
     """
     select = np.asarray(table["v(select)"], dtype=float)
-    reads = np.empty((count, 2))
-    for state in range(count):
+    selectors = list(selectors)
+    reads = np.empty((len(selectors), 2))
+    for index, state in enumerate(selectors):
         rows = np.flatnonzero(np.abs(select - state) < 1e-6)
         if rows.size != 1:
             raise ValueError(f"the sweep has no single point for state {state}")
-        reads[state] = (-table["i(vvldp)"][rows[0]], -table["i(vvldn)"][rows[0]])
+        reads[index] = (-table["i(vvldp)"][rows[0]], -table["i(vvldn)"][rows[0]])
     if not np.all(np.isfinite(reads)):
         raise ValueError("a sweep read is not finite")
     return reads
@@ -126,7 +131,7 @@ def run_sweep(header, netlist, run_dir, name, states, conditions):
     results = []
     for index in range(len(conditions)):
         table = bench.read_wrdata(run_dir / f"{name}_{index}.dat", ["v(select)", "i(vvldp)", "i(vvldn)"])
-        results.append(state_reads(table, len(states)))
+        results.append(state_reads(table, range(len(states))))
     return results
 
 
@@ -155,16 +160,29 @@ def full_scale_at(header, netlist, run_dir, name, conditions, codes):
     return [full_scale_from_reads(states, reads) for reads in run_sweep(header, netlist, run_dir, name, states, conditions)]
 
 
+def windowed_search(read):
+    """The best code and the figures searched, from read(codes) -> {code: amps} over the window first."""
+    searched = read(SEARCH_WINDOW)
+    try:
+        return best_trim_code(searched), searched
+    except TrimWindowError:
+        searched = read(tuple(range(CODES)))
+        return best_trim_code(searched), searched
+
+
 def search(header, netlist, run_dir):
-    """The code nearest 2 mA at the corner's process, 1.8 V and 27 C, with the figure of every code.
+    """The code nearest 2 mA at the corner's process, 1.8 V and 27 C, with the figures searched.
 
     The search reads the positive full-scale pattern alone, whose differential current lies
-    within a few 0.01% of the two-pattern full scale, so that it takes 32 states, not 64.
+    within a few 0.01% of the two-pattern full scale, so that it takes one state a code.
     """
-    states = [(code, pattern_levels(True)) for code in range(CODES)]
-    reads = run_sweep(header, netlist, run_dir, "trim_search", states, [(SEARCH_VDD, SEARCH_TEMP)])[0]
-    searched = {code: float(outp - outn) for code, (outp, outn) in enumerate(reads)}
-    return best_trim_code(searched), searched
+    def read(codes):
+        states = [(code, pattern_levels(True)) for code in codes]
+        reads = run_sweep(header, netlist, run_dir, f"trim_search_{len(states)}", states,
+                          [(SEARCH_VDD, SEARCH_TEMP)])[0]
+        return {code: float(outp - outn) for code, (outp, outn) in zip(codes, reads)}
+
+    return windowed_search(read)
 
 
 # JUDGED FIGURES
@@ -201,11 +219,12 @@ def code_sources():
     return [_source(f"trim{bit}", f"trim{bit}_src", [(code >> bit) & 1 for code in range(CODES)]) for bit in range(5)]
 
 
-def reset_full_scale(reads):
-    """Full scale at each code from the side currents of a sweep over every code in reset."""
+def reset_full_scale(codes, reads):
+    """Full scale at each code from the side currents of a sweep over those codes in reset."""
+    codes = list(codes)
     reads = np.asarray(reads, dtype=float)
-    if reads.shape != (CODES, 2) or not np.all(np.isfinite(reads)):
-        raise ValueError(f"{CODES} finite pairs of side currents are needed")
+    if reads.shape != (len(codes), 2) or not np.all(np.isfinite(reads)):
+        raise ValueError(f"{len(codes)} finite pairs of side currents are needed")
     if np.any(reads <= 0.0):
         raise ValueError("each load must carry current in reset")
-    return {code: float(outp + outn) for code, (outp, outn) in enumerate(reads)}
+    return {code: float(outp + outn) for code, (outp, outn) in zip(codes, reads)}

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the specification and
-the plan. A second set of cases came later from a reading of the plan. Each case below was
-checked against the design, and the fix stands in the plan or in the project. Where the part
-that covers a case is not built yet, the table says so, and the part stands in
-``signoff/pending``.
+the plan. A second set of cases came later from a reading of the plan, and a third (F1 to F11)
+from a review of the first cut, which read its netlists, benches and waveforms and ran it
+again. Each case below was checked against the design, and the fix stands in the plan or in
+the project. Where the part that covers a case is not built yet, the table says so, and the
+part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +70,8 @@ that covers a case is not built yet, the table says so, and the part stands in
        moves the tracking error by only about 3% of full scale.
      - serious
      - The fault uncrosses tap 7, which holds 8 units.
-     - ``tests/faults/tap7_uncrossed.patch``, which must fail function_tt.
+     - ``tests/faults/tap7_uncrossed.patch``, now on the top netlist, which must fail the
+       impulse row (F5).
    * - R7
      - A planted reset fault that sets a stage to 1 leaves a known value, so the reset test
        passes.
@@ -86,7 +88,7 @@ that covers a case is not built yet, the table says so, and the part stands in
      - An odd-weight tap cannot have its own centroid at the centre of an even grid.
      - minor
      - Superseded by case 1 below.
-     - Not built yet: the array layout stands in ``signoff/pending``.
+     - ``tests/test_placement.py`` (see case 1 and F3).
    * - R10
      - The rejection row and its planted fault each need 40 model samples, so the model
        decides CI time.
@@ -100,7 +102,8 @@ that covers a case is not built yet, the table says so, and the part stands in
      - serious
      - The 32 even-tap cells together, and the 32 odd-tap cells together, each have their
        centroid at the centre of the array. The placement script must check both sums.
-     - Not built yet: the rule stands with the array layout in ``signoff/pending``.
+     - ``tests/test_placement.py``, which checks both centroids of
+       ``layout/crosstap_unit_array_placement.txt``.
    * - Case 2
      - din is sampled by clks, which trails the clk pin by the clock driver's delay, so a
        source that changes din shortly after the rising edge of clk at the pin can be taken
@@ -109,3 +112,88 @@ that covers a case is not built yet, the table says so, and the part stands in
      - din changes on the falling edge of clk, as every bench drives it, and the datasheet
        gives setup and hold at the clk pin over the corners.
      - ``pins`` bench (din_setup_ns, din_hold_ns) with goals in ``signoff/crosstap.toml``.
+   * - F1
+     - A clean-clone CI run took 35 minutes against the 30-minute aim. The convert bench bound
+       the spec check, and the tap 7 fault re-ran it for 16 more minutes. Mismatch samples,
+       model samples and fault re-runs still to come add about 150 core-minutes.
+     - serious
+     - The whole CI stays within about 160 core-minutes. The convert record is 24 preamble
+       and 40 modulator bits, the tap 7 fault is aimed at the impulse row, the trim search
+       reads nine codes about the nominal one before it widens, DC states are read by one
+       sweep, and each bench's CPU time stands in its note.
+     - ``.ci/run``, which prints its wall and CPU time.
+   * - F2
+     - Without mismatch the trim search picks code 16 at every corner, so no CI run moves the
+       code and a broken search or trim bit would pass.
+     - serious
+     - Full-scale rows with 10 mismatch samples at every corner and temperature.
+     - The own rows fullscale_untrimmed_samples and fullscale_trimmed_samples (10 samples at
+       every corner, worst of -40, 27 and 125 C); ``doc/notes/fullscale-samples.md``.
+   * - F3
+     - Mirroring taps k and 15 - k about the array centre adds their gradient errors at DC,
+       because their signs are opposite. A 3% gradient leaves about 0.5 unit there.
+     - serious
+     - The even-tap and odd-tap centroids coincide at the array centre, and taps k and 15 - k
+       keep their centroids close.
+     - ``tests/test_placement.py``, which checks both centroids of the placement table and
+       prints the ideal rejection under 3% gradients in x and y.
+   * - F4
+     - Each load was one res_high_po_5p73 of about half a square, so its contact heads carried
+       59 of its 250 ohm and the body 0.42 mA per um of width at code 31.
+     - minor
+     - Each load is split into parallel segments several squares long, with the current per
+       um of width beside the devices.
+     - ``doc/notes/load-design.md`` (six segments of 4.2 squares a side); settling and
+       fullscale rows.
+   * - F5
+     - Once the array is drawn, a schematic patch on it no longer changes what is simulated,
+       so the tap 7 fault would go uncaught.
+     - serious
+     - The odd taps' sign is made in the top level, by crossing dp and dn at the array's
+       inputs, so every cell is alike and the tap 7 fault is a patch on the top netlist.
+     - ``tests/faults/tap7_uncrossed.patch``, which must fail the impulse row.
+   * - F6
+     - No failure. Static mismatch alone gives 39.25 to 39.86 dB at slow against 39.64 dB
+       ideal, which leaves about 1.4 dB for skew, edges, output conductance and gradients.
+     - note
+     - Static tap currents and tap timing under mismatch get their own rows.
+     - The own rows rejection_static and cell_sigma (taps bench, 40 samples at slow) and
+       tap_skew; the rejection row waits for the model.
+   * - F7
+     - The cell's resistance at the cascode drain reads 0.5 to 1 Mohm at ss, 1.62 V and
+       125 C, outside the signoff corners, and the clk pin carries about 72 um of gate.
+     - minor
+     - The model takes its output conductance from a run at each corner, and the datasheet
+       gives the worst case and the pin capacitances.
+     - Not built yet: the model and the datasheet stand in ``signoff/pending``.
+   * - F8
+     - With latch 13 fed from q14, impulse reads 1.56%, convert 1.81%, and the macro's
+       rejection falls to 33.9 dB, so every row that sees the whole macro passes.
+     - serious
+     - The impulse bench also prints the rejection of the FIR that its measured taps make,
+       held by an own row at 38 dB or more at every corner.
+     - The impulse_rejection row, and the run with the slip recorded in
+       ``doc/notes/impulse-wiring-slip.md``.
+   * - F9
+     - The settling measurement returned 0.0 ns for a flat trace and 0.89 ns for a step of 6
+       units, so a dead or shrunken output passed.
+     - serious
+     - A step between the held levels more than 20% away from the full-scale step is an
+       error.
+     - ``crosstap.measure.settle_time_ns`` and its tests (a flat trace, a small step and a
+       doubled step fail).
+   * - F10
+     - The latch_block bench loads every tap with 8 real switch pairs, while most taps carry
+       gate-only pads, which hold more charge at the crossing.
+     - minor
+     - Tap timing is taken with the array itself as the load, pads included.
+     - The tap_skew row on the tap_timing bench (30 samples at slow). Full-width pads read up
+       to 10.6 ps there, so the pads are half a switch wide
+       (``doc/notes/unit_array-pad-charge.md``).
+   * - F11
+     - The kit's dfrtp_1 netlist carries no junction areas, so clock-to-q, hold margins, din
+       setup and hold and power come out slightly optimistic.
+     - minor
+     - The simulated clock-to-q is compared with the kit's Liberty at ss_n40C_1v60 and
+       ff_n40C_1v95.
+     - ``doc/notes/shift_register-clock-to-q.md``.

@@ -223,6 +223,18 @@ def test_trim_picks_the_nearer_of_unequal_neighbours_in_both_orders():
     assert measure.best_trim_code(values) == 11
 
 
+def test_trim_window_refuses_a_best_code_on_its_edge():
+    values = linear_trim(1.0)
+    assert measure.best_trim_code({code: values[code] for code in range(12, 21)}) == 16
+    with pytest.raises(measure.TrimWindowError):
+        measure.best_trim_code({code: values[code] for code in range(17, 26)})
+    with pytest.raises(measure.TrimWindowError):
+        measure.best_trim_code({code: values[code] for code in range(5, 17)})
+    # the end of the code range is no edge
+    low = linear_trim(1.5)
+    assert measure.best_trim_code({code: low[code] for code in range(0, 9)}) == 0
+
+
 def test_trim_needs_every_code():
     values = linear_trim(1.0)
     del values[5]

@@ -99,11 +99,13 @@ def sweep_table(values, select=None):
 
 def test_state_reads_take_whole_numbered_points():
     values = np.array([[1e-3, 2e-3], [3e-3, 4e-3], [5e-3, 6e-3]])
-    assert trim.state_reads(sweep_table(values), 3) == pytest.approx(values)
+    assert trim.state_reads(sweep_table(values), range(3)) == pytest.approx(values)
+    # a sweep over codes 12 to 14 is read at those selector values
+    assert trim.state_reads(sweep_table(values, np.array([12.0, 13.0, 14.0])), [12, 13, 14]) == pytest.approx(values)
     with pytest.raises(ValueError):
-        trim.state_reads(sweep_table(values, np.array([0.0, 0.5, 1.0])), 3)
+        trim.state_reads(sweep_table(values, np.array([0.0, 0.5, 1.0])), range(3))
     with pytest.raises(ValueError):
-        trim.state_reads(sweep_table(values), 4)
+        trim.state_reads(sweep_table(values), range(4))
 
 
 def test_sweep_deck_needs_two_states_and_a_condition():
@@ -132,14 +134,16 @@ def test_full_scale_from_both_patterns():
 
 def test_reset_full_scale_adds_both_loads():
     reads = np.array([[(56 + code) / 144 * 2e-3] * 2 for code in range(32)])
-    by_code = trim.reset_full_scale(reads)
+    by_code = trim.reset_full_scale(range(32), reads)
     assert by_code[16] == pytest.approx(2e-3)
     assert by_code[0] == pytest.approx(56 / 72 * 2e-3)
+    window = trim.reset_full_scale(trim.SEARCH_WINDOW, reads[12:21])
+    assert sorted(window) == list(range(12, 21)) and window[16] == pytest.approx(2e-3)
     reads[5, 1] = 0.0
     with pytest.raises(ValueError):
-        trim.reset_full_scale(reads)
+        trim.reset_full_scale(range(32), reads)
     with pytest.raises(ValueError):
-        trim.reset_full_scale(reads[:31])
+        trim.reset_full_scale(range(32), reads[:31])
 
 
 # JUDGED FIGURES
@@ -161,3 +165,27 @@ def test_judged_figures_need_both_codes():
         trim.judged_figures(15, {"27": {16: 2e-3}})
     with pytest.raises(ValueError):
         trim.judged_figures(16, {})
+
+
+def test_windowed_search_widens_only_from_an_edge():
+    calls = []
+
+    def reader(gain):
+        def read(codes):
+            calls.append(tuple(codes))
+            return {code: 2e-3 * (56 + code) / 72 * gain for code in codes}
+        return read
+
+    assert trim.windowed_search(reader(1.0))[0] == 16
+    assert calls == [trim.SEARCH_WINDOW]
+
+    # 10% low needs code 24, outside the window, so every code is read
+    calls.clear()
+    code, searched = trim.windowed_search(reader(0.9))
+    assert code == 24 and len(searched) == 32
+    assert calls == [trim.SEARCH_WINDOW, tuple(range(32))]
+
+    # 10% high needs code 9, on the other side
+    calls.clear()
+    assert trim.windowed_search(reader(1.1))[0] == 9
+    assert len(calls) == 2

@@ -19,6 +19,7 @@ The crossed configuration gives the unit array its layout, as signoff/crosstap.t
 |---|---|---|---|
 | 1, array as schematic | `make crossed-corners` with the configuration as it then stood (settle in place of array_settle, no layout) | 2026-12-20 | latch_block 114 to 160 s, bias_block 3 to 7 s, array_block 55 to 105 s, settle 210 to 350 s a corner, 56 minutes in all with the failed fullscale runs |
 | 2, array extracted | `signoff sim benches/crossed/crossed.toml array_settle array_block fullscale --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high -j 2 --out build/crossed2` | 2026-12-20 | array_settle 263 to 452 s, array_block 119 to 183 s, fullscale 49 to 86 s a corner, 53 minutes in all |
+| 3, array redrawn with 89 fF of output wiring | `signoff sim benches/crossed/crossed.toml array_settle --corner ss_hot_low` and `--corner ff_passives_high,ss_cold_high -j 2 --out build/crossed3`, with the settle reading that takes its expected step from each side's load | 2026-12-20 | array_settle about 5 minutes a corner |
 
 In run 1 every fullscale run stopped with a Python error, because the trim search module was being changed in the working tree at the time. Run 2 repeated fullscale once the module and the testbench agreed. Run 2 read the GDS that `make layout` had written at 09:04 that day (md5 e4f95a35), without rebuilding it. `make crossed-corners` now builds the layout, then runs latch_block, bias_block, array_block, array_settle and fullscale at the six corners, about 70 minutes of one core, or 35 minutes on two.
 
@@ -87,6 +88,7 @@ The resistor corner of the plan (-15% to +14%) is taken at one temperature. The 
 
 | Row | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
+| settling, 1 pF per side, array redrawn (array_settle, run 3) (ns) | 2.5 | 2.148 | 2.430 | | | | 2.370 |
 | settling, 1 pF per side, array extracted (array_settle, run 2) (ns) | 2.5 | 2.199 | 2.486 | 1.476 | 1.309 | 1.422 | not measured (2.427) |
 | settling, array as schematic (settle, run 1) (ns) | 2.5 | 1.944 | 2.229 | 1.300 | 1.144 | 1.262 | not measured (2.163) |
 | fullscale_untrimmed, code 16 (%) | 20 | 0.222 | 0.364 | 0.228 | 0.146 | 0.428 | 0.259 |
@@ -95,15 +97,15 @@ The resistor corner of the plan (-15% to +14%) is taken at one temperature. The 
 | Lowest switch common node in the settle run, extracted (V) | 0.45 | 0.864 | 0.628 | 0.689 | 0.966 | 0.548 | 0.683 |
 | Bias kick one period after a full-scale step, extracted (LSB) | 0.1 | 0.038 | 0.023 | 0.009 | 0.017 | 0.020 | |
 
-The specification sets the settling row at slow and cold, where array_settle reads 2.283 ns at the signoff slow corner on the same GDS (`signoff sim signoff/unit_array.toml array_settle --corner slow --out build/corners_array_settle`, 2026-12-20, 5.4 minutes of one core). The crossings show the margin elsewhere and bind nothing. The slowest is ss_hot_low at 2.486 ns, 14 ps inside the limit, because the hot load reads 299 ohm instead of 276 ohm, and the array's junctions and the extracted wiring both add capacitance. ff_passives_high, with the same load and faster devices, reads 2.427 ns. fullscale is a DC reading, and the extraction holds capacitance only, so its figures match, within 0.001 points, those of two earlier fullscale runs of the same day with the array as schematic (`--out build/crossed_fullscale` and `build/crossed_fullscale2`).
+The specification sets the settling row at slow and cold, where array_settle reads 2.283 ns at the signoff slow corner on the same GDS (`signoff sim signoff/unit_array.toml array_settle --corner slow --out build/corners_array_settle`, 2026-12-20, 5.4 minutes of one core). The crossings show the margin elsewhere and bind nothing. The slowest is ss_hot_low, at 2.486 ns in run 2 and 2.430 ns on the redrawn array of run 3, because the hot load reads 299 ohm instead of 276 ohm, and the array's junctions and the extracted wiring both add capacitance. ff_passives_high, with the same load and faster devices, reads 2.370 ns in run 3. fullscale is a DC reading, and the extraction holds capacitance only, so its figures match, within 0.001 points, those of two earlier fullscale runs of the same day with the array as schematic (`--out build/crossed_fullscale` and `build/crossed_fullscale2`).
 
-At ff_passives_high the settle reading stopped with an error in both runs. The load reads 301.6 ohm there, so a full-scale step is 0.601 V, and the reading accepts a step only within 20% of the 0.5 V that 250 ohm gives. A reading of the same record with the expected step set to 0.6 V, and the same 3.9 mV band, gives the figures in brackets (a separate script, not kept). The failure is the reading's, not the circuit's, and it stays listed as not measured.
+At ff_passives_high the settle reading stopped with an error in runs 1 and 2. The load reads 301.6 ohm there, so a full-scale step is 0.601 V, and the reading then accepted a step only within 20% of the 0.5 V that 250 ohm gives. A reading of the same record with the expected step set to 0.6 V, and the same 3.9 mV band, gives the figures in brackets (a separate script, not kept). The failure was the reading's, not the circuit's. The reading now takes the expected step from each side's own load, read where it carries full scale, and run 3 measures the corner.
 
 ## Failures
 
-- settling at ff_passives_high: not measured in either run, because the settle reading's step check rejects the 0.601 V step of a 301.6 ohm load. The circuit settles in 2.427 ns (extracted array) by the reading above.
+- settling at ff_passives_high: not measured in runs 1 and 2, because the settle reading's step check then rejected the 0.601 V step of a 301.6 ohm load. The reading was mended, and run 3 reads 2.370 ns on the redrawn array.
 - fullscale in run 1: every corner stopped with a Python error while the trim search was being changed. The figures above come from run 2.
-- The extracted array's capacitance on each output, 208 to 228 fF of its own, misses the array's 150 fF budget at every crossing, as it does at the signoff corners. No row fails on it, and settling at ss_hot_low keeps 14 ps.
+- The extracted array's capacitance on each output, 208 to 228 fF of its own in run 2, missed the array's 150 fF budget at every crossing, as it did at the signoff corners. The redrawn array carries 89 to 90 fF of output wiring instead of 123 to 125 fF, still above the budget with the devices, and its array_block figures were not run again. No row fails on it, and settling at ss_hot_low keeps 70 ps in run 3.
 
 No block missed a row, so no block was changed for these corners.
 
