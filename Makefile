@@ -2,7 +2,7 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export TMPDIR ?= /tmp
 
-.PHONY: all spice stimuli generated coefficients level-sweep crossed-corners layout test signoff check convert-plot clean
+.PHONY: all spice stimuli generated coefficients level-sweep crossed-corners placement layout test signoff check convert-plot clean
 
 all: generated convert-plot
 
@@ -42,6 +42,9 @@ crossed-corners: layout
 	  --corner $(CROSSED_CORNERS) -j 2 --out build/crossed
 
 # LAYOUT
+placement:
+	$(PYTHON) layout/placement.py --write
+
 # Magic stays at its prompt after a script error, so it reads /dev/null and the GDS must appear.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY_GDS = build/gds/crosstap_unit_array.gds

@@ -7,10 +7,11 @@ itself: a 16-tap shift register drives one retiming latch per tap, and each latc
 cascoded nfet_01v8 unit cells into two on-chip 250 ohm loads.
 
 The tap weights are a 16-tap low-pass prototype quantized to 64 units (0, 0, 1, 3, 5, 7, 8, 8, 8,
-8, 7, 5, 3, 1, 0, 0), and every odd tap has its output pair crossed. The crossing gives tap k the
-sign (-1)^k, which moves the passband to half the clock, and because the even and the odd taps
-each hold 32 units the response has an exact zero at DC that no common current error can move.
-Every tap uses the same register stage, the same latch and the same unit cell.
+8, 7, 5, 3, 1, 0, 0), and every odd tap enters the array with its switch-gate pair crossed. The
+crossing gives tap k the sign (-1)^k, which moves the passband to half the clock, and because the
+even and the odd taps each hold 32 units the response has an exact zero at DC that no common
+current error can move. Every tap uses the same register stage, the same latch and the same unit
+cell, and every cell of the array is wired alike.
 
 ```
  din, rst_n ----------------> shift register --q[15:0]--> 16 tap latches --dp/dn[15:0]--> unit array --> outp, outn
@@ -75,21 +76,43 @@ the rising edge of clk and prints the setup and hold at the pin (din_setup_ns, d
 source must change din on the falling edge of clk, as every bench here does. Both figures are
 held within 2 ns at every corner by the project's own rows din_setup and din_hold.
 
+The register is simulated from the kit's SPICE netlist of sky130_fd_sc_hd__dfrtp_1, which has no
+junction areas or internal wiring. Its clock-to-q reads 527 and 470 ps (rising and falling) at
+ss, 1.60 V and -40 C, against 826 and 862 ps in the kit's Liberty at ss_n40C_1v60, and 225 and
+190 ps against 260 and 269 ps at ff_n40C_1v95 (register_block bench, 2026-12-20,
+`doc/notes/shift_register-clock-to-q.md`). A slower register only widens the latch hold margin.
+With the Liberty's own setup and hold, din must be stable from about 0.03 to 0.32 ns after the
+rising edge at the pin at ss, against -0.28 and 0.32 ns from the pins bench, both far inside the
+2 ns rows.
+
 ## Departures from the architecture
 
 - The latches take one clock, clkl_b, a single inverter from the clk pin, and each latch stores
   its bit on two small internal nodes that drive the switch-gate lines through static
   inverters. The first latch drove the lines directly and leaked 2 LSB of clock feedthrough
   onto the outputs at every rising edge (`doc/notes/tap_latch-feedthrough.md`). clkl is gone.
+- The odd taps' sign is made in the top level, which crosses dp and dn of every odd tap at the
+  array's inputs, as the architecture allows. Every cell is then wired alike, and the planted
+  fault that leaves tap 7 uncrossed is a patch on the top netlist, which still acts once the
+  array is extracted.
 - The ideal rejection of the tap weights on the fixed stimulus is 39.64 dB, not 39.8 dB, with
   the tones started in sine phase (`doc/coefficients.md`).
-- A convert run takes 10 to 13 minutes of one core, not 3 (`doc/notes/convert-cpu-time.md`).
+- A convert run of 64 periods takes about 10 minutes of one core, not 3
+  (`doc/notes/convert-cpu-time.md`), and the mismatch benches take more than the CPU guide gives
+  them (the bench notes in `doc/notes/` give each one's CPU time).
 - The largest trim step meets 1.4% only without mismatch. With mismatch it reads 1.42 to 1.78%
   in 30 samples at slow (`doc/notes/bias-design.md`). Half a step plus drift stays inside the
   2% row after trim.
-- The array's devices put about 109 fF on each output at slow, and the estimated wiring adds
-  50 fF, so each output carries about 160 fF against a 150 fF budget. Settling still meets its
-  row.
+- The drawn array puts 88.6 fF of wiring on outp and 90.4 fF on outn, and its devices about
+  109 fF at slow, so each output carries about 200 fF against the 150 fF budget
+  (`doc/notes/unit_array-layout-wiring.md`). Each tap line carries about 63 fF of wiring, against
+  25 fF estimated before the drawing. Settling still meets its row.
+- The gate-only pads are half a switch wide. Full-width pads, with source and drain on vss,
+  made taps 2 and 13 cross up to 10.6 ps late at slow (`doc/notes/unit_array-pad-charge.md`).
+- The trim search of the impulse bench runs in the macro's own deck, held in reset, because
+  ngspice draws mismatch in netlist order and a separate deck would trim another sample
+  (`doc/notes/trim-sample-draws.md`). Every search reads nine codes about code 16 first and
+  reads all 32 only when the best code lies on the edge of those nine.
 
 ## Using it
 
@@ -99,13 +122,17 @@ Two commands cover the normal work, run from the top of the repository:
   then runs the convert bench at tt and plots the differential output against the ideal FIR in
   `build/convert_tt.png`.
 - `make check` is what CI runs. It rebuilds every generated source and checks it against the
-  committed copy, runs the pytest suite, then runs `signoff run` whole on each configuration in
-  `signoff/`.
+  committed copy, runs the pytest suite, draws the unit array, then runs `signoff run` whole on
+  each configuration in `signoff/`.
 
-Other targets: `make coefficients` searches the tap weights and prints their ideal rejection,
+Other targets: `make layout` draws the unit array into `build/gds/crosstap_unit_array.gds`,
+`make crossed-corners` runs the block benches, settling and full scale at the crossings of the
+specification's ranges (outside CI, about 70 minutes of one core, `doc/crossed_corners.md`),
+`make coefficients` searches the tap weights and prints their ideal rejection,
 `make level-sweep` records the ideal rejection over input levels in `doc/level_sweep.txt`, and
 `make test` runs pytest alone. One bench at one corner runs with
-`signoff sim signoff/crosstap.toml BENCH --corner tt`.
+`signoff sim signoff/crosstap.toml BENCH --corner tt`. `make placement` searches the array
+placement again and rewrites its table.
 
 ## Tools
 
@@ -114,18 +141,20 @@ every bench at the corners and holds each figure to the specification. Its last 
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending` with its reason.
 
-Besides it: ngspice, Yosys (with read_slang) and the SKY130 PDK under `$PDK_ROOT` with
+Besides it: ngspice, Magic, Yosys (with read_slang) and the SKY130 PDK under `$PDK_ROOT` with
 sky130_fd_pr and sky130_fd_sc_hd, GNU make, and Python 3 with numpy, scipy, matplotlib and
-pytest, which `.ci/run` installs from PyPI.
+pytest, which `.ci/run` installs from PyPI. signoff itself runs KLayout and Netgen for the
+array's DRC and LVS.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block, and the top `crosstap_fir_dac`, which benches include. `crosstap_shift_register.spice` is generated from the gate netlist. |
+| `layout/` | The unit array's Magic script, its placement table and the placement search that writes it, and the layout plot |
 | `rtl/` | The shift register in SystemVerilog and its Yosys script |
-| `benches/` | The macro benches (convert, impulse, fullscale, settle, pins), their scripts and generated stimuli, and the block benches in `benches/blocks/` |
-| `crosstap/` | Python: modulator, coefficient search, spectrum, measurements, trim search, netlist and stimulus writers |
-| `signoff/` | `crosstap.toml`, the locked `crosstap.limits.toml`, and `pending` |
+| `benches/` | The macro benches (convert, impulse, fullscale, settle, pins), the mismatch benches (taps, fullscale_samples, tap_timing), their scripts and generated stimuli, the block benches in `benches/blocks/` and the crossed corners in `benches/crossed/` |
+| `crosstap/` | Python: modulator, coefficient search, spectrum, measurements, trim search, tap and timing reads, netlist and stimulus writers |
+| `signoff/` | `crosstap.toml` and `unit_array.toml`, the locked `crosstap.limits.toml` and `unit_array.limits.toml`, and `pending` |
 | `tests/` | pytest tests with known answers, and the planted faults in `tests/faults/` |
-| `doc/` | Design review, coefficient note, block notes and design failures in `doc/notes/` |
+| `doc/` | Design review, coefficient note, crossed corners, block notes and design failures in `doc/notes/` |

@@ -16,6 +16,8 @@ Extracted unit array (Magic, parasitics "c", 2026-12-20), bias and loads schemat
 
 At slow the untrimmed error ranged from 0.34 to 2.20% at -40 C, 0.33 to 1.83% at 27 C and 0.28 to 1.45% at 125 C, and the trimmed error from 0.18 to 0.88%, 0.003 to 0.70% and 0.05 to 0.91%. Without mismatch the bench reads the same figures as the locked fullscale bench at tt (0.266, 0.218 and 0.157% at -40, 27 and 125 C, code 16).
 
+The first whole run with these rows (`bash .ci/run` in a clean clone, 2026-12-20) took the samples at typical alone, because a row with samples and no corner list runs at the typical corner. The rows now name the three corners.
+
 ## CPU time
 
 A sample takes about 53 s of one core at slow, 66 s at tt and 73 s at fast. The search reads 32 states and the judgement 12, at 0.65 to 1.2 s a state (the note "Taps bench: tap currents of bias, array and loads at DC" says why a DC state costs that much), so the 30 samples of the three corners take about 32 core-minutes. The locked fullscale bench takes about 65 s a run at tt (three runs a corner, one for each temperature), about 10 core-minutes for the three corners, against 20 core-minutes for all the full-scale work in the CPU guide.
