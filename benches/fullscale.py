@@ -3,14 +3,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crosstap import trim  # noqa: E402
-from crosstap.bench import environment  # noqa: E402
+from crosstap.bench import command_environment  # noqa: E402
 from crosstap.measure import full_scale_error_pct  # noqa: E402
 
-header = environment("SIGNOFF_HEADER")
-netlist = environment("SIGNOFF_NETLIST")
-run_dir = Path(environment("SIGNOFF_DIR"))
-vdd = float(environment("SIGNOFF_VDD"))
-temp = float(environment("SIGNOFF_TEMP"))
+header, netlist, run_dir, vdd, temp = command_environment()
 
 # SEARCH AT 1.8 V AND 27 C
 code, _ = trim.search(header, netlist, run_dir)

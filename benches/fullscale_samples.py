@@ -4,10 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crosstap import bench, trim  # noqa: E402
 
-header = bench.environment("SIGNOFF_HEADER")
-netlist = bench.environment("SIGNOFF_NETLIST")
-run_dir = Path(bench.environment("SIGNOFF_DIR"))
-vdd = float(bench.environment("SIGNOFF_VDD"))
+header, netlist, run_dir, vdd, _ = bench.command_environment()
 TEMPERATURES = {"n40": -40, "27": 27, "125": 125}
 
 # SEARCH AT 1.8 V AND 27 C

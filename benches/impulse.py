@@ -6,11 +6,7 @@ from crosstap import bench, spice, trim  # noqa: E402
 from crosstap.coefficients import taps_rejection_db  # noqa: E402
 from crosstap.measure import impulse_error_pct, impulse_taps  # noqa: E402
 
-header = bench.environment("SIGNOFF_HEADER")
-netlist = bench.environment("SIGNOFF_NETLIST")
-run_dir = Path(bench.environment("SIGNOFF_DIR"))
-vdd = float(bench.environment("SIGNOFF_VDD"))
-temp = float(bench.environment("SIGNOFF_TEMP"))
+header, netlist, run_dir, vdd, temp = bench.command_environment()
 
 bits = bench.impulse_bits()
 clock, sources = bench.pin_sources(bits)

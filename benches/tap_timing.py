@@ -7,10 +7,7 @@ from crosstap import bench, spice, timing  # noqa: E402
 from crosstap.coefficients import TAPS  # noqa: E402
 from crosstap.trim import NOMINAL_CODE  # noqa: E402
 
-header = bench.environment("SIGNOFF_HEADER")
-netlist = bench.environment("SIGNOFF_NETLIST")
-run_dir = Path(bench.environment("SIGNOFF_DIR"))
-vdd = float(bench.environment("SIGNOFF_VDD"))
+header, netlist, run_dir, vdd, _ = bench.command_environment()
 
 # CLOCK AND DATA
 # The first falling edge clocks the latches out of their power-up state, and the next two are

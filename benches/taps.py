@@ -5,11 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crosstap import bench, taps, trim  # noqa: E402
 from crosstap.coefficients import TAPS  # noqa: E402
 
-header = bench.environment("SIGNOFF_HEADER")
-netlist = bench.environment("SIGNOFF_NETLIST")
-run_dir = Path(bench.environment("SIGNOFF_DIR"))
-vdd = float(bench.environment("SIGNOFF_VDD"))
-temp = float(bench.environment("SIGNOFF_TEMP"))
+header, netlist, run_dir, vdd, temp = bench.command_environment()
 
 # EACH TAP ALONE AT THE CORNER
 states = taps.tap_states()

@@ -162,6 +162,12 @@ def environment(name):
     return value
 
 
+def command_environment():
+    """Header, netlist, run folder, supply and temperature that signoff gives a command bench."""
+    return (environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR")),
+            float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
+
+
 def top_subcircuit():
     """The top level without its .include lines, which the netlist from signoff replaces."""
     text = (ROOT / "cells" / "crosstap_fir_dac.spice").read_text()
@@ -194,33 +200,6 @@ def write_stimuli():
 
 def settle_bits():
     return preamble()[: SETTLE_EDGES[-1] + 1]
-
-
-def macro_deck(header, netlist, title, bits, code, tstop_ns, probes, data_file):
-    """Whole-macro transient deck for a command bench, around the same bench as the plain decks."""
-    clock, sources = pin_sources(bits)
-    trims = [f"Vtrim{bit} trim{bit}_src 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)]
-    saved = " ".join(probes)
-    lines = [
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        top_subcircuit(),
-        *sources,
-        f".include {ROOT / 'benches' / 'macro_bench.inc'}",
-        *trims,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"save {saved}",
-        f"tran 50p {tstop_ns:.3f}n",
-        f"wrdata {data_file} {saved}",
-        ".endc",
-        ".end",
-    ]
-    return clock, "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

@@ -60,3 +60,14 @@ def test_full_scale_patterns_are_complements():
     negative = trim.pattern_levels(False)
     assert positive[0] == (1, 0) and positive[1] == (1, 0)
     assert all(p == (n[1], n[0]) for p, n in zip(positive, negative))
+
+
+def test_command_environment_reads_every_setting(monkeypatch, tmp_path):
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": str(tmp_path),
+                "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    assert bench.command_environment() == ("header.spice", "netlist.spice", tmp_path, 1.62, -40.0)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(RuntimeError):
+        bench.command_environment()
