@@ -34,7 +34,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", type=Path, help="convert.dat from a convert run")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--title", default="convert bench, schematic, tt")
+    parser.add_argument("--title", default="convert bench, tt, unit array extracted")
     args = parser.parse_args()
     convert(args.data, args.output, args.title)
 
