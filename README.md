@@ -24,34 +24,81 @@ cell, and every cell of the array is wired alike.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, and
-was made by one whole run, `signoff run signoff/crosstap.toml` on 2026-12-19 (its
-`build/signoff/crosstap/spec/values.csv`). The unit array is not drawn yet, so no figure comes
-from an extracted layout. Rows that need the model, the logic bench or the flow are not built
-yet and stand in `signoff/pending`.
+Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone on 2026-12-20,
+which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml` (their
+`build/signoff/NAME/spec/values.csv` and run folders). In every bench of both configurations the
+unit array is its Magic extraction (capacitance only), and the clock driver, latches, register,
+bias and loads are schematic, with junction areas and the top's estimated wire loads for the
+wiring outside the array. signoff's table for crosstap labels these figures "on the schematic",
+because that configuration lists schematic blocks beside the drawn one, while each run's
+`cells.spice` holds the extracted array. Rows that need the model, the logic bench or the flow
+are not built yet and stand in `signoff/pending`. crosstap ends SIGNOFF OPEN on them, and
+unit_array ends SIGNOFF PASS.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, tracking error against the ideal FIR (%) | 3 | 0.003 | | |
-| function, tracking error against the ideal FIR (%) | 3 | 0.003 | 0.007 | 0.003 |
-| impulse, worst tap after trim (% of 2 mA) | 3 | 0.027 | 0.050 | 0.000 |
-| fullscale_untrimmed, code 16, at -40 / 27 / 125 C (%) | 20 | 0.266 / 0.218 / 0.156 | 0.398 / 0.349 / 0.363 | 0.146 / 0.091 / 0.001 |
-| fullscale_trimmed, at -40 / 27 / 125 C (%) | 2 | 0.266 / 0.218 / 0.156 | 0.398 / 0.349 / 0.363 | 0.146 / 0.091 / 0.001 |
-| settling, 1 pF per side (ns) | 2.5 | | 2.075 | |
-| power while converting (mW) | 9 | 4.959 | | |
-| din_setup at the clk pin (ns) | -2.5 to 2 | -0.28 | -0.28 | -0.20 |
-| din_hold at the clk pin (ns) | 2 | 0.24 | 0.32 | 0.16 |
+| function_tt, tracking error against the ideal FIR (%) | 3 | 0.072 | | |
+| function, tracking error against the ideal FIR (%) | 3 | 0.072 | 0.090 | 0.066 |
+| impulse, worst tap after trim (% of 2 mA) | 3 | 0.035 | 0.058 | 0.007 |
+| fullscale_untrimmed, code 16, at -40 / 27 / 125 C (%) | 20 | 0.266 / 0.218 / 0.157 | 0.398 / 0.349 / 0.364 | 0.146 / 0.092 / 0.000 |
+| fullscale_trimmed, at -40 / 27 / 125 C (%) | 2 | 0.266 / 0.218 / 0.157 | 0.398 / 0.349 / 0.364 | 0.146 / 0.092 / 0.000 |
+| settling, 1 pF per side, crosstap (ns) | 2.5 | | 2.231 | |
+| settling, 1 pF per side, unit_array (array_settle) (ns) | 2.5 | | 2.233 | |
+| power while converting (mW) | 9 | 5.295 | | |
+| din_setup at the clk pin, own row (ns) | -2.5 to 2 | -0.28 | -0.28 | -0.20 |
+| din_hold at the clk pin, own row (ns) | 2 | 0.24 | 0.32 | 0.16 |
+| impulse_rejection, rejection of the measured taps, own row (dB) | 38 or more | 39.617 | 39.616 | 39.620 |
 
-The trim search picks code 16 at every corner of that run, because the runs have no mismatch
-and the untrimmed full scale already lies within half a step of 2 mA. The settle bench also
-prints, without a row, the lowest switch common node (node_min_v, 0.593 V at slow, against the
-0.45 V that the cell stack needs) and the output error left by the bias lines one period after
-a full-scale step (kick_lsb, 0.003 LSB at slow), both from the settle bench of the same run.
+Without mismatch the trim search picks code 16 at every corner. The settle bench also prints,
+without a row, the lowest switch common node (node_min_v, 0.547 V at slow against the 0.45 V
+that the cell stack needs) and the output error left by the bias lines one period after a
+full-scale step (kick_lsb, 0.033 LSB at slow).
 
-The planted fault of the array, tap 7 left uncrossed, moves function_tt to 30.5% in the same
-run, and the faults check counts it as caught.
+### Mismatch rows
 
-![Differential output current of the convert bench at tt against the ideal FIR](doc/convert_tt.png)
+The project's own rows with fixed-seed mismatch samples, in the same run.
+
+| Row | Limit | Samples | Result |
+|---|---|---|---|
+| rejection_static, share of samples whose static tap currents reject 38 dB or more | 0.95 or more | 40 at slow | 1 (rejection_static_db 39.19 to 40.04 dB, third lowest 39.43 dB, against 39.64 dB ideal) |
+| cell_sigma, sigma/mean of tap 2's single cell over the sample's mean unit | 0.008 or less | 40 at slow | 0.0048 |
+| fullscale_untrimmed_samples, worst of -40, 27 and 125 C (%) | 20 | 10 a corner | worst 2.34 at tt, 2.20 at slow, 2.47 at fast |
+| fullscale_trimmed_samples, worst of -40, 27 and 125 C (%) | 2 | 10 a corner | worst 0.76 at tt, 0.91 at slow, 0.91 at fast |
+| impulse_samples, worst tap after trim (%) | 3 | 3 at slow | 0.037, 0.142 and 0.149 at codes 15, 18 and 16 (rejection_db 39.60 to 39.64 dB) |
+| tap_skew, spread of the clk to dp/dn crossing over taps 2 to 13 (ps) | 10 | 30 at slow | 3.78 to 7.13, mean 5.23 |
+
+The trim search moves the code to 15 on 18 of the 30 full-scale samples, and on two of the three
+impulse samples. The common spread of
+the unit current in a sample (1.3% sigma at slow) belongs to the bias mirror, which the trim
+corrects.
+
+### Planted faults
+
+| Fault | Part | Caught by |
+|---|---|---|
+| tap7_uncrossed, tap 7 enters the array uncrossed | top netlist | impulse, 25.0% at every corner (its rejection_db falls to 9.4 dB) |
+| gate_contact_missing, the dp gate of one tap 7 cell loses its via to the dp7 line | layout script | lvs of unit_array ("port dp7 lacks 1 nfet_01v8 gate") |
+
+A wiring slip that passes every other row, latch 13 fed from q14, reads 1.563% on impulse and
+33.58 dB on impulse_rejection at tt (`doc/notes/impulse-wiring-slip.md`).
+
+### Unit array
+
+| Figure | Value |
+|---|---|
+| Area | 18809 um2 (102.05 x 184.31 um) |
+| drc, lvs | no error; 528 devices and 37 ports match |
+| Wiring on outp / outn, every capacitor on the net in the run's extraction | 88.6 / 90.4 fF |
+| Ideal rejection under a 3% gradient across the array, x / y | 39.62 / 39.56 dB (placement test) |
+
+The 64 cells sit in common centroid in an 8 x 8 core inside a ring of 36 dummies, with the
+even-tap and odd-tap centroids both at the array centre (`doc/notes/unit_array-design.md`).
+
+![Layout of the unit array](doc/unit_array_layout.png)
+
+![Differential output current of the convert bench at tt against the ideal FIR, from the same run](doc/convert_tt.png)
+
+CI printed ⟪CIWALL⟫ of wall time and ⟪CICPU⟫ of CPU on 8 cores.
 
 ## Pins
 
