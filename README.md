@@ -24,7 +24,7 @@ cell, and every cell of the array is wired alike.
 
 ## Results
 
-Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone on 2026-12-20,
+Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone on 2026-12-20 at 11:42 UTC,
 which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml` (their
 `build/signoff/NAME/spec/values.csv` and run folders). In every bench of both configurations the
 unit array is its Magic extraction (capacitance only), and the clock driver, latches, register,
@@ -68,9 +68,8 @@ The project's own rows with fixed-seed mismatch samples, in the same run.
 | tap_skew, spread of the clk to dp/dn crossing over taps 2 to 13 (ps) | 10 | 30 at slow | 3.78 to 7.13, mean 5.23 |
 
 The trim search moves the code to 15 on 18 of the 30 full-scale samples, and on two of the three
-impulse samples. The common spread of
-the unit current in a sample (1.3% sigma at slow) belongs to the bias mirror, which the trim
-corrects.
+impulse samples. The common spread of the unit current in a sample (1.3% sigma at slow) belongs
+to the bias mirror, which the trim corrects.
 
 ### Planted faults
 
@@ -79,8 +78,9 @@ corrects.
 | tap7_uncrossed, tap 7 enters the array uncrossed | top netlist | impulse, 25.0% at every corner (its rejection_db falls to 9.4 dB) |
 | gate_contact_missing, the dp gate of one tap 7 cell loses its via to the dp7 line | layout script | lvs of unit_array ("port dp7 lacks 1 nfet_01v8 gate") |
 
-A wiring slip that passes every other row, latch 13 fed from q14, reads 1.563% on impulse and
-33.58 dB on impulse_rejection at tt (`doc/notes/impulse-wiring-slip.md`).
+A wiring slip that passes every other row, latch 13 fed from q14, read 1.563% on impulse and
+33.58 dB on impulse_rejection at tt in a run on a copy of the project with the slip applied
+(`doc/notes/impulse-wiring-slip.md`, which names the run).
 
 ### Unit array
 
@@ -89,7 +89,7 @@ A wiring slip that passes every other row, latch 13 fed from q14, reads 1.563% o
 | Area | 18809 um2 (102.05 x 184.31 um) |
 | drc, lvs | no error; 528 devices and 37 ports match |
 | Wiring on outp / outn, every capacitor on the net in the run's extraction | 88.6 / 90.4 fF |
-| Ideal rejection under a 3% gradient across the array, x / y | 39.62 / 39.56 dB (placement test) |
+| Ideal rejection under a 3% gradient across the array, x / y | 39.62 / 39.56 dB (`make placement`, 2026-12-20, ideal FIR, no circuit) |
 
 The 64 cells sit in common centroid in an 8 x 8 core inside a ring of 36 dummies, with the
 even-tap and odd-tap centroids both at the array centre (`doc/notes/unit_array-design.md`).
@@ -98,7 +98,10 @@ even-tap and odd-tap centroids both at the array centre (`doc/notes/unit_array-d
 
 ![Differential output current of the convert bench at tt against the ideal FIR, from the same run](doc/convert_tt.png)
 
-CI printed ⟪CIWALL⟫ of wall time and ⟪CICPU⟫ of CPU on 8 cores.
+The run printed 1769 s of wall time and 170 core-minutes of CPU on 8 cores, a little over the
+160 core-minutes that CI aims at. The largest items are convert (34 core-minutes at three
+corners), tap_timing (33 for 30 samples), impulse (29 for three corners and three samples), pins
+(19), the planted faults (about 15) and taps (15 for 40 samples).
 
 ## Pins
 
