@@ -25,7 +25,7 @@ HOLD_NS = 20.0           # clock stopped low after a chosen falling edge
 PREAMBLE_BITS = 24
 CONVERT_BITS = 40     # the tracking row needs no longer record (each convert period costs about 5 s of one core)
 IMPULSE_POSITION = 2
-IMPULSE_BITS = IMPULSE_POSITION + 20
+IMPULSE_BITS = IMPULSE_POSITION + 17  # the 1 reaches tap 15 in the last read before a falling edge
 SETTLE_EDGES = (20, 21)  # falling edges of opposite output steps
 
 

@@ -25,9 +25,9 @@ def fir_output(bits, weights=WEIGHTS, warmup=WARMUP_BITS):
     return full[warmup : bits.size]
 
 
-def stimulus_bits(level, carrier_hz, phase=-np.pi / 2):
+def stimulus_bits(level, carrier_hz, phase=-np.pi / 2, initial=(0.0, 0.0)):
     """Warm-up and record bits of one carrier of the rejection stimulus."""
-    return carrier_bits(level, coherent_hz(carrier_hz), WARMUP_BITS + RECORD_BITS, phase)
+    return carrier_bits(level, coherent_hz(carrier_hz), WARMUP_BITS + RECORD_BITS, phase, initial)
 
 
 def ideal_rejection_db(weights=WEIGHTS, tones=REJECTION_TONES):

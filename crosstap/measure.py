@@ -195,3 +195,24 @@ def best_trim_code(full_scale_by_code, target=FULL_SCALE_A, codes=32):
     if (best == searched[0] and best > 0) or (best == searched[-1] and best < codes - 1):
         raise TrimWindowError(f"the best code {best} lies on the edge of the searched codes {searched[0]} to {searched[-1]}")
     return best
+
+
+# PIN LOAD
+
+def pin_charge_ff(time_s, current_a, start_s, stop_s):
+    """Charge in fC that a source delivers between two instants, by the trapezoid rule.
+
+    The window must lie inside the record and hold at least three points.
+    """
+    time_s = _record(time_s, "time")
+    current_a = _record(current_a, "current", time_s.size)
+    if current_a.size != time_s.size or np.any(np.diff(time_s) <= 0.0):
+        raise ValueError("the current must be as long as a strictly rising time")
+    if not (time_s[0] <= start_s < stop_s <= time_s[-1]):
+        raise ValueError("the window lies outside the record")
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    if inside.sum() < 3:
+        raise ValueError("too few points in the window")
+    times = np.concatenate([[start_s], time_s[inside], [stop_s]])
+    values = np.interp(times, time_s, current_a)
+    return float(np.trapezoid(values, times) * 1e15)

@@ -11,10 +11,11 @@ WARMUP_BITS = 1024
 REJECTION_TONES = ((0.25, 100.6e6), (0.5, 101.0e6), (0.7, 101.9e6))
 
 
-def modulate(baseband):
+def modulate(baseband, initial=(0.0, 0.0)):
     """Return the +/-1 bitstream of the loop with NTF (1 - z^-1)^2 and unit coefficients.
 
-    The loop is the error-feedback form of two integrators, so STF = z^-1.
+    The loop is the error-feedback form of two integrators, so STF = z^-1. initial holds the
+    integrators' starting states, which the fixed stimuli leave at zero.
     """
     baseband = np.asarray(baseband, dtype=float)
     if baseband.ndim != 1 or not np.all(np.isfinite(baseband)):
@@ -23,8 +24,7 @@ def modulate(baseband):
         raise ValueError("the modulator input must stay inside full scale")
 
     bits = np.empty(baseband.size)
-    first = 0.0
-    second = 0.0
+    first, second = (float(value) for value in initial)
     for n, value in enumerate(baseband):
         out = 1.0 if second >= 0.0 else -1.0
         bits[n] = out
@@ -33,7 +33,7 @@ def modulate(baseband):
     return bits
 
 
-def carrier_bits(level, baseband_hz, count, phase=0.0):
+def carrier_bits(level, baseband_hz, count, phase=0.0, initial=(0.0, 0.0)):
     """Bitstream of a carrier at CLOCK_HZ / 2 + baseband_hz.
 
     The modulator works on the baseband tone, and multiplying its output by (-1)^n maps z to -z,
@@ -42,7 +42,7 @@ def carrier_bits(level, baseband_hz, count, phase=0.0):
     n = np.arange(count)
     baseband = level * np.cos(2 * np.pi * baseband_hz / CLOCK_HZ * n + phase)
     alternate = np.where(n % 2 == 0, 1.0, -1.0)
-    return modulate(baseband) * alternate
+    return modulate(baseband, initial) * alternate
 
 
 def coherent_hz(target_hz, record=RECORD_BITS):

@@ -8,24 +8,9 @@ from crosstap.coefficients import SIGNS, TAPS, UNITS, taps_rejection_db
 REJECTION_LIMIT_DB = 38.0
 
 
-def tap_states(code=trim.NOMINAL_CODE):
-    """All-zero bits, each tap's bit alone, then both full-scale patterns, all at one trim code.
-
-    The bits pass through the top level's crossing of the odd taps (trim.crossed_levels), so
-    a tap's change carries its sign (-1)^k here, while at the array's own inputs every tap adds alike.
-    """
-    zero = [0] * TAPS
-    states = [(code, trim.crossed_levels(zero))]
-    for tap in range(TAPS):
-        bits = list(zero)
-        bits[tap] = 1
-        states.append((code, trim.crossed_levels(bits)))
-    states += [(code, trim.pattern_levels(True)), (code, trim.pattern_levels(False))]
-    return states
-
-
 def taps_from_reads(reads):
-    """Figures of one run from the side currents (outp, outn) of tap_states, in amps.
+    """Figures of one run from the side currents (outp, outn), in amps, of the all-zero bits,
+    each tap's bit alone, and the positive and negative full-scale patterns, in that order.
 
     Each tap is half the change of the differential current from the all-zero pattern.
     """

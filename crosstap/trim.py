@@ -25,17 +25,6 @@ def pattern_levels(positive):
     return [(int(positive), int(not positive)) for _ in range(TAPS)]
 
 
-def crossed_levels(bits):
-    """Array gate levels (dp, dn) for tap bits as the top level delivers them.
-
-    A latch drives dp high for a 1, and the top crosses dp and dn of every odd tap at the
-    array's inputs, which gives tap k the sign (-1)^k.
-    """
-    if len(bits) != TAPS or any(bit not in (0, 1) for bit in bits):
-        raise ValueError(f"{TAPS} bits of 0 or 1 are needed")
-    return [(1 - bit, bit) if tap % 2 else (bit, 1 - bit) for tap, bit in enumerate(bits)]
-
-
 # DC SWEEP
 # Every bench source is a piecewise-linear function of one selector source, and a dc sweep of
 # the selector in whole steps reads the states in turn. Under the sign-off's ngspice settings

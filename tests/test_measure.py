@@ -244,3 +244,32 @@ def test_trim_needs_every_code():
     values[3] = np.nan
     with pytest.raises(ValueError):
         measure.best_trim_code(values)
+
+
+def test_pin_charge_reads_a_capacitor_charged_through_50_ohm():
+    # 100 fF charged to 1.8 V through 50 ohm (5 ps) by a 100 ps ramp takes 180 fC, and twice the
+    # cap twice the charge
+    time = np.linspace(0.0, 1e-9, 4001)
+    since = time - 0.2e-9
+    slope, rise = 1.8 / 0.1e-9, 0.1e-9
+    for cap, expected in ((100e-15, 180.0), (200e-15, 360.0)):
+        tau = 50.0 * cap
+        during = cap * slope * (1 - np.exp(-np.clip(since, 0.0, None) / tau))
+        after = cap * slope * (1 - np.exp(-rise / tau)) * np.exp(-np.clip(since - rise, 0.0, None) / tau)
+        current = np.where(since < 0, 0.0, np.where(since < rise, during, after))
+        assert measure.pin_charge_ff(time, current, 0.1e-9, 0.9e-9) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("garbled", ["outside", "short", "nan"])
+def test_pin_charge_refuses_a_bad_record(garbled):
+    time = np.linspace(0.0, 1e-9, 101)
+    current = np.ones_like(time)
+    start, stop = 0.1e-9, 0.9e-9
+    if garbled == "outside":
+        stop = 2e-9
+    elif garbled == "short":
+        current = current[:-1]
+    else:
+        current[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.pin_charge_ff(time, current, start, stop)

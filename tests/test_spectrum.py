@@ -38,3 +38,15 @@ def test_bad_bits_fail():
         rejection_db(np.ones(100), np.ones(99))
     with pytest.raises(ValueError):
         band_power(np.ones(10))
+
+
+def test_pole_weights_each_bin_against_half_the_clock():
+    # A tone at 25 MHz under a 1 ns pole reads (1 + (pi fs tau)^2) / (1 + (2 pi f tau)^2) times its power.
+    n = np.arange(4096)
+    bin_index = int(round(25e6 / (200e6 / n.size)))
+    tone = np.cos(2 * np.pi * bin_index * n / n.size)
+    tau = 1e-9
+    expected = (1 + (np.pi * 200e6 * tau) ** 2) / (1 + (2 * np.pi * bin_index * 200e6 / n.size * tau) ** 2)
+    assert band_power(tone, pole_s=tau) / band_power(tone) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(ValueError):
+        band_power(tone, pole_s=-1e-9)

@@ -1,21 +1,24 @@
 import numpy as np
 import pytest
 
-from crosstap import taps, trim
+from crosstap import blocks, taps, trim
 from crosstap.coefficients import SIGNS, TAPS, WEIGHTS, ideal_rejection_db
 
 UNIT = 31.25e-6
 
 
 def side_reads(cells, leak=0.0):
-    """Side currents (outp, outn) of tap_states for an array whose tap k holds cells[k] units.
+    """Side currents (outp, outn) of the states that taps_from_reads takes, for tap k holding cells[k].
 
-    The array is built from its own inputs: each tap's units go to outp while its dp is high.
+    An even tap's units go to outp with its bit at 1, and an odd tap's, crossed at the array's
+    inputs, with its bit at 0.
     """
+    states = blocks.states()
     rows = []
-    for _, levels in taps.tap_states():
-        outp = sum(cells[tap] for tap in range(TAPS) if levels[tap][0] == 1)
-        outn = sum(cells[tap] for tap in range(TAPS) if levels[tap][0] == 0)
+    for index in [blocks.ZERO, *range(1, TAPS + 1), blocks.POSITIVE, blocks.NEGATIVE]:
+        bits = states[index][0]
+        outp = sum(cells[tap] for tap in range(TAPS) if bits[tap] != tap % 2)
+        outn = sum(cells[tap] for tap in range(TAPS) if bits[tap] == tap % 2)
         rows.append((outp + leak, outn + leak))
     return np.array(rows)
 
@@ -60,18 +63,6 @@ def test_reversed_sign_fails():
     flipped = -figures["taps"]
     with pytest.raises(ValueError):
         taps.tap2_unit_ratio(flipped)
-
-
-def test_odd_taps_are_crossed_at_the_array_inputs():
-    levels = trim.crossed_levels([0] * TAPS)
-    assert levels[0] == (0, 1) and levels[1] == (1, 0)
-    bits = [0] * TAPS
-    bits[7] = 1
-    assert trim.crossed_levels(bits)[7] == (0, 1)
-    with pytest.raises(ValueError):
-        trim.crossed_levels([0] * 15)
-    with pytest.raises(ValueError):
-        trim.crossed_levels([2] + [0] * 15)
 
 
 @pytest.mark.parametrize("garbled", ["short", "nan", "empty", "dead"])

@@ -1,5 +1,7 @@
 # Tap timing bench: switching instants of the 16 taps
 
+The tap timing bench described here has since been folded into the model bench's block runs (crosstap/blocks.py). The deck there starts with clk low and reads both falling edges of a 9.7 ns record with a 25 ps maximum step, so every delay reads about 0.3 ps earlier than with the bench below, and the relative skews agree within 0.05 ps (one run at slow without mismatch, 2026-12-20). The figures below come from the separate bench as it was, and the tap_skew row now reads the model bench, with 40 samples.
+
 The tap_timing bench (benches/tap_timing.py) runs the clock driver, the 16 tap latches and the unit array itself as their load, pads included, with the bias and the loads, so that every switch's common node sits where it does in use. The nets and the odd taps' crossing at the array's inputs are those of the top, and the bench takes the top's estimated wire loads from cells/crosstap_fir_dac.spice. Each output carries a 1 pF MIM capacitor. clk comes from a 50 ohm source with 100 ps edges, and each latch input from its own 50 ohm source, which changes 0.6 ns after every rising edge of clk, about where the register's clock-to-q puts it. Every tap toggles each period, with neighbours opposite, as the register does on an alternating stream.
 
 The clock starts low, so the latches are transparent and follow their inputs from the first instant, whatever the operating point did. The first rising edge closes them, and the first falling edge after it switches every tap. The next two falling edges are read, so that each tap crosses once with dp rising (d from 0 to 1) and once with dp falling.

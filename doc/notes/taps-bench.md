@@ -1,5 +1,7 @@
 # Taps bench: tap currents of bias, array and loads at DC
 
+The taps bench described here has since been folded into the model bench's block runs (crosstap/blocks.py), which read the same states through the tap latches with clk low, in the same ngspice run as the tap timing and the noise, so that every analysis sees one mismatch sample. The figures below come from the separate bench as it was, and its rows now read the model bench.
+
 The taps bench (benches/taps.py) holds the bias, the unit array and the loads at DC at the corner and sample, with the trim at code 16. It starts from the all-zero pattern, switches each tap's bit alone, and then reads both full-scale patterns. The bits pass through the top level's crossing of the odd taps in Python (trim.crossed_levels), so that each tap's change carries its sign (-1)^k, as it does in the macro. At the array's own inputs every tap adds alike. Every input is driven through 50 ohm.
 
 Each tap is half the change of the differential current from the all-zero pattern. The bench prints what the model reads from this block run:

@@ -1,0 +1,40 @@
+# Model: real-number FIR DAC and its block runs
+
+The model (model/crosstap_fir_dac_model.sv) is one SystemVerilog module. It instantiates the RTL shift register, so the register that the logic testbench checks also drives the model, and its 16 tap latches are transparent while clk is low. Each tap k carries its own current I_k and switches at its own instant after the falling edge of clk, rise_ps for a bit going to 1 and fall_ps for a bit going to 0. An even tap steers to outp with its bit at 1, and an odd tap, crossed at the array's inputs, to outn.
+
+Each output obeys
+
+    C dV/dt = (Vdd - V)/R - I_on - G_on (V - V_ref)
+
+where I_on and G_on are the current and output conductance of the units on that side, V_ref the output voltage at which the tap currents were read, and R and C the load and the output capacitance. Between two switching instants this is one exponential, so the model integrates every period exactly, with no time step.
+
+## Parameters
+
+The model bench writes a parameter file for its own run from one ngspice deck of the clock driver, the 16 latches, the extracted array, the bias and the loads, wired as in the top (crosstap/blocks.py). All analyses sit in one deck because ngspice draws mismatch in netlist order, so separate decks would describe different samples.
+
+| Parameter | Block run |
+|---|---|
+| I_k | dc sweep with clk low: all-zero bits, each tap's bit alone, half the change of the differential current |
+| G per unit | dc sweep: each side with all 64 units and its load supply lowered by 0.1 V |
+| R | dc sweep: each side's supply less its output, over its current, at full scale |
+| C | transient: the time constant of each output after the first falling edge, times the side's conductance |
+| rise_ps, fall_ps | transient: the clk pin's falling edge (vdd/2) to each tap's dp/dn crossing, both data directions |
+| noise | .noise of the differential output from 100 kHz to 60 MHz, as a white current a period with the same power in the band |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so .noise sees the array at rest in one state, and its flicker noise below a few MHz is spread as white noise.
+
+## Rejection
+
+The model's averages are the charge that the cells deliver to each output in each period. A period's window runs from the mean switching instant after one falling edge to the same instant after the next. A delay common to every tap then moves no charge between periods, while a tap's own skew moves the share of its change that falls beyond the window's edge into the next or the previous lag.
+
+The first cut integrated the load current over windows that started at the falling edge. The 296 ps common delay at slow then moved 6% of every tap into the next lag, and the output pole moved about 7% more. Both act on the sampled record like the kernel (1 - a, a), whose gain at half the clock is 1 - 2a, so the record's carrier fell against its noise near DC and the model read 38.35 dB at tt without mismatch against 39.64 dB for the ideal taps. A continuous-time output loses nothing to a pure delay, and a 0.35 ns pole costs it only about 0.15 dB between the carrier and the band below 60 MHz. So the windows now follow the mean switching instant, and the pole, which is common to every tap, weights the spectrum of the cells' charge as a single pole (crosstap.spectrum.band_power with pole_s). With ideal parameters the model gives the coefficient script's figure, and a tap 1 ns late gives the figure of the hand calculation in tests/test_model.py.
+
+Rejection is then scored as in the coefficient script, at the gain of half the clock, which an alternating record of 512 bits measures on the model itself. SINAD is the tone's power over the rest of the 98 to 102 MHz band, which folds onto 98 to 100 MHz in a record sampled at the clock.
+
+## Simulator
+
+Each sample plays about 200,000 periods. Icarus took 67 s for the three tones, and Verilator 0.2 s a tone, so `make model` builds the player with Verilator once (about 17 s), and the benches refuse a build that is missing or older than its sources. The logic testbench runs the same model in Icarus.
+
+## CPU time
+
+One model bench run at slow took 52 s of one core on 2026-12-20 (`signoff sim signoff/crosstap.toml model --corner slow --samples 0`): about 18 s for the deck's expansion and dc sweep, 14 s for the 9.7 ns transient, 1 s for the noise and 3 s for the model. The transient ran 26 s with a 10 ps maximum step, and the 25 ps step now used moved every delay by about 0.3 ps and the skews by less than 0.05 ps.
