@@ -7,6 +7,7 @@ export TMPDIR ?= /tmp
 all: generated convert-plot
 
 include flow/flow.mk
+include doc/plots.mk
 
 # GENERATED SOURCES
 spice: cells/crosstap_shift_register.spice

@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) v(outp) v(outn) v(iref) i(vvdda) i(vvddd) i(vvldp) i(vvldn)
-tran 50p 335n
+tran 50p 255n
 wrdata convert.dat v(clk) v(outp) v(outn) v(iref) i(vvdda) i(vvddd) i(vvldp) i(vvldn)
 .endc
 .end

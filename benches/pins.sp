@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) v(xdut.q0) i(vclk_src) i(vdin_src) i(vrst_src)
-tran 50p 172n
+tran 50p 122n
 wrdata pins.dat v(clk) v(xdut.q0) i(vclk_src) i(vdin_src) i(vrst_src)
 .endc
 .end

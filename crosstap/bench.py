@@ -23,7 +23,7 @@ HOLD_NS = 20.0           # clock stopped low after a chosen falling edge
 
 # STREAMS
 PREAMBLE_BITS = 24
-CONVERT_BITS = 40     # the tracking row needs no longer record (each convert period costs about 5 s of one core)
+CONVERT_BITS = 24     # the tracking row needs no longer record (each convert period costs about 10 s of one core)
 IMPULSE_POSITION = 2
 IMPULSE_BITS = IMPULSE_POSITION + 17  # the 1 reaches tap 15 in the last read before a falling edge
 SETTLE_EDGES = (20, 21)  # falling edges of opposite output steps
@@ -177,7 +177,7 @@ def top_subcircuit():
 # DIN TIMING AT THE CLK PIN
 # Cycle m toggles din at its rising edge plus offset m, so each read of q0 says on which side
 # of the sampling instant that offset lies.
-PINS_OFFSETS_NS = tuple(round(-0.4 + 0.04 * m, 3) for m in range(31))
+PINS_OFFSETS_NS = tuple(round(-0.2 + 0.05 * m, 3) for m in range(21))
 
 
 def pins_sources():

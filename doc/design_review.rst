@@ -157,15 +157,19 @@ part stands in ``signoff/pending``.
        ideal, which leaves about 1.4 dB for skew, edges, output conductance and gradients.
      - note
      - Static tap currents and tap timing under mismatch get their own rows.
-     - The own rows rejection_static and cell_sigma (taps bench, 40 samples at slow) and
-       tap_skew; the rejection row waits for the model.
+     - The own rows rejection_static, cell_sigma and tap_skew, read from the model bench's
+       block runs (40 samples at slow), and the rejection row on the model.
    * - F7
      - The cell's resistance at the cascode drain reads 0.5 to 1 Mohm at ss, 1.62 V and
        125 C, outside the signoff corners, and the clk pin carries about 72 um of gate.
      - minor
      - The model takes its output conductance from a run at each corner, and the datasheet
        gives the worst case and the pin capacitances.
-     - Not built yet: the model and the datasheet stand in ``signoff/pending``.
+     - Covered. The model bench reads each unit's output resistance in its own block run at
+       every corner and sample. At ss, 1.62 V and 125 C it reads 21.4 Mohm a unit with the
+       switch in the stack, and the model's rejection 39.41 dB (`signoff sim
+       benches/crossed/crossed.toml model --corner ss_hot_low`, 2026-12-20). The pins bench
+       reads the clk pin's load, 84.9 fF at tt. Both stand in the datasheet.
    * - F8
      - With latch 13 fed from q14, impulse reads 1.56%, convert 1.81%, and the macro's
        rejection falls to 33.9 dB, so every row that sees the whole macro passes.

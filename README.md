@@ -164,6 +164,23 @@ rising edge at the pin at ss, against -0.28 and 0.32 ns from the pins bench, bot
   (`doc/notes/trim-sample-draws.md`). Every search reads nine codes about code 16 first and
   reads all 32 only when the best code lies on the edge of those nine.
 
+- The model integrates the charge that the cells deliver in each period over a window that
+  starts at the taps' mean switching instant, and the output pole weights the spectrum of that
+  charge. Windows that started at the falling edge and took the load current turned the common
+  296 ps delay and the pole into a false 1.3 dB loss (`doc/notes/model-design.md`).
+- The model bench runs its block runs at the mid trim code, because rejection is scored at the
+  gain of half the clock and trim moves every tap alike. model_match runs at the code that its
+  own trim search picks.
+- The taps and tap timing block runs live in the model bench, in one deck a sample, so the rows
+  rejection_static, cell_sigma and tap_skew read that bench. tap_skew now holds in 40 samples
+  instead of 30.
+- The model's player runs under Verilator, about 100 times faster than Icarus on the 200,000
+  periods of a sample. The logic testbench runs the same model under Icarus.
+- The flow builds a clock tree for the register, with 0.17 to 0.51 ns of latency, which the
+  register in the macro's transistor benches, driven straight from clks, does not have. The
+  flow's extraction has one RC model, so the slow and fast corners are timed on the same
+  parasitics (`doc/notes/flow-shift_register.md`).
+
 ## Using it
 
 Two commands cover the normal work, run from the top of the repository:
@@ -172,17 +189,25 @@ Two commands cover the normal work, run from the top of the repository:
   then runs the convert bench at tt and plots the differential output against the ideal FIR in
   `build/convert_tt.png`.
 - `make check` is what CI runs. It rebuilds every generated source and checks it against the
-  committed copy, runs the pytest suite, draws the unit array, then runs `signoff run` whole on
-  each configuration in `signoff/`.
+  committed copy, builds the model, runs the pytest suite, draws the unit array, then runs
+  `signoff run` whole on both configurations in `signoff/` at once, each into its own log.
 
-Other targets: `make layout` draws the unit array into `build/gds/crosstap_unit_array.gds`,
-`make crossed-corners` runs the block benches, settling and full scale at the crossings of the
-specification's ranges (outside CI, about 70 minutes of one core, `doc/crossed_corners.md`),
-`make coefficients` searches the tap weights and prints their ideal rejection,
-`make level-sweep` records the ideal rejection over input levels in `doc/level_sweep.txt`, and
-`make test` runs pytest alone. One bench at one corner runs with
-`signoff sim signoff/crosstap.toml BENCH --corner tt`. `make placement` searches the array
-placement again and rewrites its table.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make model` | Verilates the register, the model and its player into `build/model/` (about 17 s) |
+| `make layout` | Draws the unit array into `build/gds/crosstap_unit_array.gds` |
+| `make flow` | Runs the stock OpenROAD flow on the shift register into `build/flow/` (about 2 minutes) |
+| `make rejection-sweep` | Runs the model bench at slow, then the model over input levels and modulator starting states, into `doc/rejection_sweep.txt` (outside CI) |
+| `make crossed-corners` | Block benches, settling and full scale at the crossings of the specification's ranges (outside CI, about 70 minutes of one core, `doc/crossed_corners.md`) |
+| `make datasheet-plots` | Redraws the datasheet's plots from the run folders of a whole signoff run |
+| `make coefficients` | Searches the tap weights and prints their ideal rejection |
+| `make level-sweep` | Records the ideal rejection over input levels in `doc/level_sweep.txt` |
+| `make placement` | Searches the array placement again and rewrites its table |
+| `make test` | Runs pytest alone |
+
+One bench at one corner runs with `signoff sim signoff/crosstap.toml BENCH --corner tt`.
 
 ## Tools
 
@@ -191,10 +216,11 @@ every bench at the corners and holds each figure to the specification. Its last 
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending` with its reason.
 
-Besides it: ngspice, Magic, Yosys (with read_slang) and the SKY130 PDK under `$PDK_ROOT` with
-sky130_fd_pr and sky130_fd_sc_hd, GNU make, and Python 3 with numpy, scipy, matplotlib and
-pytest, which `.ci/run` installs from PyPI. signoff itself runs KLayout and Netgen for the
-array's DRC and LVS.
+Besides it: ngspice, Magic, Yosys (with read_slang), Icarus Verilog for the logic testbench,
+Verilator for the model's player, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` for
+the shift register, and the SKY130 PDK under `$PDK_ROOT` with sky130_fd_pr and sky130_fd_sc_hd,
+GNU make, and Python 3 with numpy, scipy, matplotlib and pytest, which `.ci/run` installs from
+PyPI. signoff itself runs KLayout and Netgen for the array's DRC and LVS.
 
 ## Repository
 
@@ -203,8 +229,10 @@ array's DRC and LVS.
 | `cells/` | One hand-written SPICE subcircuit per block, and the top `crosstap_fir_dac`, which benches include. `crosstap_shift_register.spice` is generated from the gate netlist. |
 | `layout/` | The unit array's Magic script, its placement table and the placement search that writes it, and the layout plot |
 | `rtl/` | The shift register in SystemVerilog and its Yosys script |
-| `benches/` | The macro benches (convert, impulse, fullscale, settle, pins), the mismatch benches (taps, fullscale_samples, tap_timing), their scripts and generated stimuli, the block benches in `benches/blocks/` and the crossed corners in `benches/crossed/` |
-| `crosstap/` | Python: modulator, coefficient search, spectrum, measurements, trim search, tap and timing reads, netlist and stimulus writers |
+| `model/` | The real-number model of the macro and the player that streams a bitstream through it |
+| `flow/` | The OpenROAD flow settings, constraints and timing script of the shift register |
+| `benches/` | The macro benches (convert, impulse, fullscale, settle, pins), the model benches (model, model_match), the mismatch bench fullscale_samples, the logic bench in `benches/rtl/` with its script, the flow bench, the trim table, generated stimuli, the block benches in `benches/blocks/` and the crossed corners in `benches/crossed/` |
+| `crosstap/` | Python: modulator, coefficient search, spectrum, measurements, trim search, block runs and model runs, rejection sweep, flow and logic report readers, netlist and stimulus writers, plots |
 | `signoff/` | `crosstap.toml` and `unit_array.toml`, the locked `crosstap.limits.toml` and `unit_array.limits.toml`, and `pending` |
 | `tests/` | pytest tests with known answers, and the planted faults in `tests/faults/` |
-| `doc/` | Design review, coefficient note, crossed corners, block notes and design failures in `doc/notes/` |
+| `doc/` | Datasheet, design review, coefficient note, crossed corners, rejection sweep, block notes and design failures in `doc/notes/` |
