@@ -24,63 +24,69 @@ cell, and every cell of the array is wired alike.
 
 ## Results
 
-Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone on 2026-12-20 at 11:42 UTC,
+Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit d1120b5 on 2026-12-20 at 14:48 UTC,
 which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml` (their
-`build/signoff/NAME/spec/values.csv` and run folders). In every bench of both configurations the
-unit array is its Magic extraction (capacitance only), and the clock driver, latches, register,
-bias and loads are schematic, with junction areas and the top's estimated wire loads for the
-wiring outside the array. signoff's table for crosstap labels these figures "on the schematic",
-because that configuration lists schematic blocks beside the drawn one, while each run's
-`cells.spice` holds the extracted array. Rows that need the model, the logic bench or the flow
-are not built yet and stand in `signoff/pending`. crosstap ends SIGNOFF OPEN on them, and
-unit_array ends SIGNOFF PASS.
+`build/signoff/NAME/spec/values.csv` and run folders). In every transistor bench the unit array
+is its Magic extraction (capacitance only), and the clock driver, latches, register, bias and
+loads are schematic, with junction areas and the top's estimated wire loads for the wiring
+outside the array. signoff's table for crosstap labels these figures "on the schematic", because
+that configuration lists schematic blocks beside the drawn one, while each run's `cells.spice`
+holds the extracted array. The model rows come from the real-number model, whose parameters come
+from block runs on the same netlists, the logic rows from Icarus, and the flow rows from the
+routed register. Both configurations end SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives
+every row with its source, the timing, power by supply, noise, trim and plots.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, tracking error against the ideal FIR (%) | 3 | 0.072 | | |
-| function, tracking error against the ideal FIR (%) | 3 | 0.072 | 0.090 | 0.066 |
+| function_tt and function, tracking error against the ideal FIR (%) | 3 | 0.084 | 0.111 | 0.078 |
 | impulse, worst tap after trim (% of 2 mA) | 3 | 0.035 | 0.058 | 0.007 |
-| fullscale_untrimmed, code 16, at -40 / 27 / 125 C (%) | 20 | 0.266 / 0.218 / 0.157 | 0.398 / 0.349 / 0.364 | 0.146 / 0.092 / 0.000 |
-| fullscale_trimmed, at -40 / 27 / 125 C (%) | 2 | 0.266 / 0.218 / 0.157 | 0.398 / 0.349 / 0.364 | 0.146 / 0.092 / 0.000 |
-| settling, 1 pF per side, crosstap (ns) | 2.5 | | 2.231 | |
-| settling, 1 pF per side, unit_array (array_settle) (ns) | 2.5 | | 2.233 | |
-| power while converting (mW) | 9 | 5.295 | | |
-| din_setup at the clk pin, own row (ns) | -2.5 to 2 | -0.28 | -0.28 | -0.20 |
-| din_hold at the clk pin, own row (ns) | 2 | 0.24 | 0.32 | 0.16 |
-| impulse_rejection, rejection of the measured taps, own row (dB) | 38 or more | 39.617 | 39.616 | 39.620 |
+| fullscale_untrimmed and fullscale_trimmed, code 16, at -40 / 27 / 125 C (%) | 20 and 2 | 0.266 / 0.218 / 0.157 | 0.398 / 0.349 / 0.364 | 0.146 / 0.092 / 0.000 |
+| settling, 1 pF per side, crosstap and unit_array (ns) | 2.5 | | 2.231 and 2.233 | |
+| rejection, share of 40 samples at 38 dB or more, model | 0.95 | | 1 (38.90 to 39.87 dB) | |
+| rejection_stretch, the same at 45 dB, model (stretch) | 0.95 | | 0 | |
+| power while converting (mW) | 9 | 5.354 | | |
+| model_match, model against the transistor impulse, worst tap (%) | 2 | 0.0073 | 0.0074 | 0.0067 |
+| logic_bench and logic_reset, mismatches and unknown outputs (Icarus) | 0 | 0 and 0 | | |
+| flow_setup, flow_hold (ns) and flow_route, routed register | 0 or more, 0 | 0.425, 0.210, 0 | | |
 
-Without mismatch the trim search picks code 16 at every corner. The settle bench also prints,
-without a row, the lowest switch common node (node_min_v, 0.547 V at slow against the 0.45 V
-that the cell stack needs) and the output error left by the bias lines one period after a
-full-scale step (kick_lsb, 0.033 LSB at slow).
+The stretch row is out of reach in this architecture: the best 16-tap set of 64 units scores
+39.64 dB on the fixed stimulus with ideal units (`doc/coefficients.md`), and the best sample reads
+39.87 dB. A stretch row gates nothing, so it is printed and left unmet.
 
-### Mismatch rows
+### Own rows
 
-The project's own rows with fixed-seed mismatch samples, in the same run.
+| Row | Limit | Result |
+|---|---|---|
+| din_setup, din_hold at the clk pin (ns) | -2.5 to 2, 2 | -0.25 / -0.35 / -0.25 and 0.20 / 0.30 / 0.20 at tt / slow / fast |
+| impulse_tt, impulse at tt alone (%) | 3 | 0.035 |
+| impulse_rejection, rejection of the measured impulse (dB) | 38 or more | 39.617 / 39.616 / 39.620 |
+| impulse_samples, 3 samples at slow (%) | 3 | 0.037, 0.149, 0.142 at codes 15, 16, 18 |
+| rejection_static, static tap currents, share of 40 samples at slow | 0.95 | 1 (39.09 to 40.08 dB) |
+| cell_sigma, one cell over the sample's mean unit, 40 samples at slow | 0.008 | 0.0045 |
+| tap_skew, taps 2 to 13, 40 samples at slow (ps) | 10 | 3.53 to 7.45 |
+| fullscale_untrimmed_samples, fullscale_trimmed_samples, 10 a corner (%) | 20, 2 | worst 2.47 and 0.91 |
+| model_match_rejection, model's impulse rejection less the transistors' (dB) | 0.5 | 0.023 / 0.024 / 0.020 |
+| rejection_nominal, model at slow without mismatch (dB) | 38 or more | 39.442 |
 
-| Row | Limit | Samples | Result |
-|---|---|---|---|
-| rejection_static, share of samples whose static tap currents reject 38 dB or more | 0.95 or more | 40 at slow | 1 (rejection_static_db 39.19 to 40.04 dB, third lowest 39.43 dB, against 39.64 dB ideal) |
-| cell_sigma, sigma/mean of tap 2's single cell over the sample's mean unit | 0.008 or less | 40 at slow | 0.0048 |
-| fullscale_untrimmed_samples, worst of -40, 27 and 125 C (%) | 20 | 10 a corner | worst 2.34 at tt, 2.20 at slow, 2.47 at fast |
-| fullscale_trimmed_samples, worst of -40, 27 and 125 C (%) | 2 | 10 a corner | worst 0.76 at tt, 0.91 at slow, 0.91 at fast |
-| impulse_samples, worst tap after trim (%) | 3 | 3 at slow | 0.037, 0.142 and 0.149 at codes 15, 18 and 16 (rejection_db 39.60 to 39.64 dB) |
-| tap_skew, spread of the clk to dp/dn crossing over taps 2 to 13 (ps) | 10 | 30 at slow | 3.78 to 7.13, mean 5.23 |
-
-The trim search moves the code to 15 on 18 of the 30 full-scale samples, and on two of the three
-impulse samples. The common spread of the unit current in a sample (1.3% sigma at slow) belongs
-to the bias mirror, which the trim corrects.
+The settle bench also prints, without a row, the lowest switch common node (node_min_v, 0.547 V
+at slow against the 0.45 V that the cell stack needs) and the output error left by the bias lines
+one period after a full-scale step (kick_lsb, 0.033 LSB at slow).
 
 ### Planted faults
 
 | Fault | Part | Caught by |
 |---|---|---|
-| tap7_uncrossed, tap 7 enters the array uncrossed | top netlist | impulse, 25.0% at every corner (its rejection_db falls to 9.4 dB) |
-| gate_contact_missing, the dp gate of one tap 7 cell loses its via to the dp7 line | layout script | lvs of unit_array ("port dp7 lacks 1 nfet_01v8 gate") |
+| tap7_uncrossed, tap 7 enters the array uncrossed | top netlist | impulse_tt, 24.97% (its rejection_db falls to 9.42 dB) |
+| tap7_cell_short, one cell of tap 7 has both switch gates on a vss shield | layout script | rejection_nominal, 33.03 dB (tap 7 reads 217.9 uA) |
+| reset_stage_open, stage 15 left out of the reset | RTL | logic_reset, 6 outputs unknown |
+| gate_contact_missing, the dp gate of one tap 7 cell loses its via to the dp7 line | layout script | lvs of unit_array |
 
-A wiring slip that passes every other row, latch 13 fed from q14, read 1.563% on impulse and
-33.58 dB on impulse_rejection at tt in a run on a copy of the project with the slip applied
-(`doc/notes/impulse-wiring-slip.md`, which names the run).
+In the whole CI run of the commit before, c049f52, the cell-short fault was aimed at the
+specification's rejection row and failed it too, with all 40 samples between 32.71 and 33.25 dB,
+but signoff reran it two samples at a time for 24 minutes
+(`doc/notes/unit_array-cell-short-fault.md`). A wiring slip that passes every other row, latch 13
+fed from q14, read 1.563% on impulse and 33.58 dB on impulse_rejection at tt in a run on a copy
+of the project with the slip applied (`doc/notes/impulse-wiring-slip.md`).
 
 ### Unit array
 
@@ -88,7 +94,7 @@ A wiring slip that passes every other row, latch 13 fed from q14, read 1.563% on
 |---|---|
 | Area | 18809 um2 (102.05 x 184.31 um) |
 | drc, lvs | no error; 528 devices and 37 ports match |
-| Wiring on outp / outn, every capacitor on the net in the run's extraction | 88.6 / 90.4 fF |
+| Wiring on outp / outn, every capacitor on the net in the extraction | 88.6 / 90.4 fF |
 | Ideal rejection under a 3% gradient across the array, x / y | 39.62 / 39.56 dB (`make placement`, 2026-12-20, ideal FIR, no circuit) |
 
 The 64 cells sit in common centroid in an 8 x 8 core inside a ring of 36 dummies, with the
@@ -96,12 +102,15 @@ even-tap and odd-tap centroids both at the array centre (`doc/notes/unit_array-d
 
 ![Layout of the unit array](doc/unit_array_layout.png)
 
-![Differential output current of the convert bench at tt against the ideal FIR, from the same run](doc/convert_tt.png)
+![Differential output current of the convert bench at tt against the ideal FIR](doc/convert_tt.png)
 
-The run printed 1769 s of wall time and 170 core-minutes of CPU on 8 cores, a little over the
-160 core-minutes that CI aims at. The largest items are convert (34 core-minutes at three
-corners), tap_timing (33 for 30 samples), impulse (29 for three corners and three samples), pins
-(19), the planted faults (about 15) and taps (15 for 40 samples).
+### CI time
+
+The run printed 1773 s of wall time and 178 core-minutes of CPU on 8 cores, against the 30
+minutes and about 160 core-minutes that CI aims at. The largest items, summed from the run
+folders' times while the cores were shared, are the model bench (41 runs), convert and impulse
+(about 30 each), fullscale_samples (21), model_match (19) and pins (15). The two configurations
+run at once, and the planted faults take about 4 minutes after the spec check.
 
 ## Pins
 
@@ -132,8 +141,9 @@ ss, 1.60 V and -40 C, against 826 and 862 ps in the kit's Liberty at ss_n40C_1v6
 190 ps against 260 and 269 ps at ff_n40C_1v95 (register_block bench, 2026-12-20,
 `doc/notes/shift_register-clock-to-q.md`). A slower register only widens the latch hold margin.
 With the Liberty's own setup and hold, din must be stable from about 0.03 to 0.32 ns after the
-rising edge at the pin at ss, against -0.28 and 0.32 ns from the pins bench, both far inside the
-2 ns rows.
+rising edge at the pin at ss, against -0.35 and 0.30 ns from the pins bench at slow, both far
+inside the 2 ns rows. The pins bench also reads each pin's load, 77 to 92 fF on clk, about 1 fF
+on din and 28 to 34 fF on rst_n (`doc/datasheet.md`).
 
 ## Departures from the architecture
 
@@ -147,9 +157,11 @@ rising edge at the pin at ss, against -0.28 and 0.32 ns from the pins bench, bot
   array is extracted.
 - The ideal rejection of the tap weights on the fixed stimulus is 39.64 dB, not 39.8 dB, with
   the tones started in sine phase (`doc/coefficients.md`).
-- A convert run of 64 periods takes about 10 minutes of one core, not 3
-  (`doc/notes/convert-cpu-time.md`), and the mismatch benches take more than the CPU guide gives
-  them (the bench notes in `doc/notes/` give each one's CPU time).
+- The convert record is 24 preamble bits and 24 modulator bits, not 100, and a run of its 48
+  periods still takes about 8 minutes of one core (`doc/notes/convert-cpu-time.md`). The whole
+  CI takes about 178 core-minutes against the 160 that the CPU guide aims at, because each
+  ngspice run spends 20 to 30 s expanding the kit's device models before it simulates
+  (`doc/notes/model-design.md`).
 - The largest trim step meets 1.4% only without mismatch. With mismatch it reads 1.42 to 1.78%
   in 30 samples at slow (`doc/notes/bias-design.md`). Half a step plus drift stays inside the
   2% row after trim.
@@ -163,7 +175,6 @@ rising edge at the pin at ss, against -0.28 and 0.32 ns from the pins bench, bot
   ngspice draws mismatch in netlist order and a separate deck would trim another sample
   (`doc/notes/trim-sample-draws.md`). Every search reads nine codes about code 16 first and
   reads all 32 only when the best code lies on the edge of those nine.
-
 - The model integrates the charge that the cells deliver in each period over a window that
   starts at the taps' mean switching instant, and the output pole weights the spectrum of that
   charge. Windows that started at the falling edge and took the load current turned the common
@@ -180,6 +191,10 @@ rising edge at the pin at ss, against -0.28 and 0.32 ns from the pins bench, bot
   register in the macro's transistor benches, driven straight from clks, does not have. The
   flow's extraction has one RC model, so the slow and fast corners are timed on the same
   parasitics (`doc/notes/flow-shift_register.md`).
+- The planted cell-short fault fails the own row rejection_nominal, the model's rejection at
+  slow without mismatch, instead of the 40-sample rejection row, which it also fails, because
+  signoff reruns a fault's samples two at a time (`doc/notes/unit_array-cell-short-fault.md`).
+  The tap 7 fault likewise fails impulse_tt, the impulse row at tt alone.
 
 ## Using it
 
@@ -202,6 +217,7 @@ Other targets:
 | `make rejection-sweep` | Runs the model bench at slow, then the model over input levels and modulator starting states, into `doc/rejection_sweep.txt` (outside CI) |
 | `make crossed-corners` | Block benches, settling and full scale at the crossings of the specification's ranges (outside CI, about 70 minutes of one core, `doc/crossed_corners.md`) |
 | `make datasheet-plots` | Redraws the datasheet's plots from the run folders of a whole signoff run |
+| `make trim-table` | Runs the trim table bench at tt, slow and fast, for the datasheet's trim plot |
 | `make coefficients` | Searches the tap weights and prints their ideal rejection |
 | `make level-sweep` | Records the ideal rejection over input levels in `doc/level_sweep.txt` |
 | `make placement` | Searches the array placement again and rewrites its table |

@@ -39,3 +39,5 @@ Each sample plays about 200,000 periods. Icarus took 67 s for the three tones, a
 
 One model bench run at slow took 52 s of one core on 2026-12-20 (`signoff sim signoff/crosstap.toml model --corner slow --samples 0`): about 18 s for the deck's expansion and dc sweep, 14 s for the 9.7 ns transient, 1 s for the noise and 3 s for the model. The transient ran 26 s with a 10 ps maximum step, and the 25 ps step now used moved every delay by about 0.3 ps and the skews by less than 0.05 ps.
 A 50 ps maximum step cut the transient to 8 s, but moved the delays of falling data by 0.2 to 0.34 ps against 0.04 to 0.1 ps for rising data, and the skew of the same run from 1.20 to 1.34 ps, so the step stays at 25 ps.
+
+ngspice's own count for the same deck, run alone with `rusage` while other runs shared the machine (2026-12-20), gave 29.8 s of subcircuit and parameter expansion and 9.4 s of netlist parsing out of 52 s, so about half of every run goes into the kit's device models before any analysis starts. In the whole CI run of commit d1120b5 the 41 model runs (40 samples and the nominal run at slow) summed to 48.6 minutes of wall time with the cores shared.
