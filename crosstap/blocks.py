@@ -29,6 +29,7 @@ DATA_AFTER_RISE_NS = 0.6
 EDGES = 2
 WINDOW_NS = 1.0
 POLE_FIT_NS = (0.8, 2.0)  # after a falling edge, where the outputs are one exponential
+PROBES = ["v(clk)", "v(outp)", "v(outn)"] + [f"v(dp{tap})" for tap in range(TAPS)] + [f"v(dn{tap})" for tap in range(TAPS)]
 
 
 def positive_bits():
@@ -127,8 +128,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
         raise RuntimeError("no estimated wire load found in the top level")
     lines += [f"{name} {node} 0 {value}" for name, node, value in wires]
 
-    probes = ["v(clk)", "v(outp)", "v(outn)"] + [f"v(dp{tap})" for tap in range(TAPS)] + [f"v(dn{tap})" for tap in range(TAPS)]
-    saved = " ".join(probes)
+    saved = " ".join(PROBES)
     lines += [
         ".control",
         "set num_threads=1",
@@ -264,8 +264,7 @@ def run(header, netlist, run_dir, code, vdd):
     conductance = output_conductance(reads)
     loads = load_resistance(reads)
 
-    probes = ["v(clk)", "v(outp)", "v(outn)"] + [f"v(dp{tap})" for tap in range(TAPS)] + [f"v(dn{tap})" for tap in range(TAPS)]
-    wave = bench.read_wrdata(run_dir / "blocks_tran.dat", ["time"] + probes)
+    wave = bench.read_wrdata(run_dir / "blocks_tran.dat", ["time"] + PROBES)
     rises, falls = edge_times()
     rows = states()
     sequence = [rows[POSITIVE][0], rows[NEGATIVE][0], rows[POSITIVE][0]]
