@@ -118,10 +118,13 @@ part stands in ``signoff/pending``.
        model samples and fault re-runs still to come add about 150 core-minutes.
      - serious
      - The whole CI stays within about 160 core-minutes. The convert record is 24 preamble
-       and 40 modulator bits, the tap 7 fault is aimed at the impulse row, the trim search
-       reads nine codes about the nominal one before it widens, DC states are read by one
-       sweep, and each bench's CPU time stands in its note.
-     - ``.ci/run``, which prints its wall and CPU time.
+       and 24 modulator bits, the tap 7 fault is aimed at the impulse row at tt and the
+       cell-short fault at the model's nominal rejection, the trim search reads nine codes
+       about the nominal one before it widens, DC states are read by one sweep, the model's
+       block runs share one deck a sample, and each bench's CPU time stands in its note.
+     - ``.ci/run``, which prints its wall and CPU time: 1773 s and 178 core-minutes in the
+       whole run of commit d1120b5, so the wall time is met and the CPU stays about 11% over
+       the guide.
    * - F2
      - Without mismatch the trim search picks code 16 at every corner, so no CI run moves the
        code and a broken search or trim bit would pass.
@@ -191,8 +194,8 @@ part stands in ``signoff/pending``.
        gate-only pads, which hold more charge at the crossing.
      - minor
      - Tap timing is taken with the array itself as the load, pads included.
-     - The tap_skew row on the tap_timing bench (30 samples at slow). Full-width pads read up
-       to 10.6 ps there, so the pads are half a switch wide
+     - The tap_skew row, now on the model bench's block runs (40 samples at slow). Full-width
+       pads read up to 10.6 ps on the earlier tap_timing bench, so the pads are half a switch wide
        (``doc/notes/unit_array-pad-charge.md``).
    * - F11
      - The kit's dfrtp_1 netlist carries no junction areas, so clock-to-q, hold margins, din

@@ -41,3 +41,9 @@ One model bench run at slow took 52 s of one core on 2026-12-20 (`signoff sim si
 A 50 ps maximum step cut the transient to 8 s, but moved the delays of falling data by 0.2 to 0.34 ps against 0.04 to 0.1 ps for rising data, and the skew of the same run from 1.20 to 1.34 ps, so the step stays at 25 ps.
 
 ngspice's own count for the same deck, run alone with `rusage` while other runs shared the machine (2026-12-20), gave 29.8 s of subcircuit and parameter expansion and 9.4 s of netlist parsing out of 52 s, so about half of every run goes into the kit's device models before any analysis starts. In the whole CI run of commit d1120b5 the 41 model runs (40 samples and the nominal run at slow) summed to 48.6 minutes of wall time with the cores shared.
+
+## Failures met while building it
+
+- The first player wrote each period's line 1 ps after the falling edge and then waited half a period twice, so its clock ran at 5.001 ns and the cells' charge read 0.02% high in the conductance test. The clock now runs free, and the writes wait on its edges.
+- The model first took its time from `$realtime` with no time unit of its own, so under the logic testbench's 1 ns unit every instant read 1000 times too short and the averages came out near zero. The model now sets its own 1 ps unit.
+- Icarus refuses to copy a whole unpacked real array in one assignment, which Verilator took, so the read voltages are copied element by element.
