@@ -123,8 +123,8 @@ part stands in ``signoff/pending``.
        about the nominal one before it widens, DC states are read by one sweep, the model's
        block runs share one deck a sample, and each bench's CPU time stands in its note.
      - ``.ci/run``, which prints its wall and CPU time: 1773 s and 178 core-minutes in the
-       whole run of commit d1120b5, so the wall time is met and the CPU stays about 11% over
-       the guide.
+       whole run of commit d1120b5, and 1596 s and 162 core-minutes in that of a87f7f2, so the
+       wall time is met and the CPU stays at or a little over the guide.
    * - F2
      - Without mismatch the trim search picks code 16 at every corner, so no CI run moves the
        code and a broken search or trim bit would pass.

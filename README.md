@@ -106,11 +106,14 @@ even-tap and odd-tap centroids both at the array centre (`doc/notes/unit_array-d
 
 ### CI time
 
-The run printed 1773 s of wall time and 178 core-minutes of CPU on 8 cores, against the 30
-minutes and about 160 core-minutes that CI aims at. The largest items, summed from the run
-folders' times while the cores were shared, are the model bench (41 runs), convert and impulse
-(about 30 each), fullscale_samples (21), model_match (19) and pins (15). The two configurations
-run at once, and the planted faults take about 4 minutes after the spec check.
+The run printed 1773 s of wall time and 178 core-minutes of CPU on 8 cores. The last whole run,
+of commit a87f7f2 on 2026-12-20 at 15:22 UTC (documents, the pending list and a refactor of the
+model's block deck after d1120b5), gave the same figures in 1596 s and 162 core-minutes, against
+the 30 minutes and about 160 core-minutes that CI aims at. The largest items, summed from the run
+folders' times of the first of the two runs while the cores were shared, are the model bench (41
+runs, 49 minutes), convert and impulse (about 30 each), fullscale_samples (21), model_match (19)
+and pins (15). The two configurations run at once, and the planted faults take about 4 minutes
+after the spec check.
 
 ## Pins
 
@@ -159,9 +162,9 @@ on din and 28 to 34 fF on rst_n (`doc/datasheet.md`).
   the tones started in sine phase (`doc/coefficients.md`).
 - The convert record is 24 preamble bits and 24 modulator bits, not 100, and a run of its 48
   periods still takes about 8 minutes of one core (`doc/notes/convert-cpu-time.md`). The whole
-  CI takes about 178 core-minutes against the 160 that the CPU guide aims at, because each
-  ngspice run spends 20 to 30 s expanding the kit's device models before it simulates
-  (`doc/notes/model-design.md`).
+  CI took 162 and 178 core-minutes in its last two runs against the 160 that the CPU guide aims
+  at, because each ngspice run spends 20 to 30 s expanding the kit's device models before it
+  simulates (`doc/notes/model-design.md`).
 - The largest trim step meets 1.4% only without mismatch. With mismatch it reads 1.42 to 1.78%
   in 30 samples at slow (`doc/notes/bias-design.md`). Half a step plus drift stays inside the
   2% row after trim.
