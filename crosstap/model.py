@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import windows
 
-from crosstap.coefficients import SIGNS, TAPS, WEIGHTS, UNITS, stimulus_bits
+from crosstap.coefficients import TAPS, WEIGHTS, UNITS, stimulus_bits
 from crosstap.modulator import CLOCK_HZ, RECORD_BITS, REJECTION_TONES, WARMUP_BITS, coherent_hz
 from crosstap.spectrum import rejection_db
+from crosstap.taps import REJECTION_LIMIT_DB  # noqa: F401  the static rows' 38 dB, which the model rows share
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "crosstap_shift_register.sv", ROOT / "model" / "crosstap_fir_dac_model.sv",
@@ -20,7 +21,6 @@ READ_BEFORE_NS = 0.1
 CALIBRATION_BITS = 512
 CARRIER_BAND_HZ = (98e6, 102e6)
 TONE_HALF_WIDTH = 4          # bins either side of a coherent tone under the Blackman-Harris window
-REJECTION_LIMIT_DB = 38.0
 STRETCH_LIMIT_DB = 45.0
 
 
@@ -255,8 +255,3 @@ def rejection_figures(player, parameters_path, run_dir, pole=0.0, tones=REJECTIO
 
 def ok(figure, limit):
     return int(figure >= limit)
-
-
-def signed_taps(parameters):
-    """Tap currents with their signs (-1)^k, in uA, as a FIR that the coefficient script can score."""
-    return np.array([SIGNS[k] * tap[1] for k, tap in enumerate(parameters["taps"])])
