@@ -11,7 +11,7 @@ import re
 
 import numpy as np
 
-from crosstap import bench, spice, taps, timing
+from crosstap import bench, spice, taps, timing, trim
 from crosstap.coefficients import SIGNS, TAPS, UNITS, WEIGHTS
 from crosstap.measure import full_scale_from_patterns
 
@@ -60,11 +60,6 @@ ZERO = 0
 POSITIVE_LOWERED, POSITIVE, NEGATIVE, NEGATIVE_LOWERED = TAPS + 1, TAPS + 2, TAPS + 3, TAPS + 4
 
 
-def _table(levels):
-    points = ", ".join(f"{state}, {level}" for state, level in enumerate(levels))
-    return f"pwl(v(select), {points})"
-
-
 def edge_times(period_ns=bench.PERIOD_NS):
     rises = [FIRST_RISE_NS + period_ns * n for n in range(EDGES)]
     falls = [rise + period_ns / 2 for rise in rises]
@@ -99,7 +94,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
     # load supplies, each lowered in its own state
     for side in ("p", "n"):
         lowered = [1 if supply == side else 0 for _, supply in rows]
-        lines += [f"Bvld{side} vld{side}_set 0 V = v(vdda) - {SUPPLY_STEP_V}*{_table(lowered)}",
+        lines += [f"Bvld{side} vld{side}_set 0 V = v(vdda) - {SUPPLY_STEP_V}*{trim.selector_table(lowered)}",
                   f"Vvld{side} vld{side} vld{side}_set 0"]
 
     # pins through 50 ohm
@@ -108,7 +103,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
     clock_edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
     lines += [bench.pwl("Vclk_src", "clk_src", clock_edges, "vdd", 0), "Rclk clk_src clk 50"]
     for tap in range(TAPS):
-        lines += [f"Bq{tap} q{tap}_src 0 V = v(vddd)*{_table([bits[tap] for bits, _ in rows])}",
+        lines += [f"Bq{tap} q{tap}_src 0 V = v(vddd)*{trim.selector_table([bits[tap] for bits, _ in rows])}",
                   f"Rq{tap} q{tap}_src q{tap} 50"]
 
     # blocks, wired as in the top

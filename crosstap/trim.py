@@ -31,7 +31,8 @@ def pattern_levels(positive):
 # each solution takes about 160 iterations however close it starts, so a sweep point costs
 # about 0.65 s against 1.6 s for an op.
 
-def _table(levels):
+def selector_table(levels):
+    """A value for each whole-number state of the selector, as an ngspice pwl of v(select)."""
     points = ", ".join(f"{state}, {level}" for state, level in enumerate(levels))
     return f"pwl(v(select), {points})"
 
@@ -39,7 +40,7 @@ def _table(levels):
 def _source(name, node, levels):
     if len(set(levels)) == 1:
         return f"B{name} {node} 0 V = v(vdda)*{levels[0]}"
-    return f"B{name} {node} 0 V = v(vdda)*{_table(levels)}"
+    return f"B{name} {node} 0 V = v(vdda)*{selector_table(levels)}"
 
 
 def sweep_deck(header, netlist, states, conditions, data_prefix):
