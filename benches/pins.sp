@@ -14,8 +14,8 @@ Vtrim4 trim4_src 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(clk) v(xdut.q0) i(vclk_src) i(vdin_src) i(vrst_src)
-tran 50p 122n
-wrdata pins.dat v(clk) v(xdut.q0) i(vclk_src) i(vdin_src) i(vrst_src)
+save v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
+tran 50p 140n
+wrdata pins.dat v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
 .endc
 .end

@@ -4,17 +4,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crosstap import bench, measure  # noqa: E402
-from crosstap.coefficients import TAPS  # noqa: E402
+from crosstap.coefficients import TAPS, WEIGHTS  # noqa: E402
 
 HALF_LSB_V = 0.5 / 64 / 2   # of the 0.5 V full-scale step on 250 ohm
 
-# the common node of the first cell of every tap that has cells
-COMMON_NODES = [f"v(xdut.xarray.xtap{tap:02d}_u0.common)" for tap in range(2, 14)]
-
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 SIDES = {"v(outp)": ("v(vldp)", "i(vvldp)"), "v(outn)": ("v(vldn)", "i(vvldn)")}
+SWITCHED = [tap for tap in range(TAPS) if WEIGHTS[tap]]
+LINES = [name for tap in SWITCHED for name in (f"v(xdut.dp{tap})", f"v(xdut.dn{tap})")]
 wave = bench.read_wrdata(run / "settle.dat", ["time", "v(outp)", "v(outn)", "v(vldp)", "v(vldn)", "i(vvldp)",
-                                              "i(vvldn)"] + COMMON_NODES)
+                                              "i(vvldn)"] + LINES)
+# the clock times are the 50% points of the clk source's edges, whatever their length
 clock = bench.Clock(len(bench.settle_bits()), stops=bench.SETTLE_EDGES)
 time_ns = wave["time"] * 1e9
 
@@ -41,11 +41,23 @@ for edge in bench.SETTLE_EDGES:
 # SWITCH COMMON NODE
 # lowest over the run once the preamble has filled the register
 start = clock.falls[TAPS] - bench.PERIOD_NS / 2
-node_min = min(float(wave[node][time_ns >= start].min()) for node in COMMON_NODES)
+node_time, nodes = bench.read_common_nodes(run / "settle_nodes.dat", SWITCHED)
+node_min = min(float(node[node_time * 1e9 >= start].min()) for node in nodes.values())
+
+# CLOCK PATH
+# From the falling edge at the clk pin to the latest dp/dn crossing, at both stopped edges
+paths = {}
+for edge in bench.SETTLE_EDGES:
+    fall = clock.falls[edge]
+    for tap in SWITCHED:
+        crossing = measure.crossing_ns(time_ns, wave[f"v(xdut.dp{tap})"], wave[f"v(xdut.dn{tap})"],
+                                       fall - bench.PERIOD_NS / 4, fall + bench.PERIOD_NS / 2)
+        paths[f"tap {tap} edge {edge}"] = crossing - fall
 
 time_ns_worst, where = measure.worst(times)
 kick_worst, _ = measure.worst(kicks)
 print(f"time_ns = {time_ns_worst:.4f}")
 print(f"kick_lsb = {kick_worst:.3f}")
 print(f"node_min_v = {node_min:.4f}")
+print(f"clock_path_ns = {measure.worst(paths)[0]:.4f}")
 print(f"worst: {where}")

@@ -34,9 +34,17 @@ Xlatch15 q15 clkl_b dp15 dn15 vddd vss crosstap_tap_latch
 * Odd taps enter the array with dp and dn crossed, which gives them the negative sign.
 Xarray dp0 dn0 dn1 dp1 dp2 dn2 dn3 dp3 dp4 dn4 dn5 dp5 dp6 dn6 dn7 dp7
 + dp8 dn8 dn9 dp9 dp10 dn10 dn11 dp11 dp12 dn12 dn13 dp13 dp14 dn14 dn15 dp15
-+ vbn vbc outp outn vss crosstap_unit_array
++ vbn vbc outp outn vss_array crosstap_unit_array
 Xbias iref trim0 trim1 trim2 trim3 trim4 vbn vbc vdda vss crosstap_bias
 Xload outp outn vldp vldn vss crosstap_load
+
+* ARRAY GROUND
+* The array's extraction holds capacitance only, so its drawn vss mesh enters as one kit metal 3
+* resistor between the cells' ground and the macro's vss, where the bias is referenced. Its size
+* gives the mean drop of the 64 cell sources at code 31 in the drawn array, 0.085 ohm at 27 C and
+* typical sheet resistance (python3 -m crosstap.ground), and the kit's model moves it with
+* temperature and corner.
+Rground_array vss_array vss sky130_fd_pr__res_generic_m3 w=20 l=36.4
 
 * ESTIMATED WIRE LOADS
 * Plain capacitors to vss stand for the routing outside the drawn array, as an extractor would

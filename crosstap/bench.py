@@ -17,6 +17,7 @@ PERIOD_NS = 5.0
 FIRST_RISE_NS = 10.0     # reset is released and din set up before it
 RESET_RELEASE_NS = 6.0
 EDGE_NS = 0.1            # pin edges, 0 to 100%
+SLOW_CLOCK_EDGE_NS = 1.25  # the slowest clk edge that the datasheet states, 1.0 ns from 10 to 90%
 READ_BEFORE_NS = 0.1     # reads are taken this long before a falling edge at the clk pin
 LATENCY = 1              # read j holds the bits up to j - 1
 HOLD_NS = 20.0           # clock stopped low after a chosen falling edge
@@ -66,32 +67,33 @@ class Clock:
         return [fall - READ_BEFORE_NS for fall in self.falls] + [self.end_ns - READ_BEFORE_NS]
 
 
-def pwl(name, node, transitions, high, start_level):
-    """PWL voltage source with 100 ps edges; transitions are (time in ns, new level 0 or 1)."""
+def pwl(name, node, transitions, high, start_level, edge_ns=EDGE_NS):
+    """PWL voltage source with linear edges centred on the transitions, (time in ns, new level 0 or 1)."""
     points = [(0.0, start_level)]
     level = start_level
     for time, new in transitions:
         if new == level:
             continue
-        points.append((time - EDGE_NS / 2, level))
-        points.append((time + EDGE_NS / 2, new))
+        points.append((time - edge_ns / 2, level))
+        points.append((time + edge_ns / 2, new))
         level = new
     body = " ".join(f"{time:.4f}n {{{high}*{value}}}" for time, value in points)
     return f"{name} {node} 0 PWL({body})"
 
 
-def pin_sources(bits, stops=(), high="vdd", data_edges=None):
+def pin_sources(bits, stops=(), high="vdd", data_edges=None, clock_edge_ns=EDGE_NS):
     """Bench sources for clk, din and rst_n (each pin is fed through 50 ohm in the deck).
 
     din changes on the falling edge before the rising edge that samples each bit, unless
-    data_edges gives its own (time in ns, level) pairs.
+    data_edges gives its own (time in ns, level) pairs. Every edge is centred on its clock time,
+    so the 50% point of a clk edge lies on the time that Clock gives, whatever its length.
     """
     clock = Clock(len(bits), stops)
     clock_edges = sorted([(t, 1) for t in clock.rises] + [(t, 0) for t in clock.falls])
     if data_edges is None:
         data_edges = [(rise - PERIOD_NS / 2, bit) for rise, bit in zip(clock.rises, bits)]
     lines = [
-        pwl("Vclk_src", "clk_src", clock_edges, high, 0),
+        pwl("Vclk_src", "clk_src", clock_edges, high, 0, clock_edge_ns),
         pwl("Vdin_src", "din_src", data_edges, high, 0),
         pwl("Vrst_src", "rst_src", [(RESET_RELEASE_NS, 1)], high, 0),
     ]
@@ -121,6 +123,27 @@ def read_wrdata(path, names):
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)}")
     return {name: columns[name.lower()] for name in names}
+
+
+def common_node_names(tap):
+    """The schematic's and the extracted array's names of the common node of a tap's first cell."""
+    return (f"xdut.xarray.xtap{tap:02d}_u0.common", f"xdut.xarray.xtap{tap:02d}_u0_common")
+
+
+def read_common_nodes(path, taps):
+    """Time and the common node of each tap's first cell, under whichever name the netlist gave it."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} was not written")
+    header = {name.lower() for name in path.read_text().split("\n", 1)[0].split()}
+    names = {}
+    for tap in taps:
+        found = [name for name in common_node_names(tap) if name in header]
+        if len(found) != 1:
+            raise ValueError(f"{path}: no single column for the common node of tap {tap}")
+        names[tap] = found[0]
+    columns = read_wrdata(path, ["time", *names.values()])
+    return columns["time"], {tap: columns[name] for tap, name in names.items()}
 
 
 def sample(time_s, values, times_ns):
@@ -177,7 +200,7 @@ def top_subcircuit():
 # DIN TIMING AT THE CLK PIN
 # Cycle m toggles din at its rising edge plus offset m, so each read of q0 says on which side
 # of the sampling instant that offset lies.
-PINS_OFFSETS_NS = tuple(round(-0.2 + 0.05 * m, 3) for m in range(21))
+PINS_OFFSETS_NS = tuple(round(-0.2 + 0.05 * m, 3) for m in range(25))
 
 
 def pins_sources():
@@ -188,7 +211,7 @@ def pins_sources():
 
 
 def write_stimuli():
-    """The generated pin sources of the convert, settle and pins decks."""
+    """The generated pin sources of the convert, settle, settle_slow_clock and pins decks."""
     generator = "crosstap/bench.py (make stimuli)"
     _, lines = pins_sources()
     write_include(ROOT / "benches" / "pins_stimulus.inc", lines, generator)
@@ -196,6 +219,8 @@ def write_stimuli():
     write_include(ROOT / "benches" / "convert_stimulus.inc", lines, generator)
     _, lines = pin_sources(settle_bits(), stops=SETTLE_EDGES)
     write_include(ROOT / "benches" / "settle_stimulus.inc", lines, generator)
+    _, lines = pin_sources(settle_bits(), stops=SETTLE_EDGES, clock_edge_ns=SLOW_CLOCK_EDGE_NS)
+    write_include(ROOT / "benches" / "settle_slow_clock_stimulus.inc", lines, generator)
 
 
 def settle_bits():

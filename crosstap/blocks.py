@@ -1,10 +1,10 @@
-"""Block runs that give the model its parameters: taps at DC, noise and tap timing, in one deck.
+"""Block runs that give the model its parameters: taps at DC, noise, tap timing and switching charge, in one deck.
 
 One ngspice run holds the clock driver, the 16 latches, the extracted array, the bias and the
 loads, wired as in the top, so that every analysis sees the same mismatch sample. The latch
 inputs are functions of one selector source. A dc sweep of the selector reads the tap states
 with clk low, where the latches are transparent, and in the transient the selector steps
-between the two full-scale patterns while clk runs.
+through a sequence of patterns while clk runs.
 """
 
 import re
@@ -23,13 +23,17 @@ OUTPUT_CAP = "sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4"
 # TRANSIENT
 # clk starts low with the latches transparent. Each rising edge closes them, the selector then
 # moves the data 0.6 ns later, about where the register's clock-to-q puts it, and the falling
-# edge switches every tap. Both falling edges are read, one with each data direction.
+# edge switches the taps that change. The first two edges switch every tap, once with each data
+# direction, and give the delays and the pole. The last two switch the odd taps alone, so that
+# the charge of each group and data direction can be told apart.
 FIRST_RISE_NS = 1.0
 DATA_AFTER_RISE_NS = 0.6
-EDGES = 2
 WINDOW_NS = 1.0
-POLE_FIT_NS = (0.8, 2.0)  # after a falling edge, where the outputs are one exponential
-PROBES = ["v(clk)", "v(outp)", "v(outn)"] + [f"v(dp{tap})" for tap in range(TAPS)] + [f"v(dn{tap})" for tap in range(TAPS)]
+POLE_FIT_NS = (0.8, 2.0)     # after a falling edge, where the outputs are one exponential
+CHARGE_NS = (-0.3, 1.8)      # charge window about each falling edge at the clk pin
+LOADS = ["i(vvldp)", "i(vvldn)"]
+PROBES = (["v(clk)", "v(outp)", "v(outn)"] + [f"v(dp{tap})" for tap in range(TAPS)]
+          + [f"v(dn{tap})" for tap in range(TAPS)] + LOADS)
 
 
 def positive_bits():
@@ -40,9 +44,9 @@ def positive_bits():
 def states():
     """Bits of every dc state, with the load supply that is lowered (None, 'p' or 'n').
 
-    All zero, each tap alone, then the full-scale patterns, each beside its lowered twin. The
-    two patterns that the transient steps between are neighbours, so the selector's ramp
-    between them moves the data alone.
+    All zero, each tap alone, then the full-scale patterns, each beside its lowered twin, with
+    every bit at 1 just before the positive pattern. Each pair of patterns that the transient
+    steps between are neighbours, so the selector's ramp between them moves the data alone.
     """
     zero = [0] * TAPS
     rows = [(zero, None)]
@@ -52,12 +56,14 @@ def states():
         rows.append((bits, None))
     positive = positive_bits()
     negative = [1 - bit for bit in positive]
-    rows += [(positive, "p"), (positive, None), (negative, None), (negative, "n")]
+    rows += [(positive, "p"), ([1] * TAPS, None), (positive, None), (negative, None), (negative, "n")]
     return rows
 
 
 ZERO = 0
-POSITIVE_LOWERED, POSITIVE, NEGATIVE, NEGATIVE_LOWERED = TAPS + 1, TAPS + 2, TAPS + 3, TAPS + 4
+POSITIVE_LOWERED, ONES, POSITIVE, NEGATIVE, NEGATIVE_LOWERED = TAPS + 1, TAPS + 2, TAPS + 3, TAPS + 4, TAPS + 5
+SEQUENCE = (POSITIVE, NEGATIVE, POSITIVE, ONES, POSITIVE)   # states of the transient, one a period
+EDGES = len(SEQUENCE) - 1
 
 
 def edge_times(period_ns=bench.PERIOD_NS):
@@ -70,9 +76,9 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
     """The block deck at one trim code, with dc, noise and transient in its control block."""
     rows = states()
     rises, falls = edge_times()
-    stop_ns = falls[-1] + WINDOW_NS + 0.2
+    stop_ns = falls[-1] + CHARGE_NS[1] + 0.1
     lines = [
-        "* block runs of the model: taps at dc, output noise and tap timing",
+        "* block runs of the model: taps at dc, output noise, tap timing and switching charge",
         f".include {header}",
         f".include {netlist}",
         "Vvdda vdda 0 {vdd}",
@@ -81,14 +87,11 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
         "Rref iref 0 10meg",
     ]
 
-    # selector, steps between the two patterns at each data instant
-    points = [(0.0, POSITIVE)]
-    level = POSITIVE
-    for rise in rises:
-        new = NEGATIVE if level == POSITIVE else POSITIVE
+    # selector, steps to the next pattern at each data instant
+    points = [(0.0, SEQUENCE[0])]
+    for rise, (old, new) in zip(rises, zip(SEQUENCE, SEQUENCE[1:])):
         at = rise + DATA_AFTER_RISE_NS
-        points += [(at - bench.EDGE_NS / 2, level), (at + bench.EDGE_NS / 2, new)]
-        level = new
+        points += [(at - bench.EDGE_NS / 2, old), (at + bench.EDGE_NS / 2, new)]
     lines.append("Vselect select 0 PWL(" + " ".join(f"{t:.4f}n {v}" for t, v in points) + ")")
 
     # load supplies, each lowered in its own state
@@ -111,8 +114,10 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
     for tap in range(TAPS):
         lines.append(f"Xlatch{tap} q{tap} clkl_b dp{tap} dn{tap} vddd 0 crosstap_tap_latch")
     crossed = " ".join(f"dn{tap} dp{tap}" if tap % 2 else f"dp{tap} dn{tap}" for tap in range(TAPS))
+    ground, returns = trim.array_ground(top_text)
     lines += [
-        f"Xarray {crossed} vbn vbc outp outn 0 crosstap_unit_array",
+        f"Xarray {crossed} vbn vbc outp outn {ground} crosstap_unit_array",
+        *returns,
         "Xbias iref trim0 trim1 trim2 trim3 trim4 vbn vbc vdda 0 crosstap_bias",
         "Xload outp outn vldp vldn 0 crosstap_load",
         f"XCoutp outp 0 {OUTPUT_CAP}",
@@ -121,6 +126,8 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
     wires = re.findall(r"^(Cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$", top_text, re.M)
     if not wires:
         raise RuntimeError("no estimated wire load found in the top level")
+    if not {"outp", "outn"} <= {node for _, node, _ in wires}:
+        raise RuntimeError("the top level has no estimated wire load on outp and outn")
     lines += [f"{name} {node} 0 {value}" for name, node, value in wires]
 
     saved = " ".join(PROBES)
@@ -244,42 +251,172 @@ def noise_ua_per_period(onoise_total_v, load_ohm, clock_hz=2e8):
     return float(current_rms * np.sqrt((clock_hz / 2) / NOISE_TOP_HZ) * 1e6)
 
 
-def run(header, netlist, run_dir, code, vdd):
-    """Run the block deck and return every figure that it gives, with the model's parameters."""
-    top = (bench.ROOT / "cells" / "crosstap_fir_dac.spice").read_text()
-    log = spice.run(deck(header, netlist, code, vdd, top), run_dir, "blocks")
-    noise = spice.echoed(log, "noise")
-    if "total" not in noise:
-        raise ValueError("the deck echoed no integrated noise")
+# SWITCHING CHARGE
+# The model steps each tap's current at its dp/dn crossing and lets the load follow through the
+# output pole. What the transistors' load delivers beyond that, from a little before each
+# falling edge until the outputs have settled, is the charge that the switching itself puts on
+# each side: gate charge through the switches, and the common node's recharge.
 
-    dc = bench.read_wrdata(run_dir / "blocks_dc.dat",
-                           ["v(select)", "i(vvldp)", "i(vvldn)", "v(outp)", "v(outn)", "v(vldp)", "v(vldn)"])
-    reads = dc_reads(dc)
+def directions(old, new):
+    """Data direction of every tap between two patterns: +1 rising, -1 falling, 0 held."""
+    return [int(b) - int(a) for a, b in zip(old, new)]
+
+
+def on_outp(k, bit):
+    """An even tap steers to outp with its bit at 1, an odd tap, crossed, with its bit at 0."""
+    return bool(bit) != bool(k % 2)
+
+
+def excess_charge(time_s, current_a, start_s, stop_s, before_a, steps, tau_s):
+    """Load charge over (start_s, stop_s) less that of current steps through a single pole.
+
+    steps are (instant in s, change in A) of the cells' current on one side, which starts at
+    before_a. The response to a step at t0 is 1 - exp(-(t - t0)/tau), so its charge up to stop
+    is (stop - t0) - tau (1 - exp(-(stop - t0)/tau)).
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    current_a = np.asarray(current_a, dtype=float)
+    if time_s.ndim != 1 or current_a.shape != time_s.shape or not np.all(np.isfinite(current_a)):
+        raise ValueError("a finite current record as long as its time is needed")
+    if not (time_s[0] <= start_s < stop_s <= time_s[-1]):
+        raise ValueError("the charge window lies outside the record")
+    if not tau_s >= 0.0:
+        raise ValueError("the pole must be zero or positive")
+    inside = (time_s > start_s) & (time_s < stop_s)
+    grid = np.concatenate(([start_s], time_s[inside], [stop_s]))
+    measured = float(np.trapezoid(np.interp(grid, time_s, current_a), grid))
+    predicted = before_a * (stop_s - start_s)
+    for instant, change in steps:
+        if not start_s <= instant < stop_s:
+            raise ValueError("a step lies outside the charge window")
+        span = stop_s - instant
+        settling = tau_s * (1.0 - np.exp(-span / tau_s)) if tau_s > 0.0 else 0.0
+        predicted += change * (span - settling)
+    return measured - predicted
+
+
+GROUPS = (("even", "rise"), ("even", "fall"), ("odd", "rise"), ("odd", "fall"))
+
+
+def group_units(sequence_bits, weights=WEIGHTS):
+    """Units that switch at each edge in each group of GROUPS, one row an edge."""
+    rows = []
+    for old, new in zip(sequence_bits, sequence_bits[1:]):
+        row = dict.fromkeys(GROUPS, 0.0)
+        for k, direction in enumerate(directions(old, new)):
+            if direction:
+                row[("odd" if k % 2 else "even", "rise" if direction > 0 else "fall")] += weights[k]
+        rows.append([row[group] for group in GROUPS])
+    return np.array(rows)
+
+
+def unit_charges(edge_charges, sequence_bits, weights=WEIGHTS):
+    """Charge a unit puts on each side for each group and data direction, from each edge's charges.
+
+    edge_charges holds (outp, outn) in coulombs for every edge. The sequence must switch every
+    group and direction apart from the others, or the split is refused.
+    """
+    edge_charges = np.asarray(edge_charges, dtype=float)
+    units = group_units(sequence_bits, weights)
+    if edge_charges.shape != (units.shape[0], 2) or not np.all(np.isfinite(edge_charges)):
+        raise ValueError("a finite (outp, outn) charge is needed for every edge")
+    if np.linalg.matrix_rank(units) < len(GROUPS):
+        raise ValueError("the edges do not tell every group and direction apart")
+    solution, *_ = np.linalg.lstsq(units, edge_charges, rcond=None)
+    return {group: tuple(solution[index]) for index, group in enumerate(GROUPS)}
+
+
+def tap_charges_fc(unit, weights=WEIGHTS):
+    """Each tap's (rise outp, rise outn, fall outp, fall outn) charge in fC: its units times the unit's."""
+    charges = []
+    for k, weight in enumerate(weights):
+        group = "odd" if k % 2 else "even"
+        rise, fall = unit[(group, "rise")], unit[(group, "fall")]
+        charges.append(tuple(weight * 1e15 * value for value in (*rise, *fall)))
+    return charges
+
+
+def edge_charges(wave, falls_s, sequence_bits, tap_currents_a, side_reads, sequence, cap_f, loads, cell_g,
+                 window_s=WINDOW_NS * 1e-9, charge_ns=CHARGE_NS):
+    """Switching charge (outp, outn) of every edge, in coulombs.
+
+    Each tap steps at its own dp/dn crossing by its dc current, scaled on each side so that the
+    steps add up to the dc change between the two patterns. Each side's pole is that of the
+    model: its capacitance over its load and the units that it carries after the edge.
+    """
+    charges = []
+    for edge, (old, new) in enumerate(zip(sequence_bits, sequence_bits[1:])):
+        fall = falls_s[edge]
+        start, stop = fall + charge_ns[0] * 1e-9, fall + charge_ns[1] * 1e-9
+        moves = []
+        for k, direction in enumerate(directions(old, new)):
+            if not direction:
+                continue
+            difference = wave[f"v(dp{k})"] - wave[f"v(dn{k})"]
+            instant = timing.first_crossing(wave["time"], difference, fall, fall + window_s, direction, f"tap {k}")
+            moves.append((instant, k, 1.0 if on_outp(k, new[k]) else -1.0))
+        if not moves:
+            raise ValueError(f"edge {edge} switches no tap")
+        sides = []
+        for index, (side, probe) in enumerate((("p", "i(vvldp)"), ("n", "i(vvldn)"))):
+            sign = 1.0 if side == "p" else -1.0
+            raw = [(instant, sign * toward * abs(tap_currents_a[k])) for instant, k, toward in moves]
+            total = side_reads[index][sequence[edge + 1]] - side_reads[index][sequence[edge]]
+            scale = total / sum(change for _, change in raw)
+            units = sum(WEIGHTS[k] for k in range(TAPS) if on_outp(k, new[k]) == (side == "p"))
+            tau = cap_f[index] / (1.0 / loads[index] + units * cell_g)
+            sides.append(excess_charge(wave["time"], -wave[probe], start, stop, side_reads[index][sequence[edge]],
+                                       [(instant, change * scale) for instant, change in raw], tau))
+        charges.append(tuple(sides))
+    return charges
+
+
+# PARAMETERS
+
+def units_on_outp(bits):
+    return sum(WEIGHTS[k] for k in range(TAPS) if on_outp(k, bits[k]))
+
+
+def assemble_parameters(reads, wave, vdd, onoise_total_v):
+    """Every figure of one block run, and the model's parameters, from its dc reads and its transient.
+
+    reads are dc_reads of the sweep, wave the transient's columns (time and PROBES), and the
+    noise the RMS differential output voltage that .noise integrated over the band.
+    """
     figures = tap_figures(reads)
     conductance = output_conductance(reads)
     loads = load_resistance(reads)
-
-    wave = bench.read_wrdata(run_dir / "blocks_tran.dat", ["time"] + PROBES)
-    rises, falls = edge_times()
+    cell_g = float(np.mean(conductance))
     rows = states()
-    sequence = [rows[POSITIVE][0], rows[NEGATIVE][0], rows[POSITIVE][0]]
+    sequence_bits = [rows[state][0] for state in SEQUENCE]
+    _, falls = edge_times()
+    falls_s = [timing.clock_fall(wave["time"], wave["v(clk)"], vdd / 2, (fall - WINDOW_NS) * 1e-9,
+                                 (fall + WINDOW_NS) * 1e-9) for fall in falls]
+
+    # delays from the edges that switch every tap
     edges = []
-    for n, fall in enumerate(falls):
-        directions = [1 if sequence[n + 1][tap] > sequence[n][tap] else -1 for tap in range(TAPS)]
-        edges.append((fall * 1e-9, directions))
+    for edge in range(EDGES):
+        steps = directions(sequence_bits[edge], sequence_bits[edge + 1])
+        if all(steps):
+            edges.append((falls[edge] * 1e-9, steps))
+    if len(edges) < 2:
+        raise ValueError("the transient has no two edges that switch every tap")
     delays = timing.tap_delays_ps(
         wave["time"], wave["v(clk)"],
         [wave[f"v(dp{tap})"] for tap in range(TAPS)], [wave[f"v(dn{tap})"] for tap in range(TAPS)],
         vdd / 2, edges, WINDOW_NS * 1e-9)
 
-    # pole of each side after the first edge, which leaves every unit on outn
-    first_fall_s = timing.clock_fall(wave["time"], wave["v(clk)"], vdd / 2, (falls[0] - WINDOW_NS) * 1e-9,
-                                     (falls[0] + WINDOW_NS) * 1e-9)
+    # pole of each side after the first edge
     stop_s = (falls[1] - 0.2) * 1e-9
-    tau = [pole_tau_s(wave["time"], wave[f"v({side})"], first_fall_s, stop_s) for side in ("outp", "outn")]
-    cell_g = float(np.mean(conductance))
-    units_on = (0, UNITS)
-    cap_pf = [tau[i] * (1.0 / loads[i] + units_on[i] * cell_g) * 1e12 for i in range(2)]
+    tau = [pole_tau_s(wave["time"], wave[f"v({side})"], falls_s[0], stop_s) for side in ("outp", "outn")]
+    units = units_on_outp(sequence_bits[1])
+    units_on = (units, UNITS - units)
+    cap_f = [tau[i] * (1.0 / loads[i] + units_on[i] * cell_g) for i in range(2)]
+
+    # switching charge
+    side_reads = (reads["outp_a"], reads["outn_a"])
+    charges = edge_charges(wave, falls_s, sequence_bits, figures["taps"], side_reads, SEQUENCE, cap_f, loads, cell_g)
+    unit = unit_charges(charges, sequence_bits)
 
     currents = np.abs(figures["taps"]) * 1e6
     for tap in range(TAPS):
@@ -290,19 +427,35 @@ def run(header, netlist, run_dir, code, vdd):
         "read_before_ns": bench.READ_BEFORE_NS,
         "supply_v": vdd,
         "load_ohm": loads,
-        "cap_pf": tuple(cap_pf),
+        "cap_pf": tuple(c * 1e12 for c in cap_f),
         "ref_v": (float(reads["outp_v"][ZERO]), float(reads["outn_v"][ZERO])),
         "cell_g_us": cell_g * 1e6,
-        "noise_ua": noise_ua_per_period(noise["total"], float(np.mean(loads))),
+        "noise_ua": noise_ua_per_period(onoise_total_v, float(np.mean(loads))),
         "seed": 1,
         "taps": [(WEIGHTS[k], float(currents[k]), delays["rise"][k], delays["fall"][k]) for k in range(TAPS)],
+        "charges_fc": tap_charges_fc(unit),
     }
     return {
         "taps": figures,
         "delays": delays,
         "conductance_s": conductance,
         "tau_s": tuple(tau),
+        "edge_charges_c": charges,
+        "unit_charges_c": unit,
         "full_scale": full_scale_from_patterns(reads["outp_a"][POSITIVE] - reads["outn_a"][POSITIVE],
                                                reads["outp_a"][NEGATIVE] - reads["outn_a"][NEGATIVE]),
         "parameters": parameters,
     }
+
+
+def run(header, netlist, run_dir, code, vdd):
+    """Run the block deck and return every figure that it gives, with the model's parameters."""
+    top = (bench.ROOT / "cells" / "crosstap_fir_dac.spice").read_text()
+    log = spice.run(deck(header, netlist, code, vdd, top), run_dir, "blocks")
+    noise = spice.echoed(log, "noise")
+    if "total" not in noise:
+        raise ValueError("the deck echoed no integrated noise")
+    dc = bench.read_wrdata(run_dir / "blocks_dc.dat",
+                           ["v(select)", "i(vvldp)", "i(vvldn)", "v(outp)", "v(outn)", "v(vldp)", "v(vldn)"])
+    wave = bench.read_wrdata(run_dir / "blocks_tran.dat", ["time"] + PROBES)
+    return assemble_parameters(dc_reads(dc), wave, vdd, noise["total"])

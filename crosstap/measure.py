@@ -132,6 +132,30 @@ def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns, step_v):
     return float(exit_ns - edge_ns)
 
 
+def crossing_ns(time_ns, first, second, start_ns, stop_ns):
+    """The first instant between start_ns and stop_ns at which two traces cross, interpolated.
+
+    A pair that does not cross in the window is an error, so that a line that never switched
+    cannot read as fast.
+    """
+    time_ns = _record(time_ns, "time")
+    first = _record(first, "first trace", time_ns.size)
+    second = _record(second, "second trace", time_ns.size)
+    if first.size != time_ns.size or second.size != time_ns.size or np.any(np.diff(time_ns) <= 0):
+        raise ValueError("time must rise strictly and match both traces")
+    if not (time_ns[0] <= start_ns < stop_ns <= time_ns[-1]):
+        raise ValueError("the window lies outside the record")
+    inside = np.flatnonzero((time_ns >= start_ns) & (time_ns <= stop_ns))
+    difference = first[inside] - second[inside]
+    changes = np.flatnonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) <= 0)
+    if changes.size == 0 or difference[0] == 0.0:
+        raise ValueError("the traces do not cross inside the window")
+    index = changes[0]
+    d0, d1 = difference[index], difference[index + 1]
+    t0, t1 = time_ns[inside][index], time_ns[inside][index + 1]
+    return float(t0 + d0 / (d0 - d1) * (t1 - t0)) if d0 != d1 else float(t0)
+
+
 def full_scale_step_v(supply_v, levels_v, currents_a, full_scale=FULL_SCALE_A):
     """The full-scale voltage step of an output through its own load.
 
@@ -195,6 +219,70 @@ def best_trim_code(full_scale_by_code, target=FULL_SCALE_A, codes=32):
     if (best == searched[0] and best > 0) or (best == searched[-1] and best < codes - 1):
         raise TrimWindowError(f"the best code {best} lies on the edge of the searched codes {searched[0]} to {searched[-1]}")
     return best
+
+
+# DIN APERTURE
+
+def sampled_bits(volts, high_v, margin=0.2):
+    """Logic levels of register outputs read between edges; a level near mid-rail is an error."""
+    volts = _record(volts, "register reads")
+    if not high_v > 0.0:
+        raise ValueError("the logic high level must be positive")
+    low = volts < margin * high_v
+    high = volts > (1.0 - margin) * high_v
+    if not np.all(low | high):
+        raise ValueError("a register read lies between the logic levels")
+    return high
+
+
+def din_aperture_ns(offsets_ns, taken):
+    """Setup and hold of din from a sweep of its edge against the sampling clock edge.
+
+    offsets_ns[m] is when din changed, after the clock edge at the pin, and taken[m] says whether
+    the register took the new value. A change taken at an offset was early enough, and one missed
+    was late enough to leave the old value, so setup is the negative of the latest offset taken
+    and hold the earliest offset missed. The sweep may come in any order, but it must straddle
+    the sampling instant with every taken offset before every missed one.
+    """
+    offsets = _record(offsets_ns, "offsets")
+    taken = np.asarray(taken)
+    if taken.shape != offsets.shape or taken.dtype != bool:
+        raise ValueError("one taken or missed flag is needed for each offset")
+    order = np.argsort(offsets)
+    offsets, taken = offsets[order], taken[order]
+    if np.any(np.diff(offsets) <= 0.0):
+        raise ValueError("an offset appears twice")
+    if taken.all() or not taken.any():
+        raise ValueError("the offset sweep does not straddle the sampling instant")
+    latest_taken = offsets[taken].max()
+    earliest_missed = offsets[~taken].min()
+    if latest_taken > earliest_missed:
+        raise ValueError("a change was taken after an earlier one was missed")
+    return float(-latest_taken), float(earliest_missed)
+
+
+def din_window_ns(offsets_ns, taken, rising):
+    """Setup and hold of din over both directions of its edge, each the worse of the two.
+
+    A flip-flop samples a rising and a falling D at slightly different instants, so each
+    direction is read on its own (din_aperture_ns) and the window is the union of the two.
+    Returns setup, hold and the figures of each direction.
+    """
+    rising = np.asarray(rising)
+    offsets = _record(offsets_ns, "offsets")
+    taken = np.asarray(taken)
+    if rising.shape != offsets.shape or rising.dtype != bool:
+        raise ValueError("one edge direction is needed for each offset")
+    if taken.shape != offsets.shape:
+        raise ValueError("one taken or missed flag is needed for each offset")
+    edges = {}
+    for name, chosen in (("rising", rising), ("falling", ~rising)):
+        if not chosen.any():
+            raise ValueError(f"the sweep holds no {name} din edge")
+        edges[name] = din_aperture_ns(offsets[chosen], taken[chosen])
+    setup = max(figures[0] for figures in edges.values())
+    hold = max(figures[1] for figures in edges.values())
+    return setup, hold, edges
 
 
 # PIN LOAD

@@ -17,8 +17,9 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 from scipy.signal import windows  # noqa: E402
 
 from crosstap import bench, measure, model  # noqa: E402
-from crosstap.coefficients import SIGNS, TAPS, UNITS, WEIGHTS, stimulus_bits  # noqa: E402
-from crosstap.modulator import CLOCK_HZ, WARMUP_BITS, coherent_hz  # noqa: E402
+from crosstap.coefficients import SIGNS, TAPS, UNITS, WEIGHTS  # noqa: E402
+from crosstap.grid import carrier_gain, grid_bits, ranked  # noqa: E402
+from crosstap.modulator import CLOCK_HZ, WARMUP_BITS  # noqa: E402
 from crosstap.spectrum import NOISE_BAND_HZ, rejection_db  # noqa: E402
 
 FIGURE_SIZE = (8, 3.2)
@@ -31,7 +32,6 @@ TRIM_BAND = 0.02
 TRIM_OFFSET = 56
 TRIM_NOMINAL = 16
 HALF_LSB_V = 0.5 / UNITS / 2     # of the 0.5 V full-scale step on 250 ohm
-SPECTRUM_TONE = (0.5, 101.0e6)
 SMOOTHING_BINS = 64
 REJECTION_SAMPLES = 40
 
@@ -186,36 +186,38 @@ def smoothed(frequency, power, bins=SMOOTHING_BINS, skip=None):
     return frequency[: blocks * bins].reshape(shape).mean(axis=1), np.nanmean(kept[: blocks * bins].reshape(shape), axis=1)
 
 
-def model_output(parameters_path, level, target_hz, work):
-    """The bits of one tone and the model cells' differential output over its gain, warm-up dropped."""
+def model_output(parameters_path, record, work):
+    """The bits of one grid record and the model cells' differential output over its gain at the
+    record's carrier, warm-up dropped."""
     player = model.built_player()
-    gain = model.calibrated_gain(player, parameters_path, work)
-    bits = stimulus_bits(level, target_hz)
+    bits = grid_bits([record])[0]
     table = model.play(player, parameters_path, bits, work, "spectrum")
-    return bits[WARMUP_BITS:], model.differential(table)[WARMUP_BITS:] / gain
+    bits = bits[WARMUP_BITS:].astype(float)
+    output = model.differential(table)[WARMUP_BITS:]
+    return bits, output / carrier_gain(bits, output, record.carrier_hz)
 
 
-def pole_weight(frequency, pole_s):
-    """Power response of the output pole relative to that at half the clock, as the rejection figure weights it."""
-    return (1.0 + (np.pi * CLOCK_HZ * pole_s) ** 2) / (1.0 + (2 * np.pi * np.asarray(frequency) * pole_s) ** 2)
+def pole_weight(frequency, pole_s, reference_hz=CLOCK_HZ / 2):
+    """Power response of the output pole relative to that at the carrier, as the rejection figure weights it."""
+    return (1.0 + (2 * np.pi * reference_hz * pole_s) ** 2) / (1.0 + (2 * np.pi * np.asarray(frequency) * pole_s) ** 2)
 
 
 def model_spectrum(parameters_path, output):
     parameters_path = Path(parameters_path).resolve()
     pole = model.pole_s(model.read_parameters(parameters_path))
-    level, target = SPECTRUM_TONE
+    record = ranked(WEIGHTS)[0][0]
     with tempfile.TemporaryDirectory(prefix="crosstap_plots_") as work:
-        bits, modelled = model_output(parameters_path, level, target, Path(work))
-    carrier_hz = CLOCK_HZ / 2 + coherent_hz(target)
+        bits, modelled = model_output(parameters_path, record, Path(work))
+    carrier_hz = record.carrier_hz
     folded_hz = model.folded_hz(carrier_hz)
 
     # The model's records are the cells' charge a period, so the loads' pole weights them afterwards.
     frequency, hold_power = periodogram(bits)
     _, model_power = periodogram(modelled)
-    model_power = model_power * pole_weight(frequency, pole)
+    model_power = model_power * pole_weight(frequency, pole, carrier_hz)
     tone_bin = int(round(folded_hz / (frequency[1] - frequency[0])))
     tone = np.abs(np.arange(frequency.size) - tone_bin) <= model.TONE_HALF_WIDTH
-    rejection = rejection_db(bits, modelled, pole)
+    rejection = rejection_db(bits, modelled, pole, reference_hz=carrier_hz)
 
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.axvspan(0, NOISE_BAND_HZ / 1e6, color="0.92", label="DC to 60 MHz")
@@ -228,12 +230,12 @@ def model_spectrum(parameters_path, output):
     axis.set_ylim(-130, 10)
     axis.set_xlabel("frequency in the record sampled at 200 MHz (MHz)")
     axis.set_ylabel(f"dB of full scale a bin\n({(frequency[1] - frequency[0]) / 1e3:.2f} kHz bins)", fontsize=8)
-    axis.set_title(f"Model spectrum, {run_label(parameters_path.parent)}, {level} of full scale: DC to 60 MHz noise {rejection:.2f} dB "
-                   "below the ideal hold", fontsize=9)
+    axis.set_title(f"Model spectrum, {run_label(parameters_path.parent)}, grid record {record.key} (the weights' worst): "
+                   f"DC to 60 MHz noise {rejection:.2f} dB below the ideal hold", fontsize=9)
     axis.legend(fontsize=7, loc="upper left", ncol=2)
     axis.grid(alpha=0.3)
     _finish(figure, parameters_path.parent, [parameters_path],
-            f"Cells' differential output over its gain at half the clock, weighted by the output pole "
+            f"Cells' differential output over its gain at the carrier, weighted by the output pole "
             f"({pole * 1e9:.3f} ns). Means of {SMOOTHING_BINS} bins, the tone's bins left out. "
             f"Block runs with {block_sources(parameters_path.parent)}.")
     _save(figure, output)
@@ -285,7 +287,7 @@ def rejection_samples(run, output, count=REJECTION_SAMPLES):
                    f"{meeting} of {count} at {model.REJECTION_LIMIT_DB:g} dB or more", fontsize=9)
     axis.legend(fontsize=7, loc="center right")
     axis.grid(alpha=0.3)
-    _finish(figure, run, logs, "Worst of the three tones in each sample.")
+    _finish(figure, run, logs, "Worst of the grid records that each sample plays.")
     _save(figure, output)
 
 

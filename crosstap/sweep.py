@@ -1,55 +1,57 @@
-"""Model rejection over input levels and modulator starting states, from one model bench run's parameters."""
+"""The model over the whole grid of levels, carriers and starting states, from model bench runs' parameters."""
 
 import argparse
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from crosstap import model
-from crosstap.coefficients import ideal_rejection_db
+from crosstap.grid import forms, records, signed
 
-LEVELS = tuple(round(level, 2) for level in np.arange(0.1, 0.751, 0.05))
-CARRIER_HZ = 101.0e6
-# Named seeds of the integrators' starting states, drawn uniform in +/-0.5
-SEEDS = {"zero": None, "seed_one": 1, "seed_two": 2, "seed_three": 3}
+LISTED = 12
 
 
-def starting_state(seed):
-    if seed is None:
-        return (0.0, 0.0)
-    return tuple(np.random.default_rng(seed).uniform(-0.5, 0.5, 2))
-
-
-def sweep(player, parameters_path, run_dir, levels=LEVELS, seeds=SEEDS):
-    """Rows of (level, seed name, model rejection, ideal rejection from a zero start, SINAD)."""
+def sweep(parameters_path, run_dir):
+    """Rows of (record, model rejection, ideal rejection, SINAD) over every grid record."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    player = model.built_player()
     parameters = model.read_parameters(parameters_path)
-    gain = model.calibrated_gain(player, parameters_path, run_dir)
-    rows = []
-    for level in levels:
-        ideal = ideal_rejection_db(tones=((level, CARRIER_HZ),))[0]
-        for name, seed in seeds.items():
-            figures = model.tone_figures(player, parameters_path, run_dir, gain, level, CARRIER_HZ,
-                                         model.pole_s(parameters), starting_state(seed), "sweep")
-            rows.append((level, name, figures["rejection_db"], ideal, figures["sinad_db"]))
-    return rows
+    chosen = records()
+    figures = model.rejection_figures(player, parameters_path, run_dir, chosen, model.pole_s(parameters))
+    ideal = forms().rejection_db(signed(model.WEIGHTS))[0]
+    by_key = {record.key: float(value) for record, value in zip(forms().records, ideal)}
+    return [(figure["record"], figure["rejection_db"], by_key[figure["record"].key], figure["sinad_db"])
+            for figure in figures["records"]]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("parameters", help="model.params written by a model bench run")
+    parser.add_argument("parameters", nargs="+", help="model.params written by model bench runs")
     parser.add_argument("--run-dir", default="build/rejection_sweep")
+    parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
-    run_dir = Path(args.run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    rows = sweep(model.built_player(), Path(args.parameters), run_dir)
-    print("Rejection and SINAD of the model on one carrier at 101.0 MHz; ideal_db is the ideal FIR on the")
-    print("record from a zero start, so a seeded record may read above it.")
-    print(f"{'level':>5} {'seed':>10} {'model_db':>9} {'ideal_db':>9} {'sinad_db':>9}  verdict")
-    for level, name, rejection, ideal, sinad in rows:
-        verdict = "meets 38 dB" if rejection >= model.REJECTION_LIMIT_DB else "below 38 dB"
-        print(f"{level:5.2f} {name:>10} {rejection:9.2f} {ideal:9.2f} {sinad:9.2f}  {verdict}")
-    misses = sum(1 for row in rows if row[2] < model.REJECTION_LIMIT_DB)
-    print(f"{misses} of {len(rows)} records below 38 dB")
+    paths = [Path(path) for path in args.parameters]
+    for path in paths:
+        model.read_parameters(path)
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(sweep, paths, [Path(args.run_dir) / f"run_{index}" for index in range(len(paths))]))
+
+    print(f"Rejection of the model on every grid record: the {LISTED} lowest of each run and every record below")
+    print("38 dB; ideal_db is the ideal FIR on the same record.")
+    total_misses = 0
+    for path, rows in zip(paths, results):
+        print(f"\n## {path}")
+        print(f"{'record':>22} {'model_db':>9} {'ideal_db':>9} {'sinad_db':>9}  verdict")
+        ordered = sorted(rows, key=lambda row: row[1])
+        shown = [row for index, row in enumerate(ordered) if index < LISTED or row[1] < model.REJECTION_LIMIT_DB]
+        for record, rejection, ideal, sinad in shown:
+            verdict = "meets 38 dB" if rejection >= model.REJECTION_LIMIT_DB else "below 38 dB"
+            print(f"{record.key:>22} {rejection:9.2f} {ideal:9.2f} {sinad:9.2f}  {verdict}")
+        misses = sum(1 for row in rows if row[1] < model.REJECTION_LIMIT_DB)
+        total_misses += misses
+        worst = min(rows, key=lambda row: row[1])
+        print(f"{misses} of {len(rows)} records below 38 dB; worst {worst[1]:.2f} dB at {worst[0].key}")
+    print(f"\n{total_misses} of {sum(len(rows) for rows in results)} records below 38 dB over {len(paths)} runs")
 
 
 if __name__ == "__main__":

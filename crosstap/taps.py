@@ -3,7 +3,7 @@
 import numpy as np
 
 from crosstap import trim
-from crosstap.coefficients import SIGNS, TAPS, UNITS, taps_rejection_db
+from crosstap.coefficients import SIGNS, TAPS, UNITS, WEIGHTS, taps_rejection_db
 
 REJECTION_LIMIT_DB = 38.0
 
@@ -31,17 +31,22 @@ def taps_from_reads(reads):
     }
 
 
-def tap2_unit_ratio(taps):
-    """Tap 2, which is one cell, over the mean unit current of the same run."""
+SINGLE_CELL_TAP = 0
+
+
+def cell_unit_ratio(taps):
+    """Tap 0, which is one cell, over the mean unit current of the same run."""
     taps = np.asarray(taps, dtype=float)
     if taps.shape != (TAPS,) or not np.all(np.isfinite(taps)):
         raise ValueError(f"{TAPS} finite taps are needed")
-    if not np.sign(taps[2]) == SIGNS[2]:
-        raise ValueError("tap 2 has the wrong sign")
-    return float(abs(taps[2]) / (np.sum(np.abs(taps)) / UNITS))
+    if WEIGHTS[SINGLE_CELL_TAP] != 1:
+        raise ValueError(f"tap {SINGLE_CELL_TAP} is not a single cell")
+    if not np.sign(taps[SINGLE_CELL_TAP]) == SIGNS[SINGLE_CELL_TAP]:
+        raise ValueError(f"tap {SINGLE_CELL_TAP} has the wrong sign")
+    return float(abs(taps[SINGLE_CELL_TAP]) / (np.sum(np.abs(taps)) / UNITS))
 
 
 def rejection_figures(taps):
-    """Rejection of a FIR with exactly these taps on the fixed stimulus, and 1 where it meets 38 dB."""
+    """Rejection of a FIR with exactly these taps, worst of the grid, and 1 where it meets 38 dB."""
     rejection = taps_rejection_db(taps)
     return rejection, int(rejection >= REJECTION_LIMIT_DB)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-CELL_TAPS = tuple(range(2, 14))  # taps that carry unit cells
+CELL_TAPS = tuple(range(16))  # every tap carries unit cells
 
 
 def _trace(time_s, values, name):

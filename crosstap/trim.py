@@ -1,5 +1,7 @@
 """Full-scale trim search and DC reads on the transistors of bias, array and loads."""
 
+import re
+
 import numpy as np
 
 from crosstap import bench, spice
@@ -43,6 +45,26 @@ def _source(name, node, levels):
     return f"B{name} {node} 0 V = v(vdda)*{selector_table(levels)}"
 
 
+def array_ground(top_text):
+    """The array's ground node in a block deck, and the top's elements from it to vss.
+
+    The top returns the array's cells to vss through their own element (the drawn ground mesh),
+    which a block deck copies with vss as node 0, so the bias sees the cells' ground drop.
+    """
+    joined = re.sub(r"\n\+", " ", top_text)
+    found = re.search(r"^Xarray\s.*?(\S+)\s+crosstap_unit_array\s*$", joined, re.M)
+    if not found:
+        raise RuntimeError("no array instance found in the top level")
+    node = found.group(1)
+    if node == "vss":
+        return "0", []
+    returns = [line for line in joined.splitlines()
+               if re.match(r"^[RL]\S*\s", line) and node in line.split()[1:3] and "vss" in line.split()[1:3]]
+    if not returns:
+        raise RuntimeError(f"the array's ground {node} does not return to vss in the top level")
+    return node, [re.sub(r"\bvss\b", "0", line) for line in returns]
+
+
 def sweep_deck(header, netlist, states, conditions, data_prefix):
     """DC deck that sweeps through states, given as (code, levels), at each (vdd, temp) condition."""
     if len(states) < 2:
@@ -72,9 +94,11 @@ def sweep_deck(header, netlist, states, conditions, data_prefix):
             lines.append(_source(f"{name}{tap}", f"{name}{tap}_src", [levels[tap][side] for _, levels in states]))
             lines.append(f"R{name}{tap} {name}{tap}_src {name}{tap} 50")
     taps = " ".join(f"dp{tap} dn{tap}" for tap in range(TAPS))
+    ground, returns = array_ground((bench.ROOT / "cells" / "crosstap_fir_dac.spice").read_text())
     lines += [
         "Xbias iref trim0 trim1 trim2 trim3 trim4 vbn vbc vdda 0 crosstap_bias",
-        f"Xarray {taps} vbn vbc outp outn 0 crosstap_unit_array",
+        f"Xarray {taps} vbn vbc outp outn {ground} crosstap_unit_array",
+        *returns,
         "Xload outp outn vldp vldn 0 crosstap_load",
         ".control",
         "set num_threads=1",

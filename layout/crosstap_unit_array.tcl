@@ -20,6 +20,14 @@ set track_w 0.2
 set column_top 18.0 ;# gate columns rise through every track
 set trunk_w 0.4
 
+# GROUND MESH (um)
+set strap_y0 0.1    ;# metal 3 strap over each row's vss rail, from the row's base
+set strap_y1 1.9
+set via2_y 0.94     ;# centre of the via 2 strip, above the via 1 strip on the rail
+set bus_w 4.0       ;# vss bus on either side, metal 3 and 4
+set bus_gap 0.9     ;# from the bias trunks on the left
+set outn_gap 3.0    ;# from the outn trunk on the right, which runs beside the bus its whole length
+
 drc off
 snap internal
 
@@ -305,6 +313,36 @@ foreach {name x y} $sides {
 rect m1 [expr {$pads_x0 - 0.4}] 0.1 $pads_x0 [expr {10 * $cell_h - 0.1}]
 rect m1 $grid_x1 0.1 [expr {$grid_x1 + 0.4}] [expr {10 * $cell_h - 0.1}]
 
+# GROUND MESH
+# Each row's vss rail runs unbroken from spine to spine in metal 1, climbs through a via 1 strip
+# along its whole length and a via 2 strip just above it, and meets a metal 3 strap that ends on
+# a bus at either side. Empty pad slots leave gaps in the cells' own rails, which the row's rail
+# in the top cell closes.
+set bus_left_x1 [expr {[lindex $sides 1] - 0.25 - $bus_gap}]
+set bus_left_x0 [expr {$bus_left_x1 - $bus_w}]
+set bus_right_x0 [expr {[lindex $sides 10] + 0.25 + $outn_gap}]
+set bus_right_x1 [expr {$bus_right_x0 + $bus_w}]
+set mesh_x0 [expr {$pads_x0 - 0.3}]
+set mesh_x1 [expr {$grid_x1 + 0.3}]
+for {set row 0} {$row < 10} {incr row} {
+    set base [expr {$row * $cell_h}]
+    rect m1 [expr {$pads_x0 - 0.4}] [expr {$base + 0.1}] [expr {$grid_x1 + 0.4}] [expr {$base + 0.5}]
+    box values ${mesh_x0}um [expr {$base + 0.17}]um ${mesh_x1}um [expr {$base + 0.43}]um
+    sky130::via1_draw
+    rect m2 $mesh_x0 [expr {$base + 0.12}] $mesh_x1 [expr {$base + $via2_y + 0.19}]
+    box values ${mesh_x0}um [expr {$base + $via2_y - 0.14}]um ${mesh_x1}um [expr {$base + $via2_y + 0.14}]um
+    sky130::via2_draw
+    rect m3 $bus_left_x0 [expr {$base + $strap_y0}] $bus_right_x1 [expr {$base + $strap_y1}]
+}
+set mesh_y0 $strap_y0
+set mesh_y1 [expr {9 * $cell_h + $strap_y1}]
+foreach {x0 x1} [list $bus_left_x0 $bus_left_x1 $bus_right_x0 $bus_right_x1] {
+    rect m3 $x0 $mesh_y0 $x1 $mesh_y1
+    rect m4 $x0 $mesh_y0 $x1 $mesh_y1
+    box values [expr {$x0 + 0.3}]um [expr {$mesh_y0 + 0.3}]um [expr {$x1 - 0.3}]um [expr {$mesh_y1 - 0.3}]um
+    sky130::via3_draw
+}
+
 # PORTS
 for {set tap 0} {$tap < 16} {incr tap} {
     port_label dp$tap m4 [trunk_x $tap 0] [expr {$top - 0.3}]
@@ -313,7 +351,9 @@ for {set tap 0} {$tap < 16} {incr tap} {
 foreach {name x y} $sides {
     port_label $name m4 $x [expr {$top - $cell_h + $y}]
 }
-port_label vss m1 [expr {$pads_x0 - 0.2}] [expr {$top + $cell_h / 2}]
+# one vss port at the middle of each bus
+port_label vss m4 [expr {($bus_left_x0 + $bus_left_x1) / 2}] [expr {($mesh_y0 + $mesh_y1) / 2}]
+port_label vss m4 [expr {($bus_right_x0 + $bus_right_x1) / 2}] [expr {($mesh_y0 + $mesh_y1) / 2}]
 
 # OUTPUT
 select top cell

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from crosstap.coefficients import SIGNS, TAPS, WEIGHTS, noise_forms, score_db, taps_rejection_db  # noqa: E402
+from crosstap import grid as rejection_grid  # noqa: E402
+from crosstap.coefficients import SIGNS, TAPS, WEIGHTS  # noqa: E402
 
 GRID = 10
 CORE = 8
@@ -17,15 +18,20 @@ CENTRE = (GRID - 1) / 2
 GRADIENT = 0.03  # relative current change from one edge of the grid to the other
 TABLE = Path(__file__).resolve().parent / "crosstap_unit_array_placement.txt"
 
-# Each pair of core rows r and 7 - r holds four taps: k and 15 - k of two weights.
-# Every tap then owns two tap-line tracks, one in each row, each with four gates (cells and pads).
+# Every tap line carries the switch pairs of the heaviest tap, split over its two tracks.
+GATES = max(WEIGHTS)
+GATES_PER_ROW = (GATES // 2, (GATES + 1) // 2)
+
+# Each pair of core rows r and 7 - r holds two even taps of 8 cells together and two odd taps of
+# 8 cells together. The odd weights sit in the inner pairs, where a split of 4 and 3 cells over
+# the two rows leaves a tap's centroid least off the centre.
 ROW_PAIRS = (
-    (3, (2, 5, 10, 13)),
-    (2, (3, 4, 11, 12)),
-    (1, (0, 6, 9, 15)),
-    (0, (1, 7, 8, 14)),
+    (3, (0, 10, 11, 15)),
+    (2, (2, 7, 8, 13)),
+    (1, (1, 4, 6, 9)),
+    (0, (3, 5, 12, 14)),
 )
-GATES_PER_ROW = 4
+SEARCH_RECORDS = 16  # grid records of lowest ideal rejection that score the search's ties
 
 
 # TABLE
@@ -47,7 +53,10 @@ def read_table(path=TABLE):
 
 
 def _tap(token, path):
-    tap = int(token)
+    try:
+        tap = int(token)
+    except ValueError:
+        raise ValueError(f"{path}: '{token}' is no tap") from None
     if not 0 <= tap < TAPS:
         raise ValueError(f"{path}: no tap {token}")
     return tap
@@ -73,6 +82,15 @@ def cells_of(grid):
     return {tap: np.array(places, dtype=float).reshape(-1, 2) for tap, places in found.items()}
 
 
+def row_gates(grid, pads, row):
+    """{tap: gates on its track in the row}, cells and pads."""
+    gates = {}
+    for tap in [grid[column, row] for column in range(GRID)] + pads[row]:
+        if tap is not None:
+            gates[tap] = gates.get(tap, 0) + 1
+    return gates
+
+
 def check_table(grid, pads):
     """Raise ValueError unless the table holds the weights, a full dummy ring and equal gate loads."""
     ring = [place for place in grid if min(place) == 0 or max(place) == GRID - 1]
@@ -81,16 +99,20 @@ def check_table(grid, pads):
     counts = [len(places) for places in cells_of(grid).values()]
     if tuple(counts) != WEIGHTS:
         raise ValueError(f"cells per tap {counts}, not {list(WEIGHTS)}")
+    totals = {tap: [] for tap in range(TAPS)}
     for row in range(GRID):
-        gates = {}
-        for tap in [grid[column, row] for column in range(GRID)] + pads[row]:
-            if tap is not None:
-                gates[tap] = gates.get(tap, 0) + 1
+        gates = row_gates(grid, pads, row)
         if row in (0, GRID - 1):
             if gates:
                 raise ValueError(f"dummy row {row} holds cells or pads")
-        elif len(gates) != 4 or set(gates.values()) != {GATES_PER_ROW}:
-            raise ValueError(f"row {row}: every tap line needs {GATES_PER_ROW} gates on its track, found {gates}")
+            continue
+        if len(gates) != 4 or not set(gates.values()) <= set(GATES_PER_ROW):
+            raise ValueError(f"row {row}: four tap tracks of {' or '.join(map(str, GATES_PER_ROW))} gates each needed, found {gates}")
+        for tap, count in gates.items():
+            totals[tap].append(count)
+    for tap, tracks in totals.items():
+        if len(tracks) != 2 or sum(tracks) != GATES:
+            raise ValueError(f"tap {tap}: two tracks with {GATES} gates in all needed, found {tracks}")
 
 
 def centroid_offsets(grid):
@@ -117,6 +139,11 @@ def tap_currents(grid, gradient, axis):
     """Relative current of each tap under a linear gradient across the grid along axis (0: x, 1: y)."""
     return np.array([np.sum(1 + gradient * (places[:, axis] - CENTRE) / GRID) if len(places) else 0.0
                      for places in cells_of(grid).values()])
+
+
+def taps_rejection_db(taps):
+    """Worst ideal rejection over the scored grid of records of the signed taps."""
+    return rejection_grid.taps_grid_rejection_db(taps)
 
 
 def gradient_rejection_db(grid, gradient=GRADIENT):
@@ -152,85 +179,85 @@ def _options(columns, row_pair, taps):
 
 def _splits(places, taps):
     """{offset sums of the smaller tap: split} of eight places between two taps of one parity, at most four cells a row each."""
-    small, large = sorted(taps, key=lambda tap: WEIGHTS[tap])
+    small, large = sorted(taps, key=lambda tap: (WEIGHTS[tap], tap))
     found = {}
     for chosen in itertools.combinations(range(len(places)), WEIGHTS[small]):
         split = {place: (small if index in chosen else large) for index, place in enumerate(places)}
         rows = {}
         for place, tap in split.items():
             rows[tap, place[1]] = rows.get((tap, place[1]), 0) + 1
-        if max(rows.values()) <= GATES_PER_ROW:
+        if max(rows.values()) <= max(GATES_PER_ROW):
             key = tuple(sum(places[index][axis] - CENTRE for index in chosen) for axis in (0, 1))
             found.setdefault(key, split)
     return found
 
 
-def _symmetric_pair(columns, row_pair, taps):
-    """Two taps of eight cells, each at the centre: four columns in one row, the mirrored four in the other."""
-    lower, upper = row_pair
-    even, odd = [tap for tap in taps if WEIGHTS[tap] == CORE]
-    mine = (columns[0], columns[2], columns[5], columns[7])
-    grid = {}
-    for column in columns:
-        grid[column, lower] = even if column in mine else odd
-        grid[column, upper] = odd if column in mine else even
-    return grid
+def _distances(candidate, taps):
+    """Sum of squared distances from each centroid to the centre, and between the centroids of taps k and 15 - k of the row pair."""
+    centroids = {tap: np.mean([place for place, owner in candidate.items() if owner == tap], axis=0) for tap in taps}
+    centre = sum(float(np.sum((centroids[tap] - CENTRE) ** 2)) for tap in taps)
+    pairs = sum(float(np.sum((centroids[tap] - centroids[TAPS - 1 - tap]) ** 2)) for tap in taps if TAPS - 1 - tap in taps)
+    return round(centre, 6), round(pairs, 6)
 
 
-def _pads(grid, row, taps):
-    """Pad slots of a row: each tap of the row gets its gates up to four."""
-    slots = []
-    for tap in taps:
-        cells = sum(1 for column in range(GRID) if grid[column, row] == tap)
-        slots += [tap] * (GATES_PER_ROW - cells)
-    return slots + [None] * (PAD_SLOTS - len(slots))
+def _pads(grid, rows, taps):
+    """Pad slots of both rows of a pair, with 4 gates on each tap's track in one row and 3 in the other.
+
+    A tap with more cells in one row takes its 4 there, and the others are shared out to even the rows' pads.
+    """
+    cells = {(tap, row): sum(1 for column in range(GRID) if grid[column, row] == tap) for tap in taps for row in rows}
+    low, high = GATES_PER_ROW
+    best = None
+    for choice in itertools.product((0, 1), repeat=len(taps)):
+        gates = {}
+        for tap, full in zip(taps, choice):
+            gates[tap, rows[full]] = high
+            gates[tap, rows[1 - full]] = low
+        if any(cells[key] > gates[key] for key in gates):
+            continue
+        spread = abs(sum(gates[tap, rows[0]] for tap in taps) - sum(gates[tap, rows[1]] for tap in taps))
+        if best is None or spread < best[0]:
+            best = (spread, gates)
+    if best is None:
+        raise ValueError(f"rows {rows}: no split of {GATES} gates fits the cells")
+    slots = {}
+    for row in rows:
+        row_slots = [tap for tap in taps for _ in range(best[1][tap, row] - cells[tap, row])]
+        if len(row_slots) > PAD_SLOTS:
+            raise ValueError(f"row {row} needs {len(row_slots)} pads")
+        slots[row] = row_slots + [None] * (PAD_SLOTS - len(row_slots))
+    return slots
 
 
 def search():
     columns = list(range(1, CORE + 1))
-    forms = noise_forms()
+    ranked = rejection_grid.ranked(WEIGHTS)[:SEARCH_RECORDS]
+    forms = rejection_grid.forms([record for record, _ in ranked])
     grid = {(column, row): None for column in range(GRID) for row in range(GRID)}
     for core_row, taps in ROW_PAIRS:
         rows = (core_row + 1, CORE - core_row)
-        if all(WEIGHTS[tap] in (0, CORE) for tap in taps):
-            grid.update(_symmetric_pair(columns, rows, taps))
-            continue
         candidates = _options(columns, rows, taps)
-        best, best_key = None, None
-        for chunk in range(0, len(candidates), 20000):
-            part = candidates[chunk:chunk + 20000]
-            scores = []
-            for axis in (0, 1):
-                for sign in (1, -1):
-                    weights = np.zeros((len(part), TAPS))
-                    for index, candidate in enumerate(part):
-                        for place, tap in candidate.items():
-                            weights[index, tap] += 1 + sign * GRADIENT * (place[axis] - CENTRE) / GRID
-                    for tap in range(TAPS):
-                        if tap not in taps:
-                            weights[:, tap] = WEIGHTS[tap]
-                    scores.append(score_db(weights, forms))
-            worst = np.min(scores, axis=0)
-            # closest pairs first, then centroids nearest the centre, then the least rejection lost
-            for index, candidate in enumerate(part):
-                pairs, centre = _distances(candidate, taps)
-                key = (-pairs, -centre, float(worst[index]))
-                if best_key is None or key > best_key:
-                    best, best_key = candidate, key
-        grid.update(best)
+
+        # centroids nearest the centre, then the closest pairs, then the least rejection lost
+        keys = [_distances(candidate, taps) for candidate in candidates]
+        nearest = min(keys)
+        tied = [candidate for candidate, key in zip(candidates, keys) if key == nearest]
+        scores = []
+        for axis in (0, 1):
+            for sign in (1, -1):
+                currents = np.tile(np.array(WEIGHTS, dtype=float), (len(tied), 1))
+                for index, candidate in enumerate(tied):
+                    for tap in taps:
+                        currents[index, tap] = 0.0
+                    for place, tap in candidate.items():
+                        currents[index, tap] += 1 + sign * GRADIENT * (place[axis] - CENTRE) / GRID
+                scores.append(forms.rejection_db(currents * np.array(SIGNS)).min(axis=1))
+        worst = np.min(scores, axis=0)
+        grid.update(tied[int(np.argmax(worst))])
     pads = {row: [None] * PAD_SLOTS for row in range(GRID)}
     for core_row, taps in ROW_PAIRS:
-        for row in (core_row + 1, CORE - core_row):
-            pads[row] = _pads(grid, row, taps)
+        pads.update(_pads(grid, (core_row + 1, CORE - core_row), taps))
     return grid, pads
-
-
-def _distances(candidate, taps):
-    """Sum of squared distances between the centroids of taps k and 15 - k, and from each centroid to the centre."""
-    centroids = {tap: np.mean([place for place, owner in candidate.items() if owner == tap], axis=0) for tap in taps}
-    pairs = sum(float(np.sum((centroids[tap] - centroids[TAPS - 1 - tap]) ** 2)) for tap in taps)
-    centre = sum(float(np.sum((centroids[tap] - CENTRE) ** 2)) for tap in taps)
-    return round(pairs, 6), round(centre, 6)
 
 
 def main():
@@ -240,8 +267,11 @@ def main():
     grid, pads = search()
     check_table(grid, pads)
     check_centroids(grid)
+    ideal = taps_rejection_db(np.array(WEIGHTS, dtype=float) * np.array(SIGNS))
     rejection = gradient_rejection_db(grid)
-    print(f"rejection under a {GRADIENT:.0%} gradient: x {rejection[0]:.2f} dB, y {rejection[1]:.2f} dB")
+    print(f"worst of the grid: ideal {ideal:.2f} dB; under a {GRADIENT:.0%} gradient x {rejection[0]:.2f} dB, y {rejection[1]:.2f} dB")
+    for tap, offset in tap_centroids(grid).items():
+        print(f"tap {tap:2d}: {WEIGHTS[tap]} cells, centroid {offset[0]:+.3f} {offset[1]:+.3f}")
     if args.write:
         write_table(grid, pads, TABLE, [
             "Generated by layout/placement.py (make placement). Do not edit by hand.",

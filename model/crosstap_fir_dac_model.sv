@@ -22,6 +22,7 @@ module crosstap_fir_dac_model (
   integer seed;
   integer weight [TAPS];
   real current_ua [TAPS], rise_ps [TAPS], fall_ps [TAPS];
+  real rise_fc [TAPS][2], fall_fc [TAPS][2];   // charge drawn from outp, outn at each transition
 
   // STATE
   real volts [2];                 // outp, outn at the integration time
@@ -29,6 +30,10 @@ module crosstap_fir_dac_model (
   logic [15:0] held;              // tap state latched at the last falling edge
   logic [15:0] steering;          // tap state at the integration time
   logic started = 1'b0;
+  real load_charge [2];           // charge delivered by each load since the last falling edge
+
+  // Load charge over the last whole period, from one falling edge to the next, for the player
+  real outp_load_fc, outn_load_fc;
 
   crosstap_shift_register register (.clk(clk), .rst_n(rst_n), .din(din), .q(q));
 
@@ -74,6 +79,10 @@ module crosstap_fir_dac_model (
       read_real("current_ua", current_ua[k]);
       read_real("rise_ps", rise_ps[k]);
       read_real("fall_ps", fall_ps[k]);
+      read_real("rise_p_fc", rise_fc[k][0]);
+      read_real("rise_n_fc", rise_fc[k][1]);
+      read_real("fall_p_fc", fall_fc[k][0]);
+      read_real("fall_n_fc", fall_fc[k][1]);
     end
     expect_word("end");
     $fclose(fd);
@@ -186,8 +195,34 @@ module crosstap_fir_dac_model (
     for (int side = 0; side < 2; side++) begin
       mean = settle(side, amps[side], siemens[side], stop_s - now_s);
       charge[side] += (stop_s - now_s) * (amps[side] + siemens[side] * (mean - ref_v[side]));
+      load_charge[side] += (stop_s - now_s) * (supply_v - mean) / load_ohm[side];
     end
     now_s = stop_s;
+  endtask
+
+  // A transition draws its charge from each output at once. The output capacitance takes it,
+  // and the load returns it through the pole; with no capacitance the load delivers it at once.
+  task automatic inject(int side, real coulombs);
+    charge[side] += coulombs;
+    if (cap_pf[side] > 0.0) volts[side] -= coulombs / (1e-12 * cap_pf[side]);
+    else load_charge[side] += coulombs;
+  endtask
+
+  // Switch the earliest pending tap at its instant.
+  task automatic switch_next();
+    int k;
+    advance(event_time[0]);
+    k = event_tap[0];
+    steering[k] = event_bit[0];
+    load_cells(steering);
+    for (int side = 0; side < 2; side++)
+      inject(side, 1e-15 * (event_bit[0] ? rise_fc[k][side] : fall_fc[k][side]));
+    for (int slot = 1; slot < events; slot++) begin
+      event_time[slot - 1] = event_time[slot];
+      event_tap[slot - 1] = event_tap[slot];
+      event_bit[slot - 1] = event_bit[slot];
+    end
+    events--;
   endtask
 
   always @(negedge clk) begin
@@ -202,6 +237,8 @@ module crosstap_fir_dac_model (
       outn_ma = outp_ma;
       outp_read_ma = outp_ma;
       outn_read_ma = outp_ma;
+      outp_load_fc = outp_ma;
+      outn_load_fc = outp_ma;
     end else if (!started) begin
       // first known state: both outputs at rest
       started = 1'b1;
@@ -213,44 +250,39 @@ module crosstap_fir_dac_model (
         volts[side] = (supply_v / load_ohm[side] - amps[side] + siemens[side] * ref_v[side])
                       / (1.0 / load_ohm[side] + siemens[side]);
         read_v[side] = volts[side];
+        load_charge[side] = 0.0;
       end
-      now_s = edge_s + window_s;
+      now_s = edge_s;
+      advance(edge_s + window_s);
       outp_ma = 1e3 * (amps[0] + siemens[0] * (volts[0] - ref_v[0]));
       outn_ma = 1e3 * (amps[1] + siemens[1] * (volts[1] - ref_v[1]));
       outp_read_ma = 1e3 * (supply_v - read_v[0]) / load_ohm[0];
       outn_read_ma = 1e3 * (supply_v - read_v[1]) / load_ohm[1];
+      outp_load_fc = 1e15 * (1e-9 * period_ns) * (supply_v - read_v[0]) / load_ohm[0];
+      outn_load_fc = 1e15 * (1e-9 * period_ns) * (supply_v - read_v[1]) / load_ohm[1];
     end else begin
       for (int k = 0; k < TAPS; k++)
         if (next[k] !== held[k]) schedule(edge_s + 1e-12 * (next[k] ? rise_ps[k] : fall_ps[k]), k, next[k]);
       held = next;
 
-      // the window that ends w after this edge, with the last period's read on the way
+      // the window that ends w after this edge: the last edge's taps, the read, this edge,
+      // then this edge's taps that switch before w
       end_s = edge_s + window_s;
       read_s = edge_s - 1e-9 * read_before_ns;
       charge[0] = 0.0;
       charge[1] = 0.0;
       load_cells(steering);
-      while (events > 0 && event_time[0] < end_s) begin
-        if (read_s >= now_s && read_s < event_time[0]) begin
-          advance(read_s);
-          read_v[0] = volts[0];
-          read_v[1] = volts[1];
-        end
-        advance(event_time[0]);
-        steering[event_tap[0]] = event_bit[0];
-        load_cells(steering);
-        for (int slot = 1; slot < events; slot++) begin
-          event_time[slot - 1] = event_time[slot];
-          event_tap[slot - 1] = event_tap[slot];
-          event_bit[slot - 1] = event_bit[slot];
-        end
-        events--;
-      end
-      if (read_s >= now_s) begin
-        advance(read_s);
-        read_v[0] = volts[0];
-        read_v[1] = volts[1];
-      end
+      while (events > 0 && event_time[0] < read_s) switch_next();
+      if (read_s >= now_s) advance(read_s);
+      read_v[0] = volts[0];
+      read_v[1] = volts[1];
+      while (events > 0 && event_time[0] < edge_s) switch_next();
+      advance(edge_s);
+      outp_load_fc = 1e15 * load_charge[0];
+      outn_load_fc = 1e15 * load_charge[1];
+      load_charge[0] = 0.0;
+      load_charge[1] = 0.0;
+      while (events > 0 && event_time[0] < end_s) switch_next();
       advance(end_s);
 
       outp_ma = 1e3 * charge[0] / (1e-9 * period_ns);

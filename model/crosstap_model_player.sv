@@ -1,4 +1,4 @@
-// Plays a bit file through the FIR DAC model and writes one line of load currents a period.
+// Plays a bit file through the FIR DAC model and writes one line of currents and charges a period.
 `timescale 1ps / 1fs
 
 module crosstap_model_player;
@@ -13,11 +13,20 @@ module crosstap_model_player;
 
   crosstap_fir_dac_model dut (.*);
 
+  // The load charges are read inside the model, so that its ports stay those that the logic
+  // testbench connects.
+  task automatic write_line(input integer fd);
+    $fwrite(fd, "%.9e %.9e %.9e %.9e %.9e %.9e\n", outp_ma, outn_ma, outp_read_ma, outn_read_ma,
+            dut.outp_load_fc, dut.outn_load_fc);
+  endtask
+
   // RESET, THEN ONE BIT A PERIOD
   // din changes on the falling edge of clk, half a period before the rising edge samples it,
   // and the bit reaches tap 0 at the next falling edge. The model publishes each period at the
   // falling edge that ends it, so line n, written one edge later, holds the period in which bit
-  // n sits at tap 0, and one more period after the last bit closes the record.
+  // n sits at tap 0, and one more period after the last bit closes the record. Each line holds
+  // the cells' average currents, the load currents at the read and the load charges from one
+  // falling edge to the next.
   always #(PERIOD / 2) clk = ~clk;
 
   initial begin
@@ -39,14 +48,14 @@ module crosstap_model_player;
       if (bit_value != 0 && bit_value != 1) $fatal(1, "player: bit %0d is %0d", count, bit_value);
       din = bit_value[0];
       @(negedge clk);
-      #1 if (count > 0) $fwrite(out_fd, "%.9e %.9e %.9e %.9e\n", outp_ma, outn_ma, outp_read_ma, outn_read_ma);
+      #1 if (count > 0) write_line(out_fd);
       count++;
     end
     if (!$feof(bits_fd)) $fatal(1, "player: unreadable bit after %0d", count);
     if (count == 0) $fatal(1, "player: no bits in %s", bits_path);
     din = 1'b0;
     @(negedge clk);
-    #1 $fwrite(out_fd, "%.9e %.9e %.9e %.9e\n", outp_ma, outn_ma, outp_read_ma, outn_read_ma);
+    #1 write_line(out_fd);
     $fclose(out_fd);
     $finish;
   end

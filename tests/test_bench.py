@@ -71,3 +71,39 @@ def test_command_environment_reads_every_setting(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(RuntimeError):
         bench.command_environment()
+
+
+def clock_points(line):
+    """(time in ns, level) pairs of a generated PWL source."""
+    tokens = line.split("(", 1)[1].rstrip(")").split()
+    return [(float(tokens[i][:-1]), int(tokens[i + 1].split("*")[1].rstrip("}"))) for i in range(0, len(tokens), 2)]
+
+
+def test_slow_clock_edges_are_one_ns_from_10_to_90_percent_and_centred_on_the_clock():
+    clock, lines = bench.pin_sources([1, 0, 1, 0], clock_edge_ns=bench.SLOW_CLOCK_EDGE_NS)
+    points = clock_points([line for line in lines if line.startswith("Vclk_src")][0])
+    falls = [(points[i][0], points[i + 1][0]) for i in range(1, len(points) - 1) if points[i][1] > points[i + 1][1]]
+    assert len(falls) == len(clock.falls)
+    for (start, stop), fall in zip(falls, clock.falls):
+        assert 0.8 * (stop - start) == pytest.approx(1.0)
+        assert (start + stop) / 2 == pytest.approx(fall)
+    # din keeps its fast edges
+    din = clock_points([line for line in lines if line.startswith("Vdin_src")][0])
+    assert din[2][0] - din[1][0] == pytest.approx(bench.EDGE_NS)
+
+
+def test_common_nodes_under_either_name(tmp_path):
+    path = tmp_path / "nodes.dat"
+    path.write_text(" time xdut.xarray.xtap00_u0_common time xdut.xarray.xtap01_u0.common\n"
+                    " 0 0.70 0 0.71\n 1e-9 0.60 1e-9 0.65\n")
+    time, nodes = bench.read_common_nodes(path, [0, 1])
+    assert time == pytest.approx([0.0, 1e-9])
+    assert nodes[0] == pytest.approx([0.70, 0.60])
+    assert nodes[1] == pytest.approx([0.71, 0.65])
+    with pytest.raises(ValueError):
+        bench.read_common_nodes(path, [0, 1, 2])
+    path.write_text(" time xdut.xarray.xtap00_u0_common xdut.xarray.xtap00_u0.common\n 0 0.7 0.7\n")
+    with pytest.raises(ValueError):
+        bench.read_common_nodes(path, [0])
+    with pytest.raises(FileNotFoundError):
+        bench.read_common_nodes(tmp_path / "missing.dat", [0])

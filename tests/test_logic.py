@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from crosstap import logic, model
+from crosstap.coefficients import WEIGHTS
 
 CASES = Path(__file__).parent / "cases" / "logic"
 SHORT_CYCLES = 200
@@ -121,3 +123,9 @@ def test_source_that_does_not_compile_fails(tmp_path, ideal):
     sources = changed_sources(tmp_path, REGISTER, "endmodule", "")
     with pytest.raises(RuntimeError):
         logic.run_bench(tmp_path, ideal, sources, cycles=SHORT_CYCLES)
+
+
+def test_testbench_reference_holds_the_weights():
+    text = (Path(__file__).resolve().parent.parent / "benches" / "rtl" / "crosstap_logic_tb.sv").read_text()
+    table = re.search(r"int weights \[16\] = '\{([^}]*)\}", text)
+    assert table and tuple(int(value) for value in table.group(1).split(",")) == WEIGHTS

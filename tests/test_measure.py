@@ -27,15 +27,16 @@ def test_doubled_tap_fails():
     taps[6] *= 2
     error, tap = measure.impulse_error_pct(impulse_reads(3, taps), 3)
     assert tap == 6
-    assert error == pytest.approx(12.5)
+    assert error == pytest.approx(WEIGHTS[6] / 64 * 100)
 
 
 def test_reversed_sign_fails():
     taps = np.array(SIGNS) * np.array(WEIGHTS) * UNIT
-    taps[7] *= -1
+    heaviest_odd = max(range(1, len(WEIGHTS), 2), key=lambda k: WEIGHTS[k])
+    taps[heaviest_odd] *= -1
     error, tap = measure.impulse_error_pct(impulse_reads(3, taps), 3)
-    assert tap == 7
-    assert error == pytest.approx(25.0)
+    assert tap == heaviest_odd
+    assert error == pytest.approx(2 * WEIGHTS[heaviest_odd] / 64 * 100)
 
 
 def test_wrong_latency_fails():
@@ -49,7 +50,7 @@ def test_full_change_without_halving_would_fail():
     # the tap is half the change; a read of the whole change is an error of 100% of the tap
     taps = np.array(SIGNS) * np.array(WEIGHTS) * UNIT * 2
     error, tap = measure.impulse_error_pct(impulse_reads(3, taps), 3)
-    assert error == pytest.approx(12.5)
+    assert error == pytest.approx(max(WEIGHTS) / 64 * 100)
 
 
 @pytest.mark.parametrize("reads", [np.zeros(5), np.array([0.0] * 20 + [np.nan]), []])
@@ -176,6 +177,34 @@ def test_worst_is_taken_in_either_order():
         measure.worst({})
 
 
+def test_crossing_of_two_ramps():
+    # dp rises from 0 to 1.6 V over 0.2 ns from 10.3 ns, dn falls over 0.4 ns from 10.2 ns:
+    # they meet where 8 (t - 10.3) = 1.6 - 4 (t - 10.2), at 10.4 ns
+    time = np.linspace(9.0, 12.0, 3001)
+    dp = np.clip((time - 10.3) / 0.2, 0, 1) * 1.6
+    dn = (1 - np.clip((time - 10.2) / 0.4, 0, 1)) * 1.6
+    assert measure.crossing_ns(time, dp, dn, 9.5, 11.5) == pytest.approx(10.4, abs=1e-3)
+    assert measure.crossing_ns(time, dn, dp, 9.5, 11.5) == pytest.approx(10.4, abs=1e-3)
+    # a pair 0.5 ns later reads 0.5 ns later, and the window picks the first crossing in it
+    late_dp = np.clip((time - 10.8) / 0.2, 0, 1) * 1.6
+    late_dn = (1 - np.clip((time - 10.7) / 0.4, 0, 1)) * 1.6
+    assert measure.crossing_ns(time, late_dp, late_dn, 9.5, 11.5) == pytest.approx(10.9, abs=1e-3)
+    back = np.where(time > 11.5, 0.0, dp)
+    assert measure.crossing_ns(time, back, dn, 9.5, 11.9) == pytest.approx(10.4, abs=1e-3)
+
+
+def test_crossing_refuses_lines_that_never_cross():
+    time = np.linspace(9.0, 12.0, 301)
+    high = np.full(time.size, 1.6)
+    low = np.zeros(time.size)
+    with pytest.raises(ValueError):
+        measure.crossing_ns(time, high, low, 9.5, 11.5)
+    with pytest.raises(ValueError):
+        measure.crossing_ns(time, high, low[:-1], 9.5, 11.5)
+    with pytest.raises(ValueError):
+        measure.crossing_ns(time, high, low, 8.0, 11.5)
+
+
 def test_bad_settling_records_fail():
     volts = step(TIME, 10.0, 0.35)
     with pytest.raises(ValueError):
@@ -244,6 +273,95 @@ def test_trim_needs_every_code():
     values[3] = np.nan
     with pytest.raises(ValueError):
         measure.best_trim_code(values)
+
+
+# DIN APERTURE
+
+SWEEP = np.round(np.arange(-0.2, 0.8001, 0.05), 3)
+
+
+def register_takes(offsets, opens, closes):
+    """A register that takes every change before opens and none after closes; between, a coin toss."""
+    rng = np.random.default_rng(5)
+    return np.array([True if t <= opens else False if t >= closes else bool(rng.integers(2)) for t in offsets])
+
+
+def test_aperture_reads_the_true_edges():
+    # taken up to 0.10 ns, missed from 0.15 ns: din may not change from -0.10 ns before the edge
+    # (setup -0.10) until 0.15 ns after it (hold), a positive aperture of one step
+    setup, hold = measure.din_aperture_ns(SWEEP, register_takes(SWEEP, 0.10, 0.15))
+    assert setup == pytest.approx(-0.10)
+    assert hold == pytest.approx(0.15)
+    assert setup + hold > 0.0
+
+
+def test_aperture_moves_with_the_sampling_instant_and_reads_in_any_order():
+    setup, hold = measure.din_aperture_ns(SWEEP, register_takes(SWEEP, 0.40, 0.45))
+    assert (setup, hold) == (pytest.approx(-0.40), pytest.approx(0.45))
+    taken = register_takes(SWEEP, 0.40, 0.45)
+    assert measure.din_aperture_ns(SWEEP[::-1], taken[::-1]) == (pytest.approx(-0.40), pytest.approx(0.45))
+    shuffled = np.random.default_rng(2).permutation(SWEEP.size)
+    assert measure.din_aperture_ns(SWEEP[shuffled], taken[shuffled]) == (pytest.approx(-0.40), pytest.approx(0.45))
+
+
+def test_aperture_before_the_edge_gives_a_positive_setup():
+    setup, hold = measure.din_aperture_ns(SWEEP, register_takes(SWEEP, -0.15, -0.10))
+    assert setup == pytest.approx(0.15)
+    assert hold == pytest.approx(-0.10)
+
+
+@pytest.mark.parametrize("opens", [1.0, -0.5])
+def test_aperture_needs_a_sweep_that_straddles_the_instant(opens):
+    with pytest.raises(ValueError):
+        measure.din_aperture_ns(SWEEP, register_takes(SWEEP, opens, opens + 0.05))
+
+
+def test_aperture_refuses_a_garbled_sweep():
+    taken = register_takes(SWEEP, 0.10, 0.15)
+    late = taken.copy()
+    late[-1] = True   # a change taken after earlier ones were missed
+    with pytest.raises(ValueError):
+        measure.din_aperture_ns(SWEEP, late)
+    with pytest.raises(ValueError):
+        measure.din_aperture_ns(SWEEP[:-1], taken)
+    with pytest.raises(ValueError):
+        measure.din_aperture_ns(np.where(SWEEP > 0.5, np.nan, SWEEP), taken)
+    with pytest.raises(ValueError):
+        measure.din_aperture_ns(np.concatenate([SWEEP[:-1], SWEEP[:1]]), taken)
+    with pytest.raises(ValueError):
+        measure.din_aperture_ns(SWEEP, taken.astype(float))
+
+
+def test_window_takes_the_worse_direction_in_either_order():
+    # a rising din is sampled 0.1 ns later than a falling one, as the register does at slow
+    rising = np.arange(SWEEP.size) % 2 == 0
+    taken = np.where(rising, SWEEP <= 0.70, SWEEP <= 0.55)
+    setup, hold, edges = measure.din_window_ns(SWEEP, taken, rising)
+    assert edges["rising"] == (pytest.approx(-0.70), pytest.approx(0.80))
+    assert edges["falling"] == (pytest.approx(-0.55), pytest.approx(0.65))
+    assert (setup, hold) == (pytest.approx(-0.55), pytest.approx(0.80))
+    # the directions swapped: each direction steps 0.1 ns on its own offsets, so the setup now
+    # comes from the rising edges (last taken 0.50) and the hold from the falling ones (first missed 0.75)
+    setup, hold, _ = measure.din_window_ns(SWEEP, np.where(rising, SWEEP <= 0.55, SWEEP <= 0.70), rising)
+    assert (setup, hold) == (pytest.approx(-0.50), pytest.approx(0.75))
+    # read as one sweep, the two directions interleave and the sweep is refused
+    with pytest.raises(ValueError):
+        measure.din_aperture_ns(SWEEP, taken)
+
+
+def test_window_needs_both_directions():
+    with pytest.raises(ValueError):
+        measure.din_window_ns(SWEEP, SWEEP <= 0.3, np.ones(SWEEP.size, dtype=bool))
+    with pytest.raises(ValueError):
+        measure.din_window_ns(SWEEP, SWEEP <= 0.3, (np.arange(SWEEP.size) % 2 == 0)[:-1])
+
+
+def test_register_reads_are_logic_levels():
+    assert list(measure.sampled_bits([0.02, 1.75, 1.79], 1.8)) == [False, True, True]
+    with pytest.raises(ValueError):
+        measure.sampled_bits([0.02, 0.9], 1.8)
+    with pytest.raises(ValueError):
+        measure.sampled_bits([], 1.8)
 
 
 def test_pin_charge_reads_a_capacitor_charged_through_50_ohm():

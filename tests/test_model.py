@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from crosstap import model
-from crosstap.coefficients import SIGNS, TAPS, WEIGHTS, ideal_rejection_db, taps_rejection_db
-from crosstap.modulator import CLOCK_HZ, RECORD_BITS, REJECTION_TONES
+from crosstap.coefficients import SIGNS, TAPS, WEIGHTS
+from crosstap.modulator import CLOCK_HZ, RECORD_BITS
 
 UNIT_UA = 31.25
 
@@ -33,67 +33,6 @@ def single_one(length=24):
     return bits
 
 
-# REJECTION
-
-def test_ideal_model_gives_the_coefficient_scripts_rejection(player, tmp_path):
-    figures = model.rejection_figures(player, write(tmp_path, model.ideal_parameters()), tmp_path)
-    expected, per_tone = ideal_rejection_db()
-    assert figures["rejection_db"] == pytest.approx(expected, abs=0.05)
-    assert [tone["rejection_db"] for tone in figures["tones"]] == pytest.approx(per_tone, abs=0.05)
-    assert figures["gain_ma"] == pytest.approx(2.0, rel=1e-9)
-
-
-def test_a_tap_one_unit_short_fails_38_db(player, tmp_path):
-    short = with_tap(model.ideal_parameters(), 7, current_ua=7 * UNIT_UA)
-    figures = model.rejection_figures(player, write(tmp_path, short), tmp_path)
-    assert figures["rejection_db"] < 38.0
-    assert model.ok(figures["rejection_db"], model.REJECTION_LIMIT_DB) == 0
-
-
-def split_taps(delays_ps, period_ps=5000.0):
-    """Hand calculation: each tap's change lands at its instant less the cell-weighted mean
-    instant, and the share of a period on the far side of the window's edge moves one lag."""
-    weights = np.array(WEIGHTS, dtype=float)
-    window = float(np.sum(weights * delays_ps) / weights.sum())
-    taps = np.zeros(TAPS + 1)
-    for k in range(TAPS):
-        value = SIGNS[k] * weights[k]
-        share = (delays_ps[k] - window) / period_ps
-        if share >= 0:
-            taps[k] += value * (1.0 - share)
-            taps[k + 1] += value * share
-        else:
-            taps[k - 1] += value * -share
-            taps[k] += value * (1.0 + share)
-    assert taps[TAPS] == 0.0
-    return taps[:TAPS]
-
-
-def test_a_late_tap_splits_its_weight_into_the_next_lag(player, tmp_path):
-    late = with_tap(model.ideal_parameters(), 13, rise_ps=1000.0, fall_ps=1000.0)
-    figures = model.rejection_figures(player, write(tmp_path, late), tmp_path)
-    delays = np.zeros(TAPS)
-    delays[13] = 1000.0
-    assert figures["rejection_db"] == pytest.approx(taps_rejection_db(split_taps(delays)), abs=0.02)
-    assert figures["rejection_db"] < ideal_rejection_db()[0] - 0.5
-
-
-def test_a_delay_common_to_every_tap_moves_nothing(player, tmp_path):
-    parameters = model.ideal_parameters()
-    parameters["taps"] = [(w, current, 300.0, 300.0) for w, current, _, _ in parameters["taps"]]
-    figures = model.rejection_figures(player, write(tmp_path, parameters), tmp_path)
-    assert figures["rejection_db"] == pytest.approx(ideal_rejection_db()[0], abs=1e-6)
-
-
-def test_worst_tone_is_the_same_in_either_order(player, tmp_path):
-    late = with_tap(model.ideal_parameters(), 13, rise_ps=1000.0, fall_ps=1000.0)
-    path = write(tmp_path, late)
-    forward = model.rejection_figures(player, path, tmp_path, tones=REJECTION_TONES[:2])
-    backward = model.rejection_figures(player, path, tmp_path, tones=REJECTION_TONES[1::-1])
-    assert forward["rejection_db"] == pytest.approx(backward["rejection_db"], abs=1e-9)
-    assert forward["rejection_db"] == pytest.approx(min(t["rejection_db"] for t in forward["tones"]))
-
-
 # PERIOD INTEGRATION
 
 def test_impulse_reads_carry_signs_and_weights(player, tmp_path):
@@ -103,21 +42,86 @@ def test_impulse_reads_carry_signs_and_weights(player, tmp_path):
     assert taps == pytest.approx(np.array(SIGNS) * np.array(WEIGHTS) * UNIT_UA * 1e-3, abs=1e-12)
 
 
-def test_output_pole_shapes_the_reads_and_keeps_the_charge(player, tmp_path):
-    # One unit moves to outp at the falling edge, into 250 ohm and 1.4 pF (0.35 ns). The
-    # cells' charge over the period is the unit's whole, and the load current read 0.1 ns
-    # before the next edge is still on its exponential.
+PERIOD_PS = 5000.0
+
+
+def held_overlap_ps(tap, period, rise_ps, fall_ps, start_ps, stop_ps):
+    """Hand calculation: time in ps that a single 1 holds tap `tap` inside one period of a record.
+
+    The 1 reaches tap j at edge j, switching rise_ps after it, and leaves at edge j + 1, fall_ps
+    after it. The period runs from start_ps after edge `period` to stop_ps after the next edge.
+    """
+    held = (tap * PERIOD_PS + rise_ps[tap], (tap + 1) * PERIOD_PS + fall_ps[tap])
+    window = (period * PERIOD_PS + start_ps, (period + 1) * PERIOD_PS + stop_ps)
+    return max(0.0, min(held[1], window[1]) - max(held[0], window[0]))
+
+
+def test_a_late_falling_edge_moves_only_its_own_share(player, tmp_path):
+    # Tap 5 falls 100 ps after the edge and rises on it. The cells' window starts at the cell-
+    # weighted mean instant, 4 x 50 / 64 ps, and the loads' period at the edge itself. A tap
+    # holding the 1 moves its units from one side to the other, twice its current differentially.
+    rise, fall = np.zeros(TAPS), np.zeros(TAPS)
+    fall[5] = 100.0
+    parameters = with_tap(model.ideal_parameters(), 5, fall_ps=100.0)
+    table = model.play(player, write(tmp_path, parameters), single_one(), tmp_path, "late_fall")
+    window = WEIGHTS[5] * 50.0 / sum(WEIGHTS)
+    change_ma = 2.0 * np.array(SIGNS) * np.array(WEIGHTS) * UNIT_UA * 1e-3
+    for row in range(TAPS + 2):
+        cells = sum(change_ma[k] * held_overlap_ps(k, row, rise, fall, window, window) for k in range(TAPS)) / PERIOD_PS
+        loads = sum(change_ma[k] * held_overlap_ps(k, row, rise, fall, 0.0, 0.0) for k in range(TAPS))  # fC
+        assert model.differential(table)[row] == pytest.approx(cells, abs=1e-9)
+        assert model.differential(table, "charge")[row] == pytest.approx(loads, abs=1e-5)
+    # the 1 leaves tap 5 100 ps late, inside the load's next period
+    assert model.differential(table, "charge")[6] == pytest.approx(
+        PERIOD_PS * change_ma[6] + 100.0 * change_ma[5], abs=1e-5)
+
+
+def test_ideal_weights_through_the_pole_match_the_closed_form(player, tmp_path):
+    # Every tap steps at the edge into 250 ohm and 1.4 pF (0.35 ns). A step dD at edge m puts
+    # dD (T - tau exp(-(n - m) T / tau) (1 - exp(-T / tau))) in period n, and the read 0.1 ns
+    # before edge n + 1 is dD (1 - exp(-((n - m + 1) T - 0.1 ns) / tau)).
     parameters = dict(model.ideal_parameters(), cap_pf=(1.4, 1.4))
     table = model.play(player, write(tmp_path, parameters), single_one(), tmp_path, "pole")
     tau, period = 0.35e-9, 5e-9
-    step_ma = UNIT_UA * 1e-3
-    settled = table[1, 0]
-    assert table[2, 0] == pytest.approx(settled + step_ma, abs=5e-9)
-    read = table[1, 2] + step_ma * (1.0 - np.exp(-(period - 0.1e-9) / tau))
-    assert table[2, 2] == pytest.approx(read, abs=5e-9)
-    # a period later tap 2 hands its unit back to outn and odd tap 3 moves three more there
-    gap = (1.0 - np.exp(-(period - 0.1e-9) / tau))
-    assert table[3, 3] - table[2, 3] == pytest.approx(4 * step_ma * gap, abs=5e-8)
+    levels = np.zeros(TAPS + 3)
+    levels[:TAPS] = 2.0 * np.array(SIGNS) * np.array(WEIGHTS) * UNIT_UA * 1e-6
+    steps = np.diff(np.concatenate(([0.0], levels)))
+    for n in range(TAPS + 3):
+        charge = sum(steps[m] * (period - tau * np.exp(-(n - m) * period / tau) * (1.0 - np.exp(-period / tau)))
+                     for m in range(n + 1))
+        read = sum(steps[m] * (1.0 - np.exp(-((n - m + 1) * period - 0.1e-9) / tau)) for m in range(n + 1))
+        assert model.differential(table, "charge")[n] * 1e-15 == pytest.approx(charge, abs=1e-19)
+        assert model.differential(table, "read")[n] * 1e-3 == pytest.approx(read, abs=1e-11)
+        # the cells' own charge knows nothing of the pole
+        assert model.differential(table)[n] * 1e-3 == pytest.approx(levels[n], abs=1e-12)
+
+
+def with_charges(parameters, tap, charges):
+    rows = list(parameters["charges_fc"])
+    rows[tap] = charges
+    return dict(parameters, charges_fc=rows)
+
+
+@pytest.mark.parametrize("cap_pf", [0.0, 1.4])
+def test_switching_charge_lands_on_its_side_in_its_period(player, tmp_path, cap_pf):
+    # Tap 3 draws (10, -4) fC from (outp, outn) when its bit rises and (2, 6) fC when it falls.
+    # The 1 reaches tap 3 at edge 3 and leaves at edge 4. Through a pole, exp(-T / tau) of a
+    # charge is still on its way at the end of its period.
+    base = dict(model.ideal_parameters(), cap_pf=(cap_pf, cap_pf))
+    charged = with_charges(base, 3, (10.0, -4.0, 2.0, 6.0))
+    plain = model.play(player, write(tmp_path, base, "plain.params"), single_one(), tmp_path, "plain")
+    table = model.play(player, write(tmp_path, charged, "charged.params"), single_one(), tmp_path, "charged")
+    kept = 1.0 - (np.exp(-5e-9 / (250.0 * cap_pf * 1e-12)) if cap_pf else 0.0)
+    outp = table[:, 4] - plain[:, 4]
+    outn = table[:, 5] - plain[:, 5]
+    assert outp[3] == pytest.approx(10.0 * kept, abs=1e-4)
+    assert outn[3] == pytest.approx(-4.0 * kept, abs=1e-4)
+    assert outp[4] == pytest.approx(2.0 * kept + 10.0 * (1.0 - kept) * kept, abs=1e-4)
+    assert outn[4] == pytest.approx(6.0 * kept - 4.0 * (1.0 - kept) * kept, abs=1e-4)
+    assert np.abs(np.delete(outp, [3, 4, 5])).max() < 1e-4
+    # the cells' average over each window holds the whole charge
+    assert (table[3, 0] - plain[3, 0]) * PERIOD_PS == pytest.approx(10.0, abs=1e-5)
+    assert (table[4, 1] - plain[4, 1]) * PERIOD_PS == pytest.approx(6.0, abs=1e-5)
 
 
 def test_output_conductance_sets_each_sides_current(player, tmp_path):
@@ -165,6 +169,25 @@ def test_parameter_text_refuses_bad_values():
         model.parameter_text(dict(model.ideal_parameters(), cell_g_us=float("nan")))
     with pytest.raises(ValueError):
         model.parameter_text(dict(model.ideal_parameters(), taps=model.ideal_parameters()["taps"][:15]))
+    with pytest.raises(ValueError):
+        model.parameter_text(dict(model.ideal_parameters(), charges_fc=[(0.0, 0.0, 0.0)] * TAPS))
+    with pytest.raises(KeyError):
+        model.parameter_text({name: value for name, value in model.ideal_parameters().items() if name != "charges_fc"})
+
+
+def without_charges(text):
+    """A parameter file as written before the switching charges: each tap line ends at fall_ps."""
+    return "\n".join(" ".join(line.split()[:6]) if line.startswith("tap ") else line
+                     for line in text.splitlines()) + "\n"
+
+
+def test_a_file_without_switching_charges_is_refused(player, tmp_path):
+    path = tmp_path / "old.params"
+    path.write_text(without_charges(model.parameter_text(model.ideal_parameters())))
+    with pytest.raises(ValueError):
+        model.read_parameters(path)
+    with pytest.raises(RuntimeError):
+        model.play(player, path, single_one(), tmp_path, "old")
 
 
 def test_bits_must_be_one_kind(player, tmp_path):
@@ -208,12 +231,99 @@ def test_gain_at_half_clock_reads_the_alternating_amplitude():
 
 
 def test_parameter_file_reads_back_and_refuses_garbage(tmp_path):
-    parameters = dict(model.ideal_parameters(), cap_pf=(1.2, 1.3), noise_ua=0.5)
+    parameters = with_charges(dict(model.ideal_parameters(), cap_pf=(1.2, 1.3), noise_ua=0.5), 7, (1.5, -2.25, 0.5, 3.0))
     path = write(tmp_path, parameters)
     assert model.parameter_text(model.read_parameters(path)) == model.parameter_text(parameters)
+    assert model.read_parameters(path)["charges_fc"][7] == (1.5, -2.25, 0.5, 3.0)
     path.write_text(model.parameter_text(parameters).replace("tap 3 ", "tap 4 "))
     with pytest.raises(ValueError):
         model.read_parameters(path)
     path.write_text(model.parameter_text(parameters).replace("end\n", ""))
     with pytest.raises(ValueError):
         model.read_parameters(path)
+
+
+# MODEL AGAINST THE TRANSISTORS
+
+def synthetic_record(gain=1.02, delay_s=7e-12, error_pct=0.05, periods=48, seed=5):
+    """Each period's charge of a model and of transistors that differ from it by a gain, a delay
+    and an error of known RMS that no gain or delay can take up."""
+    generator = np.random.default_rng(seed)
+    settled = 2e-3 * np.where(generator.random(periods) > 0.5, 1.0, -1.0) * generator.uniform(0.2, 1.0, periods)
+    before = np.concatenate(([0.0], settled[:-1]))
+    modelled = 5e-9 * settled - 0.35e-9 * (settled - before)
+    columns = np.column_stack([modelled[1:], settled[:-1] - settled[1:]])
+    noise = generator.normal(size=periods - 1)
+    noise -= columns @ np.linalg.lstsq(columns, noise, rcond=None)[0]
+    noise *= error_pct / 100.0 * 10e-12 / np.sqrt(np.mean(noise ** 2))
+    transistor = np.concatenate(([gain * modelled[0]], gain * (columns @ np.array([1.0, delay_s]) + noise)))
+    return transistor, modelled, settled
+
+
+def test_charge_error_removes_a_common_gain_and_delay():
+    transistor, modelled, settled = synthetic_record()
+    error, delay, gain = model.charge_error(transistor, modelled, settled)
+    assert error == pytest.approx(0.05, rel=1e-6)
+    assert delay == pytest.approx(7e-12, rel=1e-6)
+    assert gain == pytest.approx(1.02, rel=1e-9)
+    # twice the error reads twice, and a later model reads a negative delay
+    assert model.charge_error(*synthetic_record(error_pct=0.1))[0] == pytest.approx(0.1, rel=1e-6)
+    assert model.charge_error(*synthetic_record(delay_s=-12e-12))[1] == pytest.approx(-12e-12, rel=1e-6)
+
+
+def test_charge_error_reads_a_delay_that_is_not_common():
+    # a delay in half the periods alone is not taken up by the fit
+    transistor, modelled, settled = synthetic_record(delay_s=0.0, error_pct=0.0)
+    moved = transistor.copy()
+    moved[1::2] += 6e-12 * (settled[0:-1:2] - settled[1::2])
+    assert model.charge_error(transistor, modelled, settled)[0] < 1e-9
+    assert model.charge_error(moved, modelled, settled)[0] > 0.02
+
+
+@pytest.mark.parametrize("garbled", ["nan", "short", "unequal", "sign", "double", "delay"])
+def test_charge_error_refuses_garbled_records(garbled):
+    transistor, modelled, settled = synthetic_record()
+    if garbled == "nan":
+        transistor[10] = np.nan
+    elif garbled == "short":
+        transistor, modelled, settled = transistor[:6], modelled[:6], settled[:6]
+    elif garbled == "unequal":
+        settled = settled[:-1]
+    elif garbled == "sign":
+        transistor = -transistor
+    elif garbled == "double":
+        transistor = 2.0 * transistor
+    else:
+        transistor = transistor + 500e-12 * np.concatenate(([0.0], settled[:-1] - settled[1:]))
+    with pytest.raises(ValueError):
+        model.charge_error(transistor, modelled, settled)
+
+
+def test_period_charges_integrate_between_edges():
+    # 1 mA, then 3 mA from 2.5 ns: 5 pC, then 2.5 + 7.5 pC, then 15 pC
+    time = np.linspace(0.0, 16e-9, 16001)
+    current = np.where(time < 7.5e-9, 1e-3, 3e-3)
+    charges = model.period_charges(time, current, [0.0, 5e-9, 10e-9, 15e-9])
+    assert charges == pytest.approx([5e-12, 10e-12, 15e-12], rel=1e-3)
+    with pytest.raises(ValueError):
+        model.period_charges(time, current, [0.0, 5e-9, 20e-9])
+    with pytest.raises(ValueError):
+        model.period_charges(time, current, [5e-9, 0.0])
+    current[3] = np.nan
+    with pytest.raises(ValueError):
+        model.period_charges(time, current, [0.0, 5e-9])
+
+
+def test_toggle_charge_keeps_what_the_pole_and_a_delay_hand_back():
+    # A side toggling between 2 and 0 mA through a 0.35 ns pole, 7 ps late, with 12 fC drawn at
+    # every rise and -3 fC at every fall: each pair of periods keeps 9 fC beyond its settled level.
+    settled = np.tile([2e-3, 0.0], 8)
+    before = np.concatenate(([0.0], settled[:-1]))
+    step = settled - before
+    charges = 5e-9 * settled - (0.35e-9 + 7e-12) * step + np.where(step > 0, 12e-15, -3e-15)
+    assert model.toggle_charge(charges, settled, 2, 16) == pytest.approx(9e-15, rel=1e-9)
+    assert model.toggle_charge(charges, settled, 3, 15) == pytest.approx(9e-15, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.toggle_charge(charges, settled, 2, 15)
+    with pytest.raises(ValueError):
+        model.toggle_charge(charges, settled, 2, 18)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import placement  # noqa: E402
-from crosstap.coefficients import SIGNS, WEIGHTS, ideal_rejection_db  # noqa: E402
+from crosstap.coefficients import SIGNS, WEIGHTS  # noqa: E402
 
 TABLE = Path(__file__).resolve().parent.parent / "layout" / "crosstap_unit_array_placement.txt"
 
@@ -16,15 +16,12 @@ def table():
     return placement.read_table(TABLE)
 
 
-def mirrored_grid():
-    """Taps 2 to 7 fill the lower half of the core column by column, and tap 15 - k lies at the point mirror of tap k."""
-    grid = {(column, row): None for column in range(10) for row in range(10)}
-    lower = [(column, row) for column in range(1, 9) for row in range(1, 5)]
-    for tap in range(2, 8):
-        for _ in range(WEIGHTS[tap]):
-            column, row = lower.pop(0)
-            grid[column, row] = tap
-            grid[9 - column, 9 - row] = 15 - tap
+def mirrored_grid(grid):
+    """The table with its lowest core row mirrored left to right, which keeps every tap's cell count."""
+    grid = dict(grid)
+    row = [grid[column, 1] for column in range(1, 9)]
+    for column, tap in zip(range(1, 9), reversed(row)):
+        grid[column, 1] = tap
     return grid
 
 
@@ -34,6 +31,16 @@ def test_table_holds_the_weights_ring_and_equal_gate_loads(table):
     placement.check_table(*table)
 
 
+def test_every_tap_line_carries_seven_gates_over_two_tracks(table):
+    grid, pads = table
+    totals = {tap: [] for tap in range(16)}
+    for row in range(1, 9):
+        for tap, count in placement.row_gates(grid, pads, row).items():
+            totals[tap].append(count)
+    assert all(sorted(tracks) == [3, 4] for tracks in totals.values()), totals
+    assert sum(tap is not None for slots in pads.values() for tap in slots) == 48
+
+
 def test_even_and_odd_centroids_lie_exactly_at_the_centre(table):
     grid, _ = table
     placement.check_centroids(grid)
@@ -41,19 +48,23 @@ def test_even_and_odd_centroids_lie_exactly_at_the_centre(table):
     assert np.all(even == 0.0) and np.all(odd == 0.0)
 
 
-def test_taps_k_and_15_minus_k_lie_close_and_central(table):
+def test_taps_lie_as_central_as_their_weights_allow(table):
     centroids = placement.tap_centroids(table[0])
-    for tap in range(2, 8):
-        apart = np.hypot(*(centroids[tap] - centroids[15 - tap]))
-        # a single cell can only sit next to its partner
-        assert apart <= (1.0 if WEIGHTS[tap] == 1 else 0.15), (tap, apart)
-        assert np.hypot(*centroids[tap]) <= 1.0 / WEIGHTS[tap] ** 0.5 + 1e-9, tap
+    for tap, offset in centroids.items():
+        if WEIGHTS[tap] % 2 == 0:
+            # an even count splits equally over the two rows of its pair
+            assert np.all(offset == 0.0), (tap, offset)
+        else:
+            assert np.hypot(*offset) <= 1.0 / WEIGHTS[tap] ** 0.5 + 1e-9, (tap, offset)
+    # the single cells of taps 0 and 15 are neighbours
+    assert np.hypot(*(centroids[0] - centroids[15])) == pytest.approx(1.0)
 
 
 def test_rejection_under_a_3_percent_gradient(table):
-    ideal = ideal_rejection_db()[0]
+    ideal = placement.taps_rejection_db(np.array(WEIGHTS, dtype=float) * np.array(SIGNS))
     along_x, along_y = placement.gradient_rejection_db(table[0])
-    print(f"ideal {ideal:.2f} dB; 3% gradient in x {along_x:.2f} dB, in y {along_y:.2f} dB")
+    print(f"worst of the scored grid (crosstap.grid.taps_grid_rejection_db): ideal {ideal:.2f} dB; "
+          f"3% gradient in x {along_x:.2f} dB, in y {along_y:.2f} dB")
     assert min(along_x, along_y) >= ideal - 0.15
 
 
@@ -63,15 +74,15 @@ def test_dc_zero_holds_under_gradients(table):
         assert abs(signed.sum()) < 1e-12
 
 
-def test_mirrored_table_is_refused():
-    grid = mirrored_grid()
+def test_mirrored_table_is_refused(table):
+    grid = mirrored_grid(table[0])
     assert [len(places) for places in placement.cells_of(grid).values()] == list(WEIGHTS)
     with pytest.raises(ValueError, match="centroids"):
         placement.check_centroids(grid)
     left = (placement.tap_currents(grid, 0.03, 0) * np.array(SIGNS)).sum()
-    assert abs(left) > 0.05
+    assert abs(left) > 0.02
     along_x, along_y = placement.gradient_rejection_db(grid)
-    print(f"mirrored placement, 3% gradient: {left:.3f} unit at DC; x {along_x:.2f} dB, y {along_y:.2f} dB")
+    print(f"lowest core row mirrored, 3% gradient: {left:.3f} unit at DC; x {along_x:.2f} dB, y {along_y:.2f} dB")
 
 
 # GRADIENT
@@ -125,4 +136,12 @@ def test_a_cell_moved_to_another_tap_fails(table):
     place = next(place for place, tap in grid.items() if tap == 8)
     grid[place] = 6
     with pytest.raises(ValueError):
+        placement.check_table(grid, pads)
+
+
+def test_a_missing_pad_fails(table):
+    grid, pads = table
+    pads = {row: list(slots) for row, slots in pads.items()}
+    pads[4][0] = None
+    with pytest.raises(ValueError, match="gates"):
         placement.check_table(grid, pads)

@@ -94,7 +94,7 @@ def test_block_sources(tmp_path):
 
 def test_coefficients_carry_sign_and_scale():
     taps = plots.coefficient_taps_ua()
-    assert taps[2] == pytest.approx(31.25) and taps[7] == pytest.approx(-250.0) and taps[13] == pytest.approx(-31.25)
+    assert taps[0] == pytest.approx(31.25) and taps[11] == pytest.approx(-218.75) and taps[13] == pytest.approx(-125.0)
     assert np.sum(np.abs(taps)) == pytest.approx(2000.0)
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from crosstap import blocks, taps, trim
-from crosstap.coefficients import SIGNS, TAPS, WEIGHTS, ideal_rejection_db
+from crosstap.coefficients import SIGNS, TAPS, WEIGHTS, grid_rejection_db
 
 UNIT = 31.25e-6
 
@@ -31,9 +31,9 @@ def test_ideal_taps_carry_their_weights_and_signs():
     # in the all-zero pattern the even and odd taps each put 32 units on one side
     assert figures["outp_zero"] == pytest.approx(32 * UNIT)
     assert figures["outn_zero"] == pytest.approx(32 * UNIT)
-    assert taps.tap2_unit_ratio(figures["taps"]) == pytest.approx(1.0)
+    assert taps.cell_unit_ratio(figures["taps"]) == pytest.approx(1.0)
     rejection, ok = taps.rejection_figures(figures["taps"])
-    assert rejection == pytest.approx(ideal_rejection_db()[0], abs=1e-6)
+    assert rejection == pytest.approx(grid_rejection_db()[0], abs=1e-6)
     assert ok == 1
 
 
@@ -42,16 +42,16 @@ def test_common_current_does_not_move_the_taps():
     assert figures["taps"] == pytest.approx(np.array(SIGNS) * np.array(WEIGHTS) * UNIT, abs=1e-15)
 
 
-def test_a_doubled_cell_on_tap_2_shows_in_the_ratio():
+def test_a_doubled_cell_on_tap_0_shows_in_the_ratio():
     cells = np.array(WEIGHTS) * UNIT
-    cells[2] *= 2
-    ratio = taps.tap2_unit_ratio(taps.taps_from_reads(side_reads(cells))["taps"])
+    cells[0] *= 2
+    ratio = taps.cell_unit_ratio(taps.taps_from_reads(side_reads(cells))["taps"])
     assert ratio == pytest.approx(2 / (65 / 64))
 
 
 def test_a_uniform_gain_leaves_the_ratio_and_a_lost_unit_fails_rejection():
     scaled = taps.taps_from_reads(side_reads(np.array(WEIGHTS) * UNIT * 1.013))["taps"]
-    assert taps.tap2_unit_ratio(scaled) == pytest.approx(1.0)
+    assert taps.cell_unit_ratio(scaled) == pytest.approx(1.0)
     short = np.array(WEIGHTS, dtype=float)
     short[7] -= 1
     rejection, ok = taps.rejection_figures(taps.taps_from_reads(side_reads(short * UNIT))["taps"])
@@ -62,7 +62,7 @@ def test_reversed_sign_fails():
     figures = taps.taps_from_reads(side_reads(np.array(WEIGHTS) * UNIT))
     flipped = -figures["taps"]
     with pytest.raises(ValueError):
-        taps.tap2_unit_ratio(flipped)
+        taps.cell_unit_ratio(flipped)
 
 
 @pytest.mark.parametrize("garbled", ["short", "nan", "empty", "dead"])

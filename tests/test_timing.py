@@ -59,11 +59,14 @@ def test_rising_clock_edge_is_not_taken_for_the_falling_one():
         timing.clock_fall(time, clock, VDD / 2, 0.5e-9, 1.5e-9)
 
 
-def test_skew_spans_rise_and_fall_of_the_cell_taps_only():
+def test_skew_spans_rise_and_fall_of_every_tap():
     delays = {"rise": [100.0] * 16, "fall": [100.0] * 16}
-    delays["rise"][0] = 500.0  # taps without cells do not count
-    delays["fall"][15] = 10.0
     assert timing.skew_ps(delays) == pytest.approx(0.0)
+    delays["rise"][0] = 104.0
+    delays["fall"][15] = 97.0
+    assert timing.skew_ps(delays) == pytest.approx(7.0)
+    delays["rise"][0] = 100.0
+    delays["fall"][15] = 100.0
     delays["rise"][6] = 104.0
     delays["fall"][13] = 97.0
     assert timing.skew_ps(delays) == pytest.approx(7.0)

@@ -28,14 +28,8 @@ module crosstap_logic_tb #(parameter int CYCLES = 4000);
 
   // REFERENCE
   function automatic int weight(int k);
-    case (k)
-      2, 13:        return 1;
-      3, 12:        return 3;
-      4, 11:        return 5;
-      5, 10:        return 7;
-      6, 7, 8, 9:   return 8;
-      default:      return 0;
-    endcase
+    int weights [16] = '{1, 2, 3, 4, 4, 4, 4, 4, 5, 6, 7, 7, 6, 4, 2, 1};
+    return weights[k];
   endfunction
 
   function automatic real ideal_fir_ma(logic [15:0] state);

@@ -20,6 +20,7 @@ The crossed configuration gives the unit array its layout, as signoff/crosstap.t
 | 1, array as schematic | `make crossed-corners` with the configuration as it then stood (settle in place of array_settle, no layout) | 2026-12-20 | latch_block 114 to 160 s, bias_block 3 to 7 s, array_block 55 to 105 s, settle 210 to 350 s a corner, 56 minutes in all with the failed fullscale runs |
 | 2, array extracted | `signoff sim benches/crossed/crossed.toml array_settle array_block fullscale --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high -j 2 --out build/crossed2` | 2026-12-20 | array_settle 263 to 452 s, array_block 119 to 183 s, fullscale 49 to 86 s a corner, 53 minutes in all |
 | 3, array redrawn with 89 fF of output wiring | `signoff sim benches/crossed/crossed.toml array_settle --corner ss_hot_low` and `--corner ff_passives_high,ss_cold_high -j 2 --out build/crossed3`, with the settle reading that takes its expected step from each side's load | 2026-12-20 | array_settle about 5 minutes a corner |
+| 4, tap weights of set A, array as schematic, clock driver with its pin buffer | `signoff sim benches/crossed/crossed.toml bias_block --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high -j 1`, the same for array_block with `--schematic`, and `signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --schematic` | 2026-12-20 | bias_block about 6 s, array_block 101 to 182 s a corner, cascode_cost 4.5 minutes |
 
 In run 1 every fullscale run stopped with a Python error, because the trim search module was being changed in the working tree at the time. Run 2 repeated fullscale once the module and the testbench agreed. Run 2 read the GDS that `make layout` had written at 09:04 that day (md5 e4f95a35), without rebuilding it. `make crossed-corners` now builds the layout, then runs latch_block, bias_block, array_block, array_settle and fullscale at the six corners, about 70 minutes of one core, or 35 minutes on two.
 
@@ -101,6 +102,35 @@ The specification sets the settling row at slow and cold, where array_settle rea
 
 At ff_passives_high the settle reading stopped with an error in runs 1 and 2. The load reads 301.6 ohm there, so a full-scale step is 0.601 V, and the reading then accepted a step only within 20% of the 0.5 V that 250 ohm gives. A reading of the same record with the expected step set to 0.6 V, and the same 3.9 mV band, gives the figures in brackets (a separate script, not kept). The failure was the reading's, not the circuit's. The reading now takes the expected step from each side's own load, read where it carries full scale, and run 3 measures the corner.
 
+## Set A, the pin buffer and the cascode at code 31 (run 4)
+
+Run 4 followed the change of the tap weights to set A (1, 2, 3, 4, 4, 4, 4, 4, 5, 6, 7, 7, 6, 4, 2, 1) and of the clock driver to three stages with a pin buffer. The array's layout was being redrawn for seven switch pairs a tap, so array_block and cascode_cost ran with the array as schematic.
+
+| Figure | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| iref pin at code 16, bias_block (V) | 1.032 | 0.989 | 0.872 | 0.923 | 0.966 | 0.945 |
+| Lowest output at code 31, array_block (V) | 1.318 | 0.905 | 1.077 | 1.479 | 1.124 | 0.897 |
+| Lowest switch common node at code 31, taps 2 to 13, array_block (V) | 0.842 | 0.618 | 0.680 | 0.924 | 0.543 | 0.667 |
+| Common node that keeps the cascode saturated at code 31, bias_block (V) | 0.503 | 0.746 | 0.706 | 0.471 | 0.496 | 0.706 |
+| Load resistance, array_block (ohm) | 275.8 | 299.3 | 226.4 | 208.7 | 207.1 | 301.6 |
+| Settling of the block, array_block (ns) | 1.71 | 1.93 | 1.08 | 0.96 | 0.96 | 1.93 |
+
+array_block raises its bench bias to 1.2 times the unit current for code 31 and reads the lowest output over the transient, switching included. cascode_cost runs the bias itself at code 31 and reads 0.902 V at ss_hot_low at dc, every unit of the output on, beside 1.024 V at code 16. The headroom budget expected 0.895 V at 125 C with a 300 ohm load.
+
+The iref pin of the macro reads 0.954, 1.031 and 0.871 V at tt, slow and fast in the pins testbench (`signoff sim signoff/crosstap.toml pins --corner tt,slow,fast --schematic`, 2026-12-20), within 2 mV of bias_block at the same corners. Over every corner run, the reference source must therefore reach 0.87 to 1.03 V.
+
+### Cascode out of saturation
+
+At the three hot corners the common node at code 31 falls below the level that keeps the cascode saturated, by up to 0.13 V during switching at ss_hot_low and by 0.03 and 0.04 V at ff_hot_low and ff_passives_high. The cascode then works in its linear region and the switch above it carries the output resistance. We did not move the bias to avoid it (the bias note gives the reason) and measured the cost instead. cascode_cost plays the 8 grid records whose ideal rejection is lowest through the model, with the parameters of block runs at codes 16 and 31 at ss_hot_low, once with the output conductance that each run measured and once with none:
+
+| Figure | Code 16 | Code 31 |
+|---|---|---|
+| Cell output resistance through its switch (Mohm) | 21.5 | 2.50 |
+| Model rejection, worst of the 8 records (dB) | 38.669 | 38.629 |
+| The same with no output conductance (dB) | 38.668 | 38.625 |
+
+The cell's output resistance falls ninefold at code 31 and stays above the array's 2 Mohm budget. Removing the conductance moves the rejection by 0.004 dB, and the whole step from code 16 to code 31 moves it by 0.040 dB, both under the 0.1 dB that the architecture's headroom budget allows.
+
 ## Failures
 
 - settling at ff_passives_high: not measured in runs 1 and 2, because the settle reading's step check then rejected the 0.601 V step of a 301.6 ohm load. The reading was mended, and run 3 reads 2.370 ns on the redrawn array.
@@ -114,4 +144,5 @@ No block missed a row, so no block was changed for these corners.
 - `make crossed-corners` in its present form, as one command. Run 1 used its earlier form, and run 2 the testbenches that the change to the extracted array touches.
 - Mismatch samples at the crossed corners.
 - The convert, impulse and pins testbenches. The block testbenches cover their blocks, and convert takes 10 to 13 minutes a corner.
+- In run 4, latch_block, fullscale and array_settle, and cascode_cost at any corner but ss_hot_low.
 - Supplies of vdda and vddd set apart from each other. Both follow the corner's supply.

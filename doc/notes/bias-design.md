@@ -86,7 +86,20 @@ The 30 x 30 um capacitors keep even the stress case 40 times below the 0.1 LSB b
 - The largest step meets 1.4% only without mismatch (1.388%). With mismatch it reads 1.42 to 1.78%. We estimate a spread of about 0.17 LSB for the 16-unit branch against the 15 lower units, so any sample exceeds the nominal step somewhere. A nominal step small enough to absorb that would break the 0.8 to 1.2 range, and four times the unit area would only halve the spread (not run). Half the worst step plus the worst drift is 1.5%, inside the 2% full-scale row after trim.
 - At slow, 1.62 V, -40 C and code 31 the cascode floor is 0.496 V, so 0.1 V of source margin and a 0.45 V common node do not both hold. The cell loses 0.38% while the node sits at 0.45 V. Narrowing the margin to 0.07 V moves the floor to 0.47 V and saves only 0.05%.
 - The common node at slow and code 31 sits at 0.62 V in DC, not the 0.75 V assumed in the crosstap-fir-dac architecture (section Budgets), so the room above 0.45 V is 0.17 V.
-- At ss, 1.62 V, 125 C and code 31 the common node sits at 0.68 V in DC, below the 0.75 V floor, because the unit source's vdsat rises to 0.43 V when hot. The cell current there is about 0.3% below its value at 0.8 V, and the incremental resistance at the cascode drain falls to 0.5 to 1 Mohm. The switch above it still raises the resistance seen at the output, but the array's own bench must confirm its 2 Mohm budget at this point.
+- At ss, 1.62 V, 125 C and code 31 the common node sits at 0.68 V in DC, below the 0.75 V floor, because the unit source's vdsat rises to 0.43 V when hot, so the cascode works in its linear region. The cell current there is about 0.3% below its value at 0.8 V. We keep the bias as it is. Holding the cascode in saturation would take vbc 0.07 V lower at that corner with the outputs at 1.2 V, and about 0.13 V lower for the lowest common node that the array testbench reads in switching at code 31 (0.62 V, with the outputs near 0.90 V), out of a source margin of 0.10 V. The vbc generator sets that margin at every corner, so the unit sources would sit at or below their vdsat everywhere. The model shows instead that the lost output resistance costs nothing measurable (next section).
+
+## Cascode out of saturation at code 31
+
+The crossed-corner bench cascode_cost runs the model's block deck (clock driver, latches, array, this bias and the loads, at the corner's supply and temperature) at codes 16 and 31, and plays the 8 grid records whose ideal rejection is lowest through the model with the output conductance that each block run measured and with none. At ss, 1.62 V and 125 C, with the array as schematic:
+
+| Figure | Code 16 | Code 31 |
+|---|---|---|
+| Cell output resistance through its switch (Mohm) | 21.5 | 2.50 |
+| Lowest output at dc, every unit on that side (V) | 1.024 | 0.902 |
+| Model rejection, worst of the 8 records (dB) | 38.669 | 38.629 |
+| The same with no output conductance (dB) | 38.668 | 38.625 |
+
+The lost output resistance moves the rejection by 0.004 dB at code 31, and the whole step from code 16 to code 31 by 0.040 dB, both under the 0.1 dB that the headroom budget allows (`signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --schematic`, 2026-12-20, 4.5 minutes of one core).
 
 ## Not run
 

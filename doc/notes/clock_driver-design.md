@@ -1,17 +1,25 @@
 # Clock driver (crosstap_clock_driver)
 
-The clock driver buffers the clk pin into clkl_b for the 16 tap latches and into clks for the shift register. The rising edge of clkl_b opens the latches and starts the path that switches the cells, so clkl_b is a single inverter from the pin. clks is taken from clkl_b, so the register always shifts after every latch has closed.
+The clock driver buffers the clk pin into clkl_b for the 16 tap latches and into clks for the shift register. The rising edge of clkl_b opens the latches and starts the path that switches the cells, so the falling edge of clk sets the switching instant. A small input buffer sits on the pin, so that the instant barely depends on the edge rate of clk and the pin carries little load. clks is taken from clkl_b, so the register always shifts after every latch has closed.
 
 ## Circuit
 
-- clkl_b. One inverter of 12/60 um. The load is about 0.4 pF: the 3 um clock nfets, 1 um hold pfets and 2/4 um local clock inverters of 16 latches, and 60 fF of wire. The wide pfet serves the rising edge, which sets the crossing time, and the narrow nfet keeps the pin load down (about 72 um of gate).
-- clks. Three inverters from clkl_b (0.5/1, 1/2 and 4/8 um) drive 16 dfrtp_1 clock pins and 50 fF. Three stages keep the lag above 60 ps at fast with room to spare.
+Three inverters run from the pin to clkl_b, each skewed toward the edge that follows a falling clk.
 
-The driver has a single latch clock. The latch makes its own in-phase copy with a local inverter, so the complementary pair of lines, and the skew budget between them, no longer exist.
+| Stage | nfet (um) | pfet (um) | Drives | Reason |
+|---|---|---|---|---|
+| b1 | 1 / 0.15 | 14 / 0.35, low Vt | b2 | Trips above mid-rail at every corner, with the pfet well on at that point |
+| b2 | 10 / 0.15, low Vt | 8 / 0.15 | clkl_b stage, 116 um of gate | The nfet makes the falling b2 that opens the latches |
+| clkl_b | 16 / 0.15 | 100 / 0.15 | 16 latches and 60 fF, about 0.4 pF | The pfet makes the rising clkl_b |
+| clks | 0.5/1, 1/2 and 4/8 | | 16 dfrtp_1 clock pins and 50 fF | Three stages from clkl_b keep clks at least 60 ps behind it |
+
+A clk edge of 1 ns from 10 to 90% moves 1.3 V/ns at 1.62 V. With standard devices, a first stage trips at 46% of the supply at slow, where both of its devices sit near threshold, so its output lags the pin by more than the rest of the path (`doc/notes/clock_driver-slow-edge.md`). The low-Vt pfet of b1 trips it at 0.59 of vddd at slow and at 0.62 to 0.69 elsewhere (dc sweeps at ss and ff, 1.62 and 1.98 V, -40 and 125 C, ngspice on the kit's corner models, 2026-12-20), ahead of the 50% point from which the settling time runs, and conducts well there. With a slow edge the early trip makes up for the time that the first stages need on a slow input. b1 is weak on its falling output, which only closes the latches.
+
+The latch makes its own in-phase copy of clkl_b with a local inverter, so the driver has a single latch clock.
 
 | Port | Direction | Function |
 |---|---|---|
-| clk | input | Clock pin, 200 MHz, from 50 ohm with 100 ps edges |
+| clk | input | Clock pin, 200 MHz, from 50 ohm, edges of 1 ns (10 to 90%) or faster |
 | clkl_b | output | Latch clock, complement of clk |
 | clks | output | Register clock, in phase with clk, rising after clkl_b falls |
 | vddd | supply | 1.62 to 1.98 V |
@@ -19,34 +27,51 @@ The driver has a single latch clock. The latch makes its own in-phase copy with 
 
 ## Results
 
-Schematic figures from the latch_block testbench (see the tap latch note for the testbench).
+Schematic figures from the latch_block testbench with 100 ps clk edges (`signoff sim signoff/crosstap.toml latch_block --corner slow,fast,tt -j 2`, 2026-12-20). That testbench still loads every tap line with 8 switch pairs.
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| clk pin falling to clkl_b rising (ps) | 58 | 83 | 45 | |
-| clks rising after clkl_b falling (ps) | 190 | 275 | 153 | 60 or more |
-| Clock driver power at 200 MHz (mW) | 0.302 | 0.236 | 0.397 | 0.8 at tt |
+| clk pin falling to clkl_b rising (ps) | 104 | 132 | 88 | |
+| clk pin falling to dp/dn crossing (ns) | 0.221 | 0.304 | 0.185 | 0.4 at slow with 1 ns edges |
+| clks rising after clkl_b falling (ps) | 189 | 275 | 152 | 60 or more |
+| Latch hold margin, q change after clkl_b falls less the hold time (ps) | 561 | 792 | 470 | more than 0 |
+| Clock driver power at 200 MHz (mW) | 0.444 | 0.341 | 0.623 | |
 
-Mismatch, 30 fixed-seed samples, schematic:
+The settle testbenches print the same path on the macro, from the falling edge at the clk pin to the latest dp/dn crossing of any tap (clock_path_ns):
 
-| Figure | slow | fast |
-|---|---|---|
-| clk pin falling to clkl_b rising (ps) | 82 to 84 | 45 to 46 |
-| clks rising after clkl_b falling (ps) | 268 to 284 | 152 to 157 |
+| Testbench, slow, array as schematic | clk edges, 0 to 100% | clock_path_ns | time_ns |
+|---|---|---|---|
+| settle | 0.1 ns | 0.284 | 2.067 |
+| settle_slow_clock | 1.25 ns | 0.351 | 2.130 |
+
+Both ran with `signoff sim signoff/crosstap.toml settle --corner slow --schematic` and the same for settle_slow_clock on 2026-12-20, with the weights of set A and the array as schematic while its layout was being redrawn. The 1 ns edge costs 67 ps of clock path and 63 ps of settling, against the 0.4 ns budget from pin to crossing and the 2.5 ns row. The single inverter that this buffer replaced took 0.620 ns from the pin to the crossing with 1.25 ns edges at slow, against 0.287 ns with 100 ps edges (`doc/notes/clock_driver-slow-edge.md`).
+
+### Timing against the register
+
+The buffer delays clkl_b and clks alike, so the hold margin of the latches against the register's clock to q is unchanged (470 ps at fast, against about 470 ps before, and FFCOLD ps at ff, 1.98 V and -40 C). The register now samples din later after the rising edge at the pin, by the buffer's delay on that edge, 0.37 ns at slow (clkl_b falls 0.457 ns after the pin's rising edge, against 0.090 ns with the single inverter). din setup and hold move with it (`doc/notes/pins-aperture.md`).
+
+The new q must reach the latches before they open again. At slow clks rises 0.733 ns after the rising edge at the pin, and with the Liberty's clock to q at ss_n40C_1v60 (0.862 ns) q settles 1.60 ns after that edge, 1.03 ns before clkl_b rises at the next falling edge. With 1 ns clk edges the closing edge comes about 0.27 ns later still (the driver testbench of `doc/notes/clock_driver-slow-edge.md`), which leaves about 0.8 ns.
+
+### Pin load
+
+The pins testbench reads 32.9, 27.8 and 38.0 fF on clk at tt, slow and fast, by the charge that the pin's source delivers over a 100 ps edge (`signoff sim signoff/crosstap.toml pins --corner tt,slow,fast --schematic`, 2026-12-20). That is the devices of b1 alone, with no wiring. The single inverter put 77 to 92 fF there.
 
 ## Open points
 
-- clks lags clkl_b by 0.27 ns at slow. The register's clock to q and the latch input buffer add to it, and the latches still see the new d long before they open.
-- The clk pin load grew from about 36 um to 72 um of gate when the driver went from two stages to one.
+- b1's trip point lies above mid-rail, so with slow edges the cells switch a little earlier against the 50% point, most at ff and 125 C, where b1 trips at 57% of vddd.
+- The rising clk edge passes b1's weak nfet, so the latches close 0.46 ns after the rising edge at the pin at slow, and about 0.73 ns with 1 ns edges. Nothing waits on that edge but the register, whose din timing moves with it.
 
 ## Not run
 
 - Layout and extraction. The line loads are the testbench capacitors and the latch gates.
-- Mismatch at tt, and supply noise on vddd.
+- Mismatch, and supply noise on vddd.
+- The latch_block testbench with slow clk edges. The settle_slow_clock testbench covers that case on the macro.
 
 ## Device count
 
 | Device | Count |
 |---|---|
-| nfet_01v8 | 4 |
-| pfet_01v8 | 4 |
+| nfet_01v8 | 5 |
+| nfet_01v8_lvt | 1 |
+| pfet_01v8 | 5 |
+| pfet_01v8_lvt | 1 |

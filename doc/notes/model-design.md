@@ -1,12 +1,12 @@
 # Model: real-number FIR DAC and its block runs
 
-The model (model/crosstap_fir_dac_model.sv) is one SystemVerilog module. It instantiates the RTL shift register, so the register that the logic testbench checks also drives the model, and its 16 tap latches are transparent while clk is low. Each tap k carries its own current I_k and switches at its own instant after the falling edge of clk, rise_ps for a bit going to 1 and fall_ps for a bit going to 0. An even tap steers to outp with its bit at 1, and an odd tap, crossed at the array's inputs, to outn.
+The model (model/crosstap_fir_dac_model.sv) is one SystemVerilog module. It instantiates the RTL shift register, so the register that the logic testbench checks also drives the model, and its 16 tap latches are transparent while clk is low. Each tap k carries its own current I_k and switches at its own instant after the falling edge of clk, rise_ps for a bit going to 1 and fall_ps for a bit going to 0. An even tap steers to outp with its bit at 1, and an odd tap, crossed at the array's inputs, to outn. Each transition of tap k also draws its own charge from each output, beyond the step of its current, one pair (outp, outn) for rising data and one for falling data.
 
 Each output obeys
 
     C dV/dt = (Vdd - V)/R - I_on - G_on (V - V_ref)
 
-where I_on and G_on are the current and output conductance of the units on that side, V_ref the output voltage at which the tap currents were read, and R and C the load and the output capacitance. Between two switching instants this is one exponential, so the model integrates every period exactly, with no time step.
+where I_on and G_on are the current and output conductance of the units on that side, V_ref the output voltage at which the tap currents were read, and R and C the load and the output capacitance. Between two switching instants this is one exponential, so the model integrates every period exactly, with no time step. A transition's charge q is drawn at its instant, which lowers the output by q/C, and the load returns it through the pole (with no capacitance the load delivers it at once).
 
 ## Parameters
 
@@ -19,9 +19,20 @@ The model bench writes a parameter file for its own run from one ngspice deck of
 | R | dc sweep: each side's supply less its output, over its current, at full scale |
 | C | transient: the time constant of each output after the first falling edge, times the side's conductance |
 | rise_ps, fall_ps | transient: the clk pin's falling edge (vdd/2) to each tap's dp/dn crossing, both data directions |
+| switching charge | transient: the load charge around each falling edge less that of the taps' current steps through the pole, per unit of each group and data direction |
 | noise | .noise of the differential output from 100 kHz to 60 MHz, as a white current a period with the same power in the band |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so .noise sees the array at rest in one state, and its flicker noise below a few MHz is spread as white noise.
+
+## Switching charge
+
+The transient steps the latch inputs through five patterns, one a period: every tap to outn, every tap to outp, the odd taps alone to outn, and back. The first two edges give the delays and the pole, as before. At each edge the load charge of each side, from 0.3 ns before the falling edge at the clk pin to 1.8 ns after it, is compared with what the model's own steps would give: each tap's dc current stepping at its measured dp/dn crossing, scaled on each side to the dc change between the two patterns, through the side's pole. The rest is the charge that the switching puts on that side (gate charge through the switches, the common node's recharge, and any part of the current step that does not follow the crossing).
+
+The block run cannot switch taps one at a time without a period each, so the charge is solved per unit for four groups (even and odd taps, rising and falling data) from the four edges, and each tap takes its units' share. The pads of the short taps have source and drain on vss and put nothing on the outputs, so the split by units holds for the cells, while any coupling from a tap line to the output wiring of the extracted array goes with the line and is shared out by units here. The split also assumes that the charges of the two groups add when both switch at one edge.
+
+The parameter file carries the four charges of each tap on its line after fall_ps, in fC, and both the player and `read_parameters` refuse a file without them. The player also writes each period's load charge from one falling edge to the next, which the convert bench compares with the transistors.
+
+The two extra periods lengthen the transient from 9.7 to 20.4 ns. The whole block deck at slow took 71 s of wall time with the 25 ps maximum step, and 95 s inside a convert bench run, both on 2026-12-20 while other runs shared the machine (Convert bench: charge per period, CPU time). At about 20 s more a run, the 41 block runs of the model bench cost some 14 core-minutes more.
 
 ## Rejection
 

@@ -1,6 +1,8 @@
 # Unit array: the cell-short fault and the CI's time
 
-The planted fault tap7_cell_short (tests/faults/tap7_cell_short.patch) lands both switch gates of the first tap-7 cell in the lowest core row on the vss shield between the first two tracks, so tap 7 switches seven units where the weights ask for eight. The model sees it through its block runs: tap 7 reads 217.9 uA instead of about 249 uA, and the model's rejection at slow falls to 33.0 dB (`signoff sim signoff/crosstap.toml model --corner slow --samples 0` on a copy with the patch applied, 2026-12-20).
+The planted fault tap11_cell_short (tests/faults/tap11_cell_short.patch) lands both switch gates of the first tap-11 cell in row 4, the lower of its two rows, on the vss shield between the first two tracks, so tap 11, the heaviest odd tap, switches six units where set A asks for seven. The model sees it through its block runs as a tap that carries 6/7 of its current. The ideal rejection of the weights with tap 11 at six units is 33.74 dB, worst of the scored grid (crosstap.grid.taps_grid_rejection_db, 2026-12-20), against 38.87 dB with seven, so the model's rejection at slow without mismatch should read near 33.5 dB, well below the 38 dB of rejection_nominal. The fault has not been run on set A.
+
+With the first weights the same fault sat on tap 7, which then had eight cells. Tap 7 read 217.9 uA instead of about 249 uA, and the model's rejection at slow fell to 33.0 dB (`signoff sim signoff/crosstap.toml model --corner slow --samples 0` on a copy with the patch applied, 2026-12-20).
 
 ## First cut: a dummy in place of the cell
 

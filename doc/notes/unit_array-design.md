@@ -1,6 +1,6 @@
 # Unit array (crosstap_unit_array)
 
-The array holds 64 unit cells in 16 tap groups, with w = 0, 0, 1, 3, 5, 7, 8, 8, 8, 8, 7, 5, 3, 1, 0, 0 cells on tap k. Each cell (crosstap_unit_cell) is a current source, a cascode and a switch pair, all nfet_01v8:
+The array holds 64 unit cells in 16 tap groups, with w = 1, 2, 3, 4, 4, 4, 4, 4, 5, 6, 7, 7, 6, 4, 2, 1 cells on tap k (set A of the architecture's tap weights). Each cell (crosstap_unit_cell) is a current source, a cascode and a switch pair, all nfet_01v8:
 
 | Device | Size | Gate | Reason |
 |---|---|---|---|
@@ -12,7 +12,7 @@ Every cell is its own instance, so each draws its own mismatch. Cells are named 
 
 Every cell is wired alike, its dp switch to outp and its dn switch to outn. The top (crosstap_fir_dac) crosses dp and dn of every odd tap at the array's inputs, which gives those taps the negative sign. After reset every tap holds 0, so the 32 even units steer to outn and the 32 odd units to outp, and the differential output is zero.
 
-Taps with fewer than 8 cells are padded with gate-only switch pairs (crosstap_switch_pad, drain, source and body on vss), so that every latch sees the switch gates of 8 cells (see the pad charge note for their width). The array holds 64 such pairs, and taps 0, 1, 14 and 15 have only pads. A ring of 36 dummy cells (crosstap_dummy_cell, the unit cell's four devices with every terminal on vss, mid and common included) surrounds the 8 x 8 core in the 10 x 10 layout grid.
+Taps with fewer than 7 cells are padded with gate-only switch pairs (crosstap_switch_pad, drain, source and body on vss), so that every latch sees the switch gates of 7 cells, as many as the heaviest taps 10 and 11 have (see the pad charge note for their width). The array holds 48 such pairs, and every tap has at least one cell. A ring of 36 dummy cells (crosstap_dummy_cell, the unit cell's four devices with every terminal on vss, mid and common included) surrounds the 8 x 8 core in the 10 x 10 layout grid.
 
 The schematic carries no wire-load capacitors. The extraction of the drawn array gives its wiring, and the top adds only the wiring outside the array.
 
@@ -24,9 +24,9 @@ The schematic carries no wire-load capacitors. The extraction of the drawn array
 | vbn | input | Source gates |
 | vbc | input | Cascode gates |
 | outp, outn | output | Summed cell currents, to the loads |
-| vss | ground | Sources, bodies, pads and dummies |
+| vss | ground | Sources, bodies, pads and dummies. One port on each side bus. |
 
-Device count: 256 nfet_01v8 in the 64 cells, 128 in the pads and 144 in the dummy ring, 528 in all.
+Device count: 256 nfet_01v8 in the 64 cells, 96 in the pads and 144 in the dummy ring, 496 in all.
 
 ## Results
 
@@ -55,53 +55,55 @@ The array is drawn by `layout/crosstap_unit_array.tcl` (`make layout`), which pl
 
 ### Placement
 
-Core rows r and 7 - r form a pair, and each pair holds four taps, k and 15 - k of two weights: rows 3 and 4 hold taps 2, 5, 10 and 13, rows 2 and 5 taps 3, 4, 11 and 12, rows 1 and 6 taps 6 and 9 (and the pads of 0 and 15), rows 0 and 7 taps 7 and 8 (and the pads of 1 and 14). The 8 even-tap and 8 odd-tap cells of each pair are placed so that each parity's centroid lies exactly at the array centre, so the DC zero holds under any linear gradient. Among those placements the search picked the one with the closest centroids of taps k and 15 - k, then the centroids nearest the centre, then the least rejection lost under a gradient. Taps 6 to 9 sit exactly at the centre. Taps 4 and 11, and 3 and 12, share their centroids. Taps 5 and 10 lie 0.14 pitch apart, and the single cells of taps 2 and 13 are neighbours at the centre.
+Core rows r and 7 - r form a pair, and each pair holds two even taps of 8 cells together and two odd taps of 8 cells together. With set A the even weights pair up as {1, 7}, {3, 5}, {4, 4} and {6, 2}, and the odd ones as {2, 6}, {7, 1} and two pairs of 4. The inner rows 3 and 4 hold taps 0, 10, 11 and 15, rows 2 and 5 taps 2, 7, 8 and 13, rows 1 and 6 taps 1, 4, 6 and 9, and rows 0 and 7 taps 3, 5, 12 and 14. The taps of odd weight sit in the two inner pairs, because a split of their cells over two rows leaves them off the centre in y by the rows' distance over their weight. Taps k and 15 - k share a row pair where the weights allow it (0 and 15, 2 and 13, 7 and 8, 6 and 9, 3 and 12).
 
-Each tap owns one track in each row of its pair, and every track carries exactly four gates (cells and pads), so the 32 tap lines are drawn alike.
+In each pair the even cells take four places in each row, with their columns summed to the centre, so each parity's centroid lies exactly at the array centre and the DC zero holds under any linear gradient. Among those placements `layout/placement.py` takes the one with the tap centroids nearest the centre, then the closest centroids of taps k and 15 - k, then the least rejection lost under a 3% gradient, scored on the 16 grid records of lowest ideal rejection. Every tap of even weight lies exactly at the centre. Taps 10 and 11 lie 0.10 pitch off it, tap 8 0.32, tap 2 0.53 and the single cells of taps 0 and 15 0.71, each as near as its weight allows. The cells of 0 and 15 are neighbours. Many placements tie on the centroids, so the last choice follows the scored grid, and a change of the grid's records can pick another table among equals. The table must then be searched again (`make placement`) and the array drawn again.
+
+Each tap owns one track in each row of its pair, with 4 gates on one and 3 on the other (cells and pads), so every tap line carries 7 switch pairs. Every core row holds 8 cells and 6 pads, and two of its eight pad slots stay empty.
 
 | Figure (`python3 -m pytest -s tests/test_placement.py`, 2026-12-20) | Value |
 |---|---|
 | Offset of the even-tap and odd-tap centroids from the centre | 0 and 0 |
-| Ideal rejection on the fixed stimulus (dB) | 39.64 |
-| Rejection with a 3% gradient across the array in x / in y (dB) | 39.62 / 39.56 |
+| Ideal rejection, worst of the scored grid (crosstap.grid.taps_grid_rejection_db) (dB) | 38.87 |
+| The same with a 3% gradient across the array in x / in y (dB) | 38.85 / 38.87 |
 
-A placement with taps k and 15 - k point-symmetric about the centre, found first when only the rejection was searched, keeps 39.64 dB in both directions, because the gradient then moves each pair the same way. It breaks the plan's condition that k and 15 - k lie close, so it was not used. Mirroring taps k and 15 - k about the centre breaks the DC zero, and the centroid check refuses such a table. The test's mirrored table (taps 2 to 7 filling the lower half column by column) leaves 0.08 unit at DC under a 3% gradient in x and gives 39.49 dB there.
+The test's mirrored table, the committed one with its lowest core row mirrored left to right, keeps every tap's cell count but leaves 0.10 unit at DC under a 3% gradient in x, and the centroid check refuses it.
 
 ### Drawing
 
 | Part | Drawing |
 |---|---|
 | Unit cell, 7.4 x 18.45 um | Source and cascode turned so that their 6 um run along the row and share the mid diffusion. The two switches stand above them, each source strip joined to the cascode drain, each gate contact on top. The switches' diffusion contacts cover the middle 40% of each strip, and their metal 1 the middle 20%. |
-| Rails along a row | vbn and vbc in metal 1 over the source and cascode gates, vss in metal 1 over a substrate tap at the bottom of every cell |
+| Rails along a row | vbn and vbc in metal 1 over the source and cascode gates, vss in metal 1 over a substrate tap at the bottom of every cell. The top cell adds a vss rail from spine to spine, because empty pad slots break the cells' own. |
 | Outputs | outn in metal 2 below the switches, outp in metal 2 above them, both 0.14 um wide. Each drain reaches its rail by one via at the middle of the strip and 1.45 um of metal 2, mirrored, so both outputs are wired alike in every cell. A vss line in metal 2 lies 1.43 um from each rail on its far side. |
 | Tap lines | Eight metal 2 tracks above each core row, dp of the row's four taps then their dn, with a vss shield between neighbours. Each switch gate rises in metal 1 through every track and meets its own. The 32 trunks run in metal 4 across the whole array, each ported at its top end. |
-| Pads | Eight pad pairs in each core row, left of the dummy column, drawn like the cell's switches at the width of crosstap_switch_pad (w=1 l=0.15) with source and drain on vss. The pad width and that net are one variable each in the script, and must follow the subcircuit. |
+| Pads | Eight pad slots in each core row, left of the dummy column, six of them filled, drawn like the cell's switches at the width of crosstap_switch_pad (w=1 l=0.15) with source and drain on vss. The pad width and that net are one variable each in the script, and must follow the subcircuit. |
 | Dummies | A ring of 36 cells with the unit cell's devices, every terminal strapped to vss |
 | Trunks | vbn and vbc on the left, outp and outn on the right, all in metal 4, so no output runs beside a bias line. Each runs from its stub in the first core row to the one in the last, where it is ported. |
+| Ground mesh | Each row's vss rail climbs through a via 1 strip and a via 2 strip to a metal 3 strap 1.8 um wide, which ends on a 4 um vss bus of metal 3 and 4 at either side. The left bus lies 0.9 um beyond the bias trunks, the right one 3 um beyond the outn trunk. Each bus carries a vss port at its middle (see the ground note). |
 
 ### Results
 
-Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 with pads of w=1 and the present output wiring (SIGNOFF PASS, the planted missing gate contact caught by lvs), on the extracted layout, capacitance only. The per-net figures sum every capacitor on the net in that run's extracted netlist.
+Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 on the array drawn for set A with the ground mesh (SIGNOFF PASS, the planted missing gate contact caught by lvs), on the extracted layout, capacitance only. The per-net figures sum every capacitor on the net in that run's extracted netlist.
 
 | Figure | Value | Budget |
 |---|---|---|
 | drc (kit KLayout deck and Magic's full rules) | no error | 0 |
-| lvs | 528 devices and 37 ports match | match |
-| Area (um2) | 18809 (102.05 x 184.31 um) | |
-| Wiring capacitance, all nets (fF) | 2330 | |
-| Wiring on outp / outn, every capacitor on the net (fF) | 88.6 / 90.4 | 150 with the devices |
-| of which to vss / to the common nodes / to the tap lines / between outp and outn (fF) | 51 / 10 to 17 / 6 to 12 / 16 | |
-| Wiring on each tap line (fF) | 61.9 to 64.1 | 25 estimated before |
-| array_settle at slow: settling from the clk pin (ns) | 2.233 | 2.5 (row), 2.31 (plan) |
-| array_settle at slow: kick_lsb / node_min_v | 0.033 LSB / 0.541 V | 0.1 LSB / 0.45 V |
-| CPU of one core: make layout / drc, lvs and pex / array_settle at slow | 1.7 s / 16 s / 273 s | 4 and 3 core-minutes |
+| lvs | 496 devices and 37 ports match | match |
+| Area (um2) | 21002 (113.95 x 184.31 um) | |
+| Wiring capacitance, all nets (fF) | 2413 | |
+| Wiring on outp / outn, every capacitor on the net (fF) | 90.5 / 92.8 | 200 with the devices |
+| of which to vss / between outp and outn (fF) | 52.9 and 53.4 / 15.9 | |
+| Wiring on each tap line (fF) | 61.9 to 64.7 | |
+| Ground drop at code 31, worst cell (mV) | 0.258 at 27 C, 0.339 at 125 C, 0.403 at 125 C with high sheet resistance | 1 |
+| array_settle at slow: settling from the clk pin (ns) | 2.258 | 2.5 (row) |
+| array_settle at slow: kick_lsb / node_min_v | 0.016 LSB / 0.533 V | 0.1 LSB / 0.45 V |
 
-The macro benches of signoff/crosstap.toml were also run on 2026-12-20 with the array's layout key. With the present drawing, `signoff sim signoff/crosstap.toml settle --corner slow` gave 2.231 ns, kick_lsb 0.033 and node_min_v 0.547 V (206 s of one core). With the previous output wiring (122.5 and 124.7 fF), in a copy of the project whose benches/settle.sp read the flat probe names (see the probes note), as the project's settle deck now does for both configurations, the same command gave 2.282 ns, and `signoff sim signoff/crosstap.toml impulse --corner tt` gave error_pct 0.035% at trim code 16 (367 s), with the committed crosstap/trim.py and benches/impulse.py. The impulse bench has not been run with the present drawing.
-
-The outputs carry about 90 fF of wiring, so with the devices' 109 fF at slow each output holds about 200 fF against the plan's 150 fF. Most of it is metal 2 over the substrate along 8 rows of 74 um and the trunk, whose edges cost about as much on any metal. The rail width, the switches' contact and metal coverage and the trunk lengths were cut to the present values from 123 fF in the previous drawing (see the wiring note). Settling meets its row with 0.27 ns to spare. The tap lines carry 63 fF each, of which about 42 fF goes to vss, mostly to the shields, which keep every line's load the same whatever its neighbours do.
+The settle deck changed between this run and the one before the mesh, so the settling figures of the two drawings are not compared here. The mesh added 1.9 and 2.4 fF to outp and outn and 2.0 to 3.1 fF to each tap line, where the metal 3 straps pass under their metal 4 trunks (see the wiring note). The area grew by 12% for the two buses. The straps also put about 50 fF more on vbn, over the source gates, which only decouples that bias line.
 
 ## Not run
 
 - Mismatch samples were run at slow only, on the schematic. The extracted array has seen no mismatch run.
 - The extracted array has not been run in array_block, whose probes of inner nets name the schematic's hierarchy.
-- Wire resistance is not extracted (parasitics "c").
+- Wire resistance is not extracted (parasitics "c"). The vss network's resistance is the project's own figure (see the ground note), and the top carries it as one resistor.
+- The schematic block figures above (array_block) come from the previous weights. The cells are unchanged, but the bench was not run again for set A.

@@ -43,3 +43,16 @@ The vss lines beside the rails were also dropped once, to measure them. That cut
 The present drawing is attempt 12. `signoff run signoff/unit_array.toml` on 2026-12-20 gives SIGNOFF PASS with the planted gate contact caught by lvs, 88.6 fF on outp and 90.4 fF on outn, and 2.233 ns of settling at slow, against 2.283 ns for the second drawing. At ss, 1.62 V and 125 C, where the second drawing read 2.486 ns, `signoff sim benches/crossed/crossed.toml array_settle --corner ss_hot_low` on 2026-12-20 reads 2.430 ns. Of each output's wiring, 51 fF goes to vss, 10 fF (outp) and 17 fF (outn) to the common nodes, and 16 fF to the other output. outp takes 12 fF from the tap lines and outn 6 fF, because the outp rail crosses the gate columns. The devices' 109 fF at slow still bring each output to about 200 fF against the plan's 150 fF.
 
 The extraction holds capacitance only, so it does not see the longer path through the switch's diffusion to the shorter contact rows. That resistance lies in series with a switch whose current the source and cascode set, and by the diffusion's sheet resistance it moves the common node by about a millivolt (an estimate, not simulated).
+
+## Ground mesh
+
+The ground mesh (see the ground note) puts metal 3 straps under every metal 4 trunk and a wide metal 4 bus beside the output trunks. Each attempt below was built from the set A placement and extracted with Magic in the same way as `signoff run signoff/unit_array.toml` does (`extract all`, `ext2spice cthresh 0` on the flattened GDS), on 2026-12-20, in a copy of the project. The first row's outputs match the drawing before the mesh, and its tap lines carry about 2 fF less, with 7 gate columns on each line instead of 8.
+
+| Attempt | outp, outn (fF) | Tap lines (fF) | Result |
+|---|---|---|---|
+| Set A placement, no mesh | 88.6, 90.4 | 60.0 to 61.8 | Ground drop 69 mV |
+| 1. Mesh, straps from 0.1 um below the row's base, right bus 0.9 um beyond the outn trunk | 90.8, 97.3 | 62.2 to 65.3 | outn 6.9 fF up against outp's 2.2 fF, from the bus running beside its trunk over 150 um. `signoff run signoff/unit_array.toml` passed, with array_settle at slow 2.220 ns on the settle deck of that time. Not kept. |
+| 2. 1 with the right bus 3 um beyond the outn trunk | 90.7, 93.0 | 62.2 to 65.3 | The top track of each row (dn9, dn13, dn14, dn15) took 3.5 fF, the others 2.2 to 2.6 fF |
+| 3. 2 with the straps from 0.1 um above the base | 90.5, 92.8 | 61.9 to 64.7 | The top tracks 2.9 to 3.1 fF, the others 2.0 to 2.6 fF. Drop 0.285 mV against 0.277 mV, with the ports 8 um above the middle of the buses. Kept, with the ports moved to the middle. |
+
+What the mesh adds to the outputs comes from the seven straps that pass under each output trunk, and is about the same on both. The four top tracks keep about 1 fF more than the others, from the next row's strap, which adds under 2% to those lines' load.
