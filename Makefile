@@ -70,6 +70,7 @@ CROSSED_CORNERS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_lo
 crossed-corners: layout
 	signoff sim benches/crossed/crossed.toml latch_block bias_block array_block array_settle fullscale \
 	  --corner $(CROSSED_CORNERS) -j 2 --out build/crossed
+	signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --out build/crossed_cascode
 
 # LAYOUT
 placement:
@@ -126,7 +127,7 @@ signoff:
 
 check:
 	$(MAKE) -B generated
-	git diff --exit-code -- cells/crosstap_shift_register.spice benches/convert_stimulus.inc benches/settle_stimulus.inc benches/pins_stimulus.inc
+	git diff --exit-code -- cells/crosstap_shift_register.spice benches/convert_stimulus.inc benches/settle_stimulus.inc benches/settle_slow_clock_stimulus.inc benches/pins_stimulus.inc
 	$(MAKE) test
 	$(MAKE) layout
 	$(MAKE) signoff

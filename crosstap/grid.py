@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.signal import windows
 
-from crosstap.modulator import CLOCK_HZ, RECORD_BITS, WARMUP_BITS, coherent_hz
+from crosstap.modulator import CLOCK_HZ, RECORD_BITS, WARMUP_BITS, carrier_bits, coherent_hz
 from crosstap.spectrum import NOISE_BAND_HZ
 
 # GRID
@@ -56,8 +56,14 @@ def record_from_key(key):
 # arithmetic, so every record's bits equal those of a single run.
 
 def grid_bits(chosen, count=WARMUP_BITS + RECORD_BITS):
-    """+/-1 bits of each record, warm-up included, one row a record (int8)."""
+    """+/-1 bits of each record, warm-up included, one row a record (int8).
+
+    A few records run one at a time in plain floats, many as one array a step, whichever is faster.
+    """
     chosen = list(chosen)
+    if len(chosen) < 24:
+        return np.array([carrier_bits(record.level, record.offset_hz, count, PHASE, STARTS[record.start])
+                         for record in chosen], dtype=np.int8).reshape(len(chosen), count)
     levels = np.array([record.level for record in chosen])
     steps = np.array([2 * np.pi * record.offset_hz / CLOCK_HZ for record in chosen])
     first = np.array([STARTS[record.start][0] for record in chosen], dtype=float)

@@ -83,19 +83,24 @@ def track_error_pct(reads, bits, latency, full_scale, scored_from):
 STEP_TOLERANCE = 0.2
 
 
-def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns, step_v):
+def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns, step_v, edge_length_ns=0.0):
     """Time from a switching edge to the last exit from band_v of the held level.
 
-    The held level is the value at held_ns, after the clock has stopped. An output that moves
-    by more than band_v in the half period before the edge switched on the wrong edge, and
-    reads as the whole period. A step from the level at the edge to the held level that lies
-    more than STEP_TOLERANCE away from step_v is an error, so that a dead or shrunken output
-    cannot read as settled.
+    edge_ns is the 50% point of the clock edge and edge_length_ns its whole length, so the edge
+    starts at edge_ns - edge_length_ns / 2. The held level is the value at held_ns, after the
+    clock has stopped. An output that moves by more than band_v between the 50% point of the
+    clock edge before (half a period earlier) and the start of this edge switched on the wrong
+    edge, and reads as the whole period. A step from the level at the start of the edge to the
+    held level that lies more than STEP_TOLERANCE away from step_v is an error, so that a dead or
+    shrunken output cannot read as settled.
     """
     time_ns = _record(time_ns, "time")
     volts = _record(volts, "volts", time_ns.size)
     if volts.size != time_ns.size or np.any(np.diff(time_ns) <= 0):
         raise ValueError("time must rise strictly and match the volts record")
+    if not 0.0 <= edge_length_ns < period_ns / 2:
+        raise ValueError("the clock edge must be shorter than half a period")
+    start_ns = edge_ns - edge_length_ns / 2
     if not (time_ns[0] <= edge_ns - period_ns / 2 and held_ns <= time_ns[-1]):
         raise ValueError("the record does not cover the half period before the edge and the hold")
     if not edge_ns < held_ns:
@@ -104,18 +109,18 @@ def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns, step_v):
     def at(t):
         return float(np.interp(t, time_ns, volts))
 
-    before = (time_ns >= edge_ns - period_ns / 2) & (time_ns <= edge_ns)
-    if np.max(np.abs(volts[before] - at(edge_ns))) > band_v:
+    before = (time_ns >= edge_ns - period_ns / 2) & (time_ns <= start_ns)
+    if np.max(np.abs(volts[before] - at(start_ns))) > band_v:
         return float(period_ns)
 
     held = at(held_ns)
     if not step_v > 0.0:
         raise ValueError("the expected step must be positive")
-    step = abs(held - at(edge_ns))
+    step = abs(held - at(start_ns))
     if abs(step - step_v) > STEP_TOLERANCE * step_v:
         raise ValueError(f"a step of {step:.4f} V where {step_v:.4f} V is expected")
 
-    after = (time_ns >= edge_ns) & (time_ns <= held_ns)
+    after = (time_ns >= start_ns) & (time_ns <= held_ns)
     outside = np.abs(volts[after] - held) > band_v
     if not outside.any():
         return 0.0
@@ -130,6 +135,21 @@ def settle_time_ns(time_ns, volts, edge_ns, held_ns, band_v, period_ns, step_v):
     else:
         exit_ns = times[last]
     return float(exit_ns - edge_ns)
+
+
+def fall_time_ns(time_ns, volts, high_v, start_ns, stop_ns):
+    """10 to 90% time of the first falling edge after start_ns of a signal that is high there."""
+    time_ns = _record(time_ns, "time")
+    volts = _record(volts, "volts", time_ns.size)
+    if volts.size != time_ns.size:
+        raise ValueError("time and volts must be as long")
+    if not high_v > 0.0:
+        raise ValueError("the high level must be positive")
+    if not np.interp(start_ns, time_ns, volts) > 0.9 * high_v:
+        raise ValueError("the signal is not high at the start of the window")
+    upper = crossing_ns(time_ns, volts, np.full(volts.size, 0.9 * high_v), start_ns, stop_ns)
+    lower = crossing_ns(time_ns, volts, np.full(volts.size, 0.1 * high_v), upper, stop_ns)
+    return float(lower - upper)
 
 
 def crossing_ns(time_ns, first, second, start_ns, stop_ns):

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and
 the plan. A second set of cases came later from a reading of the plan, and a third (F1 to F11)
 from a review of the first cut, which read its netlists, benches and waveforms and ran it
-again. Each case below was checked against the design, and the fix stands in the plan or in
+again. A fourth (G1 to G11) came from a review of the signed-off macro, and a fifth (H2 to H6)
+from a reading of the plan as revised for it; H1 belongs to the two-path mode, which is not built
+yet. Each case below was checked against the design, and the fix stands in the plan or in
 the project. Where the part that covers a case is not built yet, the table says so, and the
 part stands in ``signoff/pending``.
 
@@ -204,3 +206,123 @@ part stands in ``signoff/pending``.
      - The simulated clock-to-q is compared with the kit's Liberty at ss_n40C_1v60 and
        ff_n40C_1v95.
      - ``doc/notes/shift_register-clock-to-q.md``.
+   * - G1
+     - The rejection row held only on its three tones. A 0.6 full-scale tone at 101.45 MHz from
+       the integrator state (-0.238, -0.202) gave 38.20 dB on the ideal first weights, and the
+       model at slow read below 38 dB in 16 of 40 samples on it.
+     - serious
+     - The weights are chosen by their worst record on a grid of 432 records (levels 0.10 to
+       0.80 in 0.02, six carriers from 100.37 to 102.0 MHz, zero and seed_two starts), and the
+       model bench's rejection_db is the worst of the grid records that it plays.
+     - The rejection and rejection_nominal rows on the grid; ``make coefficients``
+       (``doc/coefficients_search.txt``); ``make rejection-sweep``, the whole grid on the model
+       (``doc/rejection_sweep.txt``).
+   * - G2
+     - The first weights were called the best set, with 39.64 dB as the quantization bound, but a
+       local search that moves one unit cannot reach better sets that an exact search finds.
+     - serious
+     - An exact lattice search (``crosstap/lattice.py``) over every set of 32 even and 32 odd
+       units on the grid. The stretch row's reason gives the units that 45 dB needs, 54 a sign.
+     - ``tests/test_coefficients.py`` (search against brute force on 8 taps and 8 units a sign,
+       the same best set and the same list above a bound); the pending row's reason; three
+       attempts in ``doc/stretch_attempts.txt``.
+   * - G3
+     - The array's cells returned 2 mA through 0.4 um metal 1 to one vss label at a corner, 19 to
+       40 mV above the port by hand, which no capacitance-only extraction sees, and its metal's
+       temperature coefficient then moved the trimmed full scale by several per cent.
+     - serious
+     - A ground mesh: metal 1 rails, metal 3 straps over every row, 4 um buses and a vss port on
+       both sides. The drop is our own figure from a resistor network of the drawn geometry,
+       and the top joins the array's ground to vss through a kit metal 3 resistor of that size.
+     - ``crosstap/ground.py`` with ``tests/test_ground.py``, run by ``make layout``, which fails
+       at 1 mV: 0.403 mV at worst (``doc/notes/unit_array-ground.md``); the full-scale rows at
+       -40 and 125 C with the resistor in the netlist.
+   * - G4
+     - clkl_b was one inverter on the clk pin, and with 1 ns clk edges settling at slow read
+       2.505 ns, while every bench drove 100 ps edges and the datasheet stated no limit.
+     - serious
+     - A three-stage pin buffer skewed toward the falling edge; the datasheet states 1.0 ns from
+       10 to 90% as the slowest clk edge.
+     - The settle_slow_clock row at slow (clk edges of 1.25 ns from 0 to 100%).
+   * - G5
+     - model_match read settled currents only, so a tap switching late or an ideal FIR passed
+       both model rows, and the convert record showed charge that the model lacked.
+     - serious
+     - The model takes the switches' charge per transition from its block run, and the convert
+       bench compares each period's differential charge with the model on the same bits after a
+       common gain and delay are removed. With the pin buffer the two-period toggle charge reads
+       under 1 fC a side, against about 10 fC with the old clock driver at slow
+       (``doc/notes/convert-charge-error.md``).
+     - The charge_error row at every corner.
+   * - G6
+     - No test failed with rise and fall swapped, the window taken from rise alone or the pole
+       dropped, and the block run's parameter assembly had no test.
+     - serious
+     - Tests against hand calculations, and the assembly as a function on synthetic tables.
+     - ``tests/test_model.py``, ``tests/test_model_rejection.py`` and ``tests/test_blocks.py``.
+   * - G7
+     - A tone record that went silent read high, because the gain came from a separate
+       alternating record.
+     - minor
+     - A record whose tone is not within 0.5 dB of its level at the calibrated gain is an error.
+     - ``tests/test_model_rejection.py`` (a constant output and a halved output fail).
+   * - G8
+     - The output was normalised at half the clock, not at the tone, 0.1 dB optimistic at
+       101.9 MHz.
+     - minor
+     - Every record is normalised to its own gain at its carrier.
+     - ``tests/test_model_rejection.py`` and ``tests/test_coefficients.py``.
+   * - G9
+     - The pins bench printed setup and hold one 50 ps step on the wrong side each, a negative
+       aperture.
+     - minor
+     - Hold is the earliest offset that misses and setup the negative of the latest offset that
+       is taken, each data direction read on its own.
+     - ``tests/test_measure.py`` (a known aperture, both orders, a sweep that does not straddle
+       the instant); the din_setup and din_hold rows.
+   * - G10
+     - The datasheet claimed outputs above 0.96 V and code 31 at 1.62 V unsimulated, while the
+       crossed corners read 0.905 V, with the cascode in its linear region, and gave no iref
+       compliance or pin wiring.
+     - minor
+     - The datasheet takes these figures from recorded runs. The cascode leaves saturation at
+       code 31 at the hot corners, and the model at ss, 1.62 V, 125 C shows it costs 0.040 dB.
+     - ``doc/crossed_corners.md`` (run 4, cascode_cost) and the datasheet.
+   * - G11
+     - A clean-clone CI run took 2116 s and 202 core-minutes on a shared machine.
+     - minor
+     - About 200 core-minutes at most, 30 minutes on 8 cores.
+     - ``.ci/run``, which prints its wall and CPU time (README, CI time).
+   * - H2
+     - Between the first grid's levels the figures fell further, and the mismatch allowance was
+       taken at 0.45% while cell_sigma allows 0.8%.
+     - serious
+     - The grid steps 0.02 and holds 102.0 MHz (432 records). ``doc/coefficients.md`` gives the
+       5th percentile of the grid worst at both sigmas.
+     - The rejection row on the grid; ``make coefficients``.
+   * - H3
+     - The charge row as first written failed on a common delay that costs no rejection, and
+       the leaf block runs lacked the macro's output wiring.
+     - serious
+     - One common gain and one delay, fitted on the record, are removed first, and the block
+       deck copies the top's output wire loads and array ground and simulates the extracted
+       array.
+     - The charge_error row; ``tests/test_model.py`` (a known gain, delay and error).
+   * - H4
+     - The settling budget used two clock-path figures and left out the wiring outside the
+       array.
+     - minor
+     - One figure, 0.4 ns from pin to crossing with 1 ns edges, and 50 fF a side outside the
+       array. The extracted array reads 0.406 ns at slow (a departure in the README).
+     - settle and settle_slow_clock rows, which print clock_path_ns.
+   * - H5
+     - Code 31 puts the output pin at 0.895 V at 125 C, not 0.90 V.
+     - minor
+     - The figures corrected, and the cascode's cost at the lower drain voltage shown (G10).
+     - The datasheet and ``doc/crossed_corners.md``.
+   * - H6
+     - "The heaviest tap left uncrossed" named no tap with set A, whose heaviest taps are 10
+       (even, never crossed) and 11.
+     - minor
+     - The fault uncrosses tap 11, the heaviest odd tap.
+     - The planted fault tap11_uncrossed, failing impulse_tt.

@@ -19,6 +19,8 @@ set track_pitch 0.9
 set track_w 0.2
 set column_top 18.0 ;# gate columns rise through every track
 set trunk_w 0.4
+set shield_w 0.3    ;# vss shields beside the tap-line trunks
+set shield_gap 1.3  ;# from a trunk's centre to its shield's
 
 # GROUND MESH (um)
 set strap_y0 0.1    ;# metal 3 strap over each row's vss rail, from the row's base
@@ -185,7 +187,7 @@ if {[llength $rows] != 10} {
 # TOP CELL
 # From the left: the vbn and vbc trunks, pad slots, the grid, then the outp and outn trunks, so that
 # no output runs beside a bias line. The 32 tap-line trunks run in metal 4 over the pads and the
-# grid, spread out so that they barely couple.
+# grid, each between vss shields.
 load crosstap_unit_array -silent
 set pads_x0 3.4
 set grid_x0 [expr {$pads_x0 + 8 * $slot_w}]
@@ -196,8 +198,8 @@ set bottom $cell_h
 set top [expr {9 * $cell_h}]
 set sides [list vbn 0.65 2.5 vbc 2.15 4.54 outp [expr {$grid_x1 + 1.0}] $outp_y outn [expr {$grid_x1 + 4.0}] $outn_y]
 
-# Trunks in line order dp0 to dp15, then dn0 to dn15, each kept 0.6 um from the gate columns so
-# that its via pads never crowd a gate's via on the same track
+# Trunks in line order dp0 to dp15, then dn0 to dn15, one pad slot apart or more, each kept 0.6 um
+# from the gate columns so that its via pads never crowd a gate's via on the same track
 set columns {}
 for {set slot 0} {$slot < 8} {incr slot} {
     lappend columns [expr {$pads_x0 + $slot * $slot_w + 0.7}] [expr {$pads_x0 + $slot * $slot_w + 1.9}]
@@ -205,15 +207,21 @@ for {set slot 0} {$slot < 8} {incr slot} {
 for {set column 1} {$column < 9} {incr column} {
     lappend columns [expr {$grid_x0 + ($column + 0.5) * $cell_w - $switch_x}] [expr {$grid_x0 + ($column + 0.5) * $cell_w + $switch_x}]
 }
-set trunk_pitch [expr {($core_x1 - $pads_x0 - 1.6) / 31}]
+set trunks {}
+set x [expr {$pads_x0 + $slot_w / 2}]
 for {set line 0} {$line < 32} {incr line} {
-    set x [expr {$pads_x0 + 0.5 + $trunk_pitch * $line}]
+    if {$line > 0} {
+        set x [expr {[lindex $trunks end] + $slot_w}]
+    }
     foreach column $columns {
         if {abs($x - $column) < 0.6} {
             set x [expr {$column + 0.6}]
         }
     }
     lappend trunks $x
+}
+if {[lindex $trunks end] > $core_x1 - 1.0} {
+    error "the tap-line trunks run past the core"
 }
 proc trunk_x {tap polarity} {
     global trunks
@@ -304,6 +312,28 @@ for {set tap 0} {$tap < 16} {incr tap} {
     foreach polarity {0 1} {
         set x [trunk_x $tap $polarity]
         rect m4 [expr {$x - $trunk_w / 2}] $bottom [expr {$x + $trunk_w / 2}] $top
+    }
+}
+# A vss shield runs shield_gap from either side of every tap-line trunk, so that each line sees the
+# same neighbours whatever the other taps do. Bare trunks left the ends and the dp15/dn0 boundary
+# loaded unlike the rest, and taps 0 and 15 crossed late. Shields that would crowd each other merge.
+set edges [list [expr {[lindex $trunks 0] - $shield_gap}]]
+for {set line 0} {$line < 31} {incr line} {
+    set left [expr {[lindex $trunks $line] + $shield_gap}]
+    set right [expr {[lindex $trunks [expr {$line + 1}]] - $shield_gap}]
+    if {$right - $left < $shield_w + 0.3} {
+        lappend edges [list $left $right]
+    } else {
+        lappend edges $left $right
+    }
+}
+lappend edges [expr {[lindex $trunks end] + $shield_gap}]
+foreach edge $edges {
+    set x0 [expr {[lindex $edge 0] - $shield_w / 2}]
+    set x1 [expr {[lindex $edge end] + $shield_w / 2}]
+    rect m4 $x0 $bottom $x1 $top
+    for {set row 1} {$row < 9} {incr row} {
+        via3 [expr {($x0 + $x1) / 2}] [expr {$row * $cell_h + 1.0}]
     }
 }
 # Each side trunk runs from its stub in the first core row to the one in the last.

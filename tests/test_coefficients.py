@@ -49,9 +49,11 @@ def test_record_refuses_a_level_beyond_full_scale_or_an_unknown_start():
 
 
 def test_grid_bits_equal_the_single_modulator_run():
-    chosen = [grid.Record(0.36, 102.0e6, "seed_two"), grid.Record(0.8, 100.37e6, "zero")]
+    chosen = grid.records()[::14]
+    assert len(chosen) >= 24
     together = grid.grid_bits(chosen)
-    for row, record in enumerate(chosen):
+    assert np.array_equal(grid.grid_bits(chosen[:3]), together[:3])
+    for row, record in list(enumerate(chosen))[::10]:
         alone = carrier_bits(record.level, record.offset_hz, WARMUP_BITS + RECORD_BITS, grid.PHASE,
                              grid.STARTS[record.start])
         assert np.array_equal(together[row], alone)

@@ -137,6 +137,33 @@ def test_wrong_phase_edge_reads_the_whole_period():
     assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0, STEP) == 5.0
 
 
+def test_slow_clock_edge_may_lead_its_50_percent_point():
+    # a 1.25 ns clock edge centred on 10 ns starts at 9.375 ns, and the output starts 0.1 ns
+    # before the 50% point: the time still runs from 10 ns, and the step from the edge's start
+    volts = step(TIME, 9.9, 0.35)
+    expected = 0.35 * np.log(0.5 / BAND) - 0.1
+    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0, STEP, 1.25) == pytest.approx(expected, rel=2e-3)
+    # without the edge length the same output reads as switched on the wrong edge
+    assert measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0, STEP) == 5.0
+    # an output a half period early still does
+    early = step(TIME, 10.0 - 2.5, 0.35)
+    assert measure.settle_time_ns(TIME, early, 10.0, 39.0, BAND, 5.0, STEP, 1.25) == 5.0
+    with pytest.raises(ValueError):
+        measure.settle_time_ns(TIME, volts, 10.0, 39.0, BAND, 5.0, STEP, 2.5)
+
+
+def test_fall_time_of_a_clock_edge():
+    time = np.linspace(0.0, 20.0, 20001)
+    for length in (0.1, 1.25):
+        clock = np.interp(time, [0, 10 - length / 2, 10 + length / 2, 20], [1.62, 1.62, 0.0, 0.0])
+        assert measure.fall_time_ns(time, clock, 1.62, 5.0, 15.0) == pytest.approx(0.8 * length, abs=2e-3)
+    rising = 1.62 - clock
+    with pytest.raises(ValueError):
+        measure.fall_time_ns(time, rising, 1.62, 5.0, 15.0)
+    with pytest.raises(ValueError):
+        measure.fall_time_ns(time, np.full(time.size, 1.62), 1.62, 5.0, 15.0)
+
+
 def test_flat_or_shrunken_step_fails():
     flat = np.full(TIME.size, 1.3)
     with pytest.raises(ValueError):

@@ -81,108 +81,109 @@ xlatch14 h14 clkl_b dp14 dn14 vdd_latch 0 crosstap_tap_latch
 xlatch15 h15 clkl_b dp15 dn15 vdd_latch 0 crosstap_tap_latch
 
 * SWITCH LOADS
-* The eight unit cells of a tap are merged into one pair and one sink with m=8, which is exact while
-* the cells match. vbn comes from a replica of the cell source and vbc sits 0.25 V above it.
+* Every tap line drives seven switch pairs, as many as the heaviest tap has cells. They are merged
+* into one pair and one sink with m=7, which is exact while the cells match.
+* vbn comes from a replica of the cell source and vbc sits 0.25 V above it.
 ibias drain vbn 31.25u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 ebuffer vbn_copy 0 vbn 0 1
 vcascode vbc vbn_copy 0.25
 cdp0 dp0 0 25f
 cdn0 dn0 0 25f
-xswp0 drain dp0 common0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn0 drain dn0 common0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas0 common0 vbc tail0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc0 tail0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp0 drain dp0 common0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn0 drain dn0 common0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas0 common0 vbc tail0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc0 tail0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp1 dp1 0 25f
 cdn1 dn1 0 25f
-xswp1 drain dp1 common1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn1 drain dn1 common1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas1 common1 vbc tail1 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc1 tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp1 drain dp1 common1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn1 drain dn1 common1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas1 common1 vbc tail1 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc1 tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp2 dp2 0 25f
 cdn2 dn2 0 25f
-xswp2 drain dp2 common2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn2 drain dn2 common2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas2 common2 vbc tail2 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc2 tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp2 drain dp2 common2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn2 drain dn2 common2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas2 common2 vbc tail2 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc2 tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp3 dp3 0 25f
 cdn3 dn3 0 25f
-xswp3 drain dp3 common3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn3 drain dn3 common3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas3 common3 vbc tail3 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc3 tail3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp3 drain dp3 common3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn3 drain dn3 common3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas3 common3 vbc tail3 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc3 tail3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp4 dp4 0 25f
 cdn4 dn4 0 25f
-xswp4 drain dp4 common4 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn4 drain dn4 common4 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas4 common4 vbc tail4 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc4 tail4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp4 drain dp4 common4 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn4 drain dn4 common4 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas4 common4 vbc tail4 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc4 tail4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp5 dp5 0 25f
 cdn5 dn5 0 25f
-xswp5 drain dp5 common5 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn5 drain dn5 common5 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas5 common5 vbc tail5 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc5 tail5 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp5 drain dp5 common5 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn5 drain dn5 common5 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas5 common5 vbc tail5 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc5 tail5 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp6 dp6 0 25f
 cdn6 dn6 0 25f
-xswp6 drain dp6 common6 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn6 drain dn6 common6 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas6 common6 vbc tail6 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc6 tail6 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp6 drain dp6 common6 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn6 drain dn6 common6 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas6 common6 vbc tail6 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc6 tail6 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp7 dp7 0 25f
 cdn7 dn7 0 25f
-xswp7 drain dp7 common7 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn7 drain dn7 common7 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas7 common7 vbc tail7 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc7 tail7 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp7 drain dp7 common7 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn7 drain dn7 common7 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas7 common7 vbc tail7 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc7 tail7 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp8 dp8 0 25f
 cdn8 dn8 0 25f
-xswp8 drain dp8 common8 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn8 drain dn8 common8 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas8 common8 vbc tail8 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc8 tail8 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp8 drain dp8 common8 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn8 drain dn8 common8 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas8 common8 vbc tail8 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc8 tail8 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp9 dp9 0 25f
 cdn9 dn9 0 25f
-xswp9 drain dp9 common9 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn9 drain dn9 common9 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas9 common9 vbc tail9 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc9 tail9 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp9 drain dp9 common9 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn9 drain dn9 common9 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas9 common9 vbc tail9 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc9 tail9 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp10 dp10 0 25f
 cdn10 dn10 0 25f
-xswp10 drain dp10 common10 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn10 drain dn10 common10 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas10 common10 vbc tail10 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc10 tail10 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp10 drain dp10 common10 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn10 drain dn10 common10 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas10 common10 vbc tail10 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc10 tail10 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp11 dp11 0 25f
 cdn11 dn11 0 25f
-xswp11 drain dp11 common11 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn11 drain dn11 common11 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas11 common11 vbc tail11 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc11 tail11 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp11 drain dp11 common11 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn11 drain dn11 common11 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas11 common11 vbc tail11 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc11 tail11 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp12 dp12 0 25f
 cdn12 dn12 0 25f
-xswp12 drain dp12 common12 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn12 drain dn12 common12 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas12 common12 vbc tail12 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc12 tail12 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp12 drain dp12 common12 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn12 drain dn12 common12 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas12 common12 vbc tail12 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc12 tail12 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp13 dp13 0 25f
 cdn13 dn13 0 25f
-xswp13 drain dp13 common13 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn13 drain dn13 common13 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas13 common13 vbc tail13 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc13 tail13 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp13 drain dp13 common13 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn13 drain dn13 common13 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas13 common13 vbc tail13 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc13 tail13 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp14 dp14 0 25f
 cdn14 dn14 0 25f
-xswp14 drain dp14 common14 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn14 drain dn14 common14 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas14 common14 vbc tail14 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc14 tail14 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp14 drain dp14 common14 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn14 drain dn14 common14 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas14 common14 vbc tail14 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc14 tail14 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cdp15 dp15 0 25f
 cdn15 dn15 0 25f
-xswp15 drain dp15 common15 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn15 drain dn15 common15 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas15 common15 vbc tail15 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsrc15 tail15 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswp15 drain dp15 common15 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn15 drain dn15 common15 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas15 common15 vbc tail15 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc15 tail15 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=7 mult=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .tran 10p 21.5n
 

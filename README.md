@@ -6,12 +6,17 @@ differential carrier band of 98 to 102 MHz with 2 mA full scale. The DAC filters
 itself: a 16-tap shift register drives one retiming latch per tap, and each latch steers a group of
 cascoded nfet_01v8 unit cells into two on-chip 250 ohm loads.
 
-The tap weights are a 16-tap low-pass prototype quantized to 64 units (0, 0, 1, 3, 5, 7, 8, 8, 8,
-8, 7, 5, 3, 1, 0, 0), and every odd tap enters the array with its switch-gate pair crossed. The
-crossing gives tap k the sign (-1)^k, which moves the passband to half the clock, and because the
-even and the odd taps each hold 32 units the response has an exact zero at DC that no common
-current error can move. Every tap uses the same register stage, the same latch and the same unit
-cell, and every cell of the array is wired alike.
+The tap weights are 64 units in 16 taps (1, 2, 3, 4, 4, 4, 4, 4, 5, 6, 7, 7, 6, 4, 2, 1), and
+every odd tap enters the array with its switch-gate pair crossed. The crossing gives tap k the sign
+(-1)^k, which moves the passband to half the clock, and because the even and the odd taps each hold
+32 units the response has an exact zero at DC that no common current error can move. Every tap
+uses the same register stage, the same latch and the same unit cell, every latch drives 7 switch
+pairs (cells and gate pads), and every cell of the array is wired alike.
+
+The weights are the best set with taps of 8 units or fewer, found by an exact lattice search that
+scores each set by its worst record over a grid of 432 inputs: levels 0.10 to 0.80 of full scale
+in steps of 0.02, six carriers from 100.37 to 102.0 MHz, and two starting states of the modulator
+(`doc/coefficients.md`). Rejection is judged on that grid, not on a few tones.
 
 ```
  din, rst_n ----------------> shift register --q[15:0]--> 16 tap latches --dp/dn[15:0]--> unit array --> outp, outn
@@ -150,30 +155,43 @@ on din and 28 to 34 fF on rst_n (`doc/datasheet.md`).
 
 ## Departures from the architecture
 
-- The latches take one clock, clkl_b, a single inverter from the clk pin, and each latch stores
-  its bit on two small internal nodes that drive the switch-gate lines through static
-  inverters. The first latch drove the lines directly and leaked 2 LSB of clock feedthrough
-  onto the outputs at every rising edge (`doc/notes/tap_latch-feedthrough.md`). clkl is gone.
+- The latches take one clock, clkl_b, and each latch stores its bit on two small internal nodes
+  that drive the switch-gate lines through static inverters. The first latch drove the lines
+  directly and leaked 2 LSB of clock feedthrough onto the outputs at every rising edge
+  (`doc/notes/tap_latch-feedthrough.md`). clkl is gone. clkl_b comes from the clk pin through a
+  three-stage pin buffer skewed toward the falling edge (`doc/notes/clock_driver-design.md`).
+- The clock path from the clk pin to the latest tap crossing reads 0.406 ns at slow with 1 ns
+  clk edges on the extracted array, 6 ps over the 0.4 ns that the settling budget gives it. The
+  settle_slow_clock row still holds (`doc/notes/clock_driver-slow-edge.md`).
 - The odd taps' sign is made in the top level, which crosses dp and dn of every odd tap at the
   array's inputs, as the architecture allows. Every cell is then wired alike, and the planted
-  fault that leaves tap 7 uncrossed is a patch on the top netlist, which still acts once the
+  fault that leaves tap 11 uncrossed is a patch on the top netlist, which still acts once the
   array is extracted.
-- The ideal rejection of the tap weights on the fixed stimulus is 39.64 dB, not 39.8 dB, with
-  the tones started in sine phase (`doc/coefficients.md`).
+- Every rejection figure is normalised to the DAC's own gain at the record's carrier. The
+  architecture's table of tap weights normalised at half the clock, which reads high at
+  102.0 MHz, so the chosen set scores 38.87 dB on the grid against the 39.18 dB quoted there, and
+  45 dB needs 54 units a sign with 16 taps instead of 48 (`doc/coefficients.md`).
 - The convert record is 24 preamble bits and 24 modulator bits, not 100, and a run of its 48
-  periods still takes about 8 minutes of one core (`doc/notes/convert-cpu-time.md`). The whole
-  CI took 162 and 178 core-minutes in its last two runs against the 160 that the CPU guide aims
-  at, because each ngspice run spends 20 to 30 s expanding the kit's device models before it
-  simulates (`doc/notes/model-design.md`).
+  periods still takes about 8 minutes of one core (`doc/notes/convert-cpu-time.md`). Each
+  ngspice run spends 20 to 30 s expanding the kit's device models before it simulates, which
+  sets much of the CI's CPU time (`doc/notes/model-design.md`).
+- The convert bench is a command bench. It runs the macro deck, then the model's block deck at
+  the same corner and trim code, then the model on the same bits, and prints charge_error_pct
+  beside the tracking error and power (`doc/notes/convert-charge-error.md`).
 - The largest trim step meets 1.4% only without mismatch. With mismatch it reads 1.42 to 1.78%
   in 30 samples at slow (`doc/notes/bias-design.md`). Half a step plus drift stays inside the
   2% row after trim.
-- The drawn array puts 88.6 fF of wiring on outp and 90.4 fF on outn, and its devices about
-  109 fF at slow, so each output carries about 200 fF against the 150 fF budget
-  (`doc/notes/unit_array-layout-wiring.md`). Each tap line carries about 63 fF of wiring, against
-  25 fF estimated before the drawing. Settling still meets its row.
+- The drawn array puts 90.5 fF of wiring on outp and 92.8 fF on outn, and its devices about
+  109 fF at slow, so each output carries about 200 fF against the 150 fF of the first budget
+  (`doc/notes/unit_array-layout-wiring.md`). Settling still meets its rows.
+- The array's ground drop is our own figure, from a resistor network of the drawn vss shapes
+  (`crosstap/ground.py`, run by `make layout`), because the extraction is capacitance only. The
+  top joins the array's ground to vss through one kit metal 3 resistor of the mean cell drop, so
+  the full-scale rows see it. The bias's reference is the macro's vss at that resistor's far end
+  rather than a sense line from the array's centre (`doc/notes/unit_array-ground.md`).
 - The gate-only pads are half a switch wide. Full-width pads, with source and drain on vss,
-  made taps 2 and 13 cross up to 10.6 ps late at slow (`doc/notes/unit_array-pad-charge.md`).
+  made taps 2 and 13 of the first weights cross up to 10.6 ps late at slow
+  (`doc/notes/unit_array-pad-charge.md`).
 - The trim search of the impulse bench runs in the macro's own deck, held in reset, because
   ngspice draws mismatch in netlist order and a separate deck would trim another sample
   (`doc/notes/trim-sample-draws.md`). Every search reads nine codes about code 16 first and
@@ -181,23 +199,27 @@ on din and 28 to 34 fF on rst_n (`doc/datasheet.md`).
 - The model integrates the charge that the cells deliver in each period over a window that
   starts at the taps' mean switching instant, and the output pole weights the spectrum of that
   charge. Windows that started at the falling edge and took the load current turned the common
-  296 ps delay and the pole into a false 1.3 dB loss (`doc/notes/model-design.md`).
-- The model bench runs its block runs at the mid trim code, because rejection is scored at the
-  gain of half the clock and trim moves every tap alike. model_match runs at the code that its
-  own trim search picks.
+  296 ps delay and the pole into a false 1.3 dB loss (`doc/notes/model-design.md`). The block
+  run cannot switch one tap alone, so the switching charge is solved per unit for even and odd
+  taps and rising and falling data, and each tap takes it times its cells.
+- The model bench runs its block runs at the mid trim code, because each record is normalised
+  to its own gain at its carrier and trim moves every tap alike. model_match runs at the code
+  that its own trim search picks. The model bench plays the 40 grid records with the lowest
+  ideal figure in its run without mismatch and the 8 lowest in each mismatch sample;
+  `make rejection-sweep` plays the whole grid (`doc/rejection_sweep.txt`).
 - The taps and tap timing block runs live in the model bench, in one deck a sample, so the rows
-  rejection_static, cell_sigma and tap_skew read that bench. tap_skew now holds in 40 samples
-  instead of 30.
-- The model's player runs under Verilator, about 100 times faster than Icarus on the 200,000
-  periods of a sample. The logic testbench runs the same model under Icarus.
+  rejection_static, cell_sigma and tap_skew read that bench. tap_skew holds in 40 samples over
+  all 16 taps, and cell_sigma reads tap 0, a single cell.
+- The model's player runs under Verilator, about 100 times faster than Icarus on long records.
+  The logic testbench runs the same model under Icarus.
 - The flow builds a clock tree for the register, with 0.17 to 0.51 ns of latency, which the
   register in the macro's transistor benches, driven straight from clks, does not have. The
   flow's extraction has one RC model, so the slow and fast corners are timed on the same
   parasitics (`doc/notes/flow-shift_register.md`).
 - The planted cell-short fault fails the own row rejection_nominal, the model's rejection at
-  slow without mismatch, instead of the 40-sample rejection row, which it also fails, because
-  signoff reruns a fault's samples two at a time (`doc/notes/unit_array-cell-short-fault.md`).
-  The tap 7 fault likewise fails impulse_tt, the impulse row at tt alone.
+  slow without mismatch, instead of the 40-sample rejection row, because signoff reruns a
+  fault's samples two at a time (`doc/notes/unit_array-cell-short-fault.md`). The tap 11
+  fault likewise fails impulse_tt, the impulse row at tt alone.
 
 ## Using it
 
@@ -215,14 +237,14 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make model` | Verilates the register, the model and its player into `build/model/` (about 17 s) |
-| `make layout` | Draws the unit array into `build/gds/crosstap_unit_array.gds` |
+| `make layout` | Draws the unit array into `build/gds/crosstap_unit_array.gds` and checks its ground drop (fails at 1 mV or more) |
 | `make flow` | Runs the stock OpenROAD flow on the shift register into `build/flow/` (about 2 minutes) |
-| `make rejection-sweep` | Runs the model bench at slow, then the model over input levels and modulator starting states, into `doc/rejection_sweep.txt` (outside CI) |
+| `make rejection-sweep` | Runs the model bench at slow without mismatch and in three samples, then the model over every grid record of each, into `doc/rejection_sweep.txt` (outside CI) |
+| `make stretch-attempts` | Plays three weight sets on the model at slow, for the stretch row, into `doc/stretch_attempts.txt` (outside CI) |
 | `make crossed-corners` | Block benches, settling and full scale at the crossings of the specification's ranges (outside CI, about 70 minutes of one core, `doc/crossed_corners.md`) |
 | `make datasheet-plots` | Redraws the datasheet's plots from the run folders of a whole signoff run |
 | `make trim-table` | Runs the trim table bench at tt, slow and fast, for the datasheet's trim plot |
-| `make coefficients` | Searches the tap weights and prints their ideal rejection |
-| `make level-sweep` | Records the ideal rejection over input levels in `doc/level_sweep.txt` |
+| `make coefficients` | Exact search of the tap weights on the grid, with their ideal figures, into `doc/coefficients_search.txt` (about 1 minute) |
 | `make placement` | Searches the array placement again and rewrites its table |
 | `make test` | Runs pytest alone |
 
@@ -250,8 +272,8 @@ PyPI. signoff itself runs KLayout and Netgen for the array's DRC and LVS.
 | `rtl/` | The shift register in SystemVerilog and its Yosys script |
 | `model/` | The real-number model of the macro and the player that streams a bitstream through it |
 | `flow/` | The OpenROAD flow settings, constraints and timing script of the shift register |
-| `benches/` | The macro benches (convert, impulse, fullscale, settle, pins), the model benches (model, model_match), the mismatch bench fullscale_samples, the logic bench in `benches/rtl/` with its script, the flow bench, the trim table, generated stimuli, the block benches in `benches/blocks/` and the crossed corners in `benches/crossed/` |
-| `crosstap/` | Python: modulator, coefficient search, spectrum, measurements, trim search, block runs and model runs, rejection sweep, flow and logic report readers, netlist and stimulus writers, plots |
+| `benches/` | The macro benches (convert, impulse, fullscale, settle, settle_slow_clock, pins), the model benches (model, model_match), the mismatch bench fullscale_samples, the logic bench in `benches/rtl/` with its script, the flow bench, the trim table, generated stimuli, the block benches in `benches/blocks/` and the crossed corners in `benches/crossed/` |
+| `crosstap/` | Python: modulator, rejection grid, coefficient search and its lattice enumeration, spectrum, measurements, trim search, block runs and model runs, rejection sweep and stretch attempts, array ground drop, flow and logic report readers, netlist and stimulus writers, plots |
 | `signoff/` | `crosstap.toml` and `unit_array.toml`, the locked `crosstap.limits.toml` and `unit_array.limits.toml`, and `pending` |
 | `tests/` | pytest tests with known answers, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, coefficient note, crossed corners, rejection sweep, block notes and design failures in `doc/notes/` |

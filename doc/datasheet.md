@@ -1,6 +1,6 @@
 # crosstap-fir-dac datasheet
 
-crosstap-fir-dac is a SKY130 hard macro that turns a 200 MHz, 1-bit delta-sigma bitstream into a differential current carrier between 98 and 102 MHz, with 2 mA full scale into two on-chip 250 ohm loads. The DAC is a 16-tap semi-digital FIR: a shift register of the bitstream drives one retiming latch per tap, and each latch steers a group of cascoded nfet_01v8 unit cells. The tap weights (0, 0, 1, 3, 5, 7, 8, 8, 8, 8, 7, 5, 3, 1, 0, 0 units of 31.25 uA) alternate in sign, so the DAC's own response passes half the clock and rejects the modulator's shaped noise below 60 MHz by about 39.6 dB. Because the even and the odd taps each hold 32 units, the response has an exact zero at DC.
+crosstap-fir-dac is a SKY130 hard macro that turns a 200 MHz, 1-bit delta-sigma bitstream into a differential current carrier between 98 and 102 MHz, with 2 mA full scale into two on-chip 250 ohm loads. The DAC is a 16-tap semi-digital FIR: a shift register of the bitstream drives one retiming latch per tap, and each latch steers a group of cascoded nfet_01v8 unit cells. The tap weights (1, 2, 3, 4, 4, 4, 4, 4, 5, 6, 7, 7, 6, 4, 2, 1 units of 31.25 uA) alternate in sign, so the DAC's own response passes half the clock and rejects the modulator's shaped noise below 60 MHz by 38.87 dB at worst over every level from 0.10 to 0.80 of full scale and every carrier from 100.37 to 102.0 MHz on the input grid (ideal units). Because the even and the odd taps each hold 32 units, the response has an exact zero at DC.
 
 The design has no feedback amplifier and no self-biased block. The bias mirror takes its current from the iref pin alone, so no stability or start-up row applies.
 
@@ -25,14 +25,14 @@ The register shifts on the rising edge of clk. The latches are transparent while
 | vddd | supply | 1.62 to 1.98 V | | Shift register, clock driver and latches |
 | vldp, vldn | supply | tied to vdda | | Returns of the outp and outn loads; kept apart so that each output current can be read |
 | vss | ground | 0 V | | One ground for the whole macro |
-| clk | input | CMOS, vddd | 84.9 fF | 200 MHz clock; the register shifts on the rising edge and the cells switch on the falling edge |
-| din | input | CMOS, vddd | 1.1 fF | Bitstream, sampled on the rising edge of clk; must change on the falling edge |
+| clk | input | CMOS, vddd | 32.9 fF | 200 MHz clock; the register shifts on the rising edge and the cells switch on the falling edge; edges of 1.0 ns (10 to 90%) or faster |
+| din | input | CMOS, vddd | 1.08 fF | Bitstream, sampled on the rising edge of clk; must change on the falling edge |
 | rst_n | input | CMOS, vddd | 30.5 fF | Asynchronous reset, active low |
-| iref | input | current | | 50 uA sourced into the pin, from a source of at least 10 Mohm |
+| iref | input | current | | 50 uA sourced into the pin, from a source of at least 10 Mohm that reaches 0.87 to 1.03 V |
 | trim[4:0] | input | CMOS, vdda | not measured | Full-scale trim, binary, code 16 nominal |
-| outp, outn | output | 0.96 to 1.98 V | up to 1 pF a side | Differential current, 250 ohm to vldp and vldn on chip |
+| outp, outn | output | 0.897 to 1.98 V | up to 1 pF a side | Differential current, 250 ohm to vldp and vldn on chip |
 
-The pin loads are the charge that a 50 ohm source with 100 ps edges delivers over the pin's first rising edge, divided by the swing, from the pins bench at tt (the whole CI run named under Performance). They include the switching and Miller charge of the first stage.
+The pin loads are the charge that a 50 ohm source with 100 ps edges delivers over the pin's first rising edge, divided by the swing, from the pins bench at tt (`signoff sim signoff/crosstap.toml pins --corner tt,slow,fast --schematic`, 2026-12-20). They include the switching and Miller charge of the first stage, and no wiring: the transistors on the pin only. A placed macro adds the wiring from its pin to those devices. For rst_n, the kit's Liberty gives 57.5 fF for the 16 RESET_B pins of the register against 30.5 fF simulated.
 
 ## Operating conditions
 
@@ -40,10 +40,10 @@ The pin loads are the charge that a 50 ohm source with 100 ps edges delivers ove
 |---|---|
 | vdda, vddd | 1.62 to 1.98 V, tied together in use |
 | Junction temperature | -40 to 125 C |
-| clk | 200 MHz, 50% duty, edges of about 100 ps |
+| clk | 200 MHz, 50% duty, edges of 1.0 ns from 10 to 90% or faster |
 | iref | 50 uA |
 | External load | up to 1 pF from each of outp and outn to vss |
-| Output swing | each output stays above about 0.96 V, 1.62 V less 2.41 mA (code 31) in 276 ohm, by the headroom budget; code 31 at 1.62 V was not simulated |
+| Output swing | each output stays above 0.897 V at code 31 at every crossing of 1.62 to 1.98 V and -40 to 125 C (array_block at the crossed corners, `doc/crossed_corners.md`, run 4); 0.905 V at ss, 1.62 V, 125 C |
 
 ## Performance
 

@@ -1,6 +1,6 @@
 # Clock driver (crosstap_clock_driver)
 
-The clock driver buffers the clk pin into clkl_b for the 16 tap latches and into clks for the shift register. The rising edge of clkl_b opens the latches and starts the path that switches the cells, so the falling edge of clk sets the switching instant. A small input buffer sits on the pin, so that the instant barely depends on the edge rate of clk and the pin carries little load. clks is taken from clkl_b, so the register always shifts after every latch has closed.
+The clock driver buffers the clk pin into clkl_b for the 16 tap latches and into clks for the shift register. The rising edge of clkl_b opens the latches and starts the path that switches the cells, so the falling edge of clk sets the switching instant. A small input buffer sits on the pin, so that a slow clk edge moves that instant little and the pin carries little load. clks is taken from clkl_b, so the register always shifts after every latch has closed.
 
 ## Circuit
 
@@ -39,16 +39,18 @@ Schematic figures from the latch_block testbench with 100 ps clk edges (`signoff
 
 The settle testbenches print the same path on the macro, from the falling edge at the clk pin to the latest dp/dn crossing of any tap (clock_path_ns):
 
-| Testbench, slow, array as schematic | clk edges, 0 to 100% | clock_path_ns | time_ns |
-|---|---|---|---|
-| settle | 0.1 ns | 0.284 | 2.067 |
-| settle_slow_clock | 1.25 ns | 0.351 | 2.130 |
+| Testbench at slow | Array | clk edges, 0 to 100% | clock_path_ns | time_ns | node_min_v |
+|---|---|---|---|---|---|
+| settle | schematic | 0.1 ns | 0.284 | 2.067 | 0.626 |
+| settle_slow_clock | schematic | 1.25 ns | 0.351 | 2.130 | 0.628 |
+| settle | extracted | 0.1 ns | 0.342 | 2.258 | 0.533 |
+| settle_slow_clock | extracted | 1.25 ns | 0.406 | 2.320 | 0.531 |
 
-Both ran with `signoff sim signoff/crosstap.toml settle --corner slow --schematic` and the same for settle_slow_clock on 2026-12-20, with the weights of set A and the array as schematic while its layout was being redrawn. The 1 ns edge costs 67 ps of clock path and 63 ps of settling, against the 0.4 ns budget from pin to crossing and the 2.5 ns row. The single inverter that this buffer replaced took 0.620 ns from the pin to the crossing with 1.25 ns edges at slow, against 0.287 ns with 100 ps edges (`doc/notes/clock_driver-slow-edge.md`).
+The schematic rows ran with `signoff sim signoff/crosstap.toml settle --corner slow --schematic` and the same for settle_slow_clock, the extracted rows without `--schematic` on the array as redrawn for set A (the GDS that `make layout` wrote at 19:25 that day), all on 2026-12-20 with the weights of set A. On the extracted array the 1 ns edge costs 64 ps of clock path and 62 ps of settling, and the clock path exceeds its 0.4 ns budget by 6 ps, while settling keeps 0.18 ns below the 2.5 ns row. The extracted tap lines carry about 63 fF of wiring each, which slows the latch outputs, so the extraction adds about 0.06 ns to the path at both edge rates. With the single inverter that this buffer replaced, the same testbenches read 0.578 ns of clock path and 2.364 ns of settling with 1.25 ns edges, and 0.245 and 2.027 ns with 100 ps edges (`doc/notes/clock_driver-slow-edge.md`). The buffer costs 39 ps with fast edges and saves 227 ps with slow ones.
 
 ### Timing against the register
 
-The buffer delays clkl_b and clks alike, so the hold margin of the latches against the register's clock to q is unchanged (470 ps at fast, against about 470 ps before, and FFCOLD ps at ff, 1.98 V and -40 C). The register now samples din later after the rising edge at the pin, by the buffer's delay on that edge, 0.37 ns at slow (clkl_b falls 0.457 ns after the pin's rising edge, against 0.090 ns with the single inverter). din setup and hold move with it (`doc/notes/pins-aperture.md`).
+The buffer delays clkl_b and clks alike, so the hold margin of the latches against the register's clock to q is unchanged (470 ps at fast, against about 470 ps before, and 448 ps at ff, 1.98 V and -40 C, as before, `signoff sim benches/crossed/crossed.toml latch_block --corner ff_cold_high`, 2026-12-20). The register now samples din later after the rising edge at the pin, by the buffer's delay on that edge, 0.37 ns at slow (clkl_b falls 0.457 ns after the pin's rising edge, against 0.090 ns with the single inverter). din setup and hold move with it (`doc/notes/pins-aperture.md`).
 
 The new q must reach the latches before they open again. At slow clks rises 0.733 ns after the rising edge at the pin, and with the Liberty's clock to q at ss_n40C_1v60 (0.862 ns) q settles 1.60 ns after that edge, 1.03 ns before clkl_b rises at the next falling edge. With 1 ns clk edges the closing edge comes about 0.27 ns later still (the driver testbench of `doc/notes/clock_driver-slow-edge.md`), which leaves about 0.8 ns.
 
@@ -58,12 +60,13 @@ The pins testbench reads 32.9, 27.8 and 38.0 fF on clk at tt, slow and fast, by 
 
 ## Open points
 
-- b1's trip point lies above mid-rail, so with slow edges the cells switch a little earlier against the 50% point, most at ff and 125 C, where b1 trips at 57% of vddd.
+- b1's trip point lies above mid-rail, so with slow edges the cells switch earlier against the 50% point, most at ff and 125 C, where b1 trips at 69% of vddd. settle_slow_clock at fast reads the latest dp/dn crossing 0.017 ns after the 50% point and settles in 1.134 ns (`signoff sim signoff/crosstap.toml settle_slow_clock --corner fast --schematic`, 2026-12-20), so the outputs there start to move just before the 50% point. The settling reading therefore counts an output as switched on the wrong edge only if it moves before the clk edge starts (`doc/notes/clock_driver-slow-edge.md`).
+- The clock path reads 0.406 ns on the extracted array with 1 ns edges, 6 ps over its budget. On the driver testbench of the slow-edge note, a b1 of 0.75/16 um with a 12 um nfet in b2 and a 120 um pfet in the clkl_b stage gained 14 ps, at the cost of about 15% more pin load and a closing edge 0.13 ns later. It was not taken, because settling keeps 0.18 ns of margin and the change would move the din timing again.
 - The rising clk edge passes b1's weak nfet, so the latches close 0.46 ns after the rising edge at the pin at slow, and about 0.73 ns with 1 ns edges. Nothing waits on that edge but the register, whose din timing moves with it.
 
 ## Not run
 
-- Layout and extraction. The line loads are the testbench capacitors and the latch gates.
+- Layout and extraction of the driver itself. In the macro benches its nets carry the top's estimated wire loads only.
 - Mismatch, and supply noise on vddd.
 - The latch_block testbench with slow clk edges. The settle_slow_clock testbench covers that case on the macro.
 

@@ -76,7 +76,7 @@ The test's mirrored table, the committed one with its lowest core row mirrored l
 | Unit cell, 7.4 x 18.45 um | Source and cascode turned so that their 6 um run along the row and share the mid diffusion. The two switches stand above them, each source strip joined to the cascode drain, each gate contact on top. The switches' diffusion contacts cover the middle 40% of each strip, and their metal 1 the middle 20%. |
 | Rails along a row | vbn and vbc in metal 1 over the source and cascode gates, vss in metal 1 over a substrate tap at the bottom of every cell. The top cell adds a vss rail from spine to spine, because empty pad slots break the cells' own. |
 | Outputs | outn in metal 2 below the switches, outp in metal 2 above them, both 0.14 um wide. Each drain reaches its rail by one via at the middle of the strip and 1.45 um of metal 2, mirrored, so both outputs are wired alike in every cell. A vss line in metal 2 lies 1.43 um from each rail on its far side. |
-| Tap lines | Eight metal 2 tracks above each core row, dp of the row's four taps then their dn, with a vss shield between neighbours. Each switch gate rises in metal 1 through every track and meets its own. The 32 trunks run in metal 4 across the whole array, each ported at its top end. |
+| Tap lines | Eight metal 2 tracks above each core row, dp of the row's four taps then their dn, with a vss shield between neighbours. Each switch gate rises in metal 1 through every track and meets its own. The 32 trunks run in metal 4 across the whole array, at least one pad slot apart, each ported at its top end. A vss shield in metal 4 runs 1.3 um from either side of every trunk, so that each line's load does not depend on the other taps' data (see the note on taps 0 and 15 crossing late). |
 | Pads | Eight pad slots in each core row, left of the dummy column, six of them filled, drawn like the cell's switches at the width of crosstap_switch_pad (w=1 l=0.15) with source and drain on vss. The pad width and that net are one variable each in the script, and must follow the subcircuit. |
 | Dummies | A ring of 36 cells with the unit cell's devices, every terminal strapped to vss |
 | Trunks | vbn and vbc on the left, outp and outn on the right, all in metal 4, so no output runs beside a bias line. Each runs from its stub in the first core row to the one in the last, where it is ported. |
@@ -84,22 +84,22 @@ The test's mirrored table, the committed one with its lowest core row mirrored l
 
 ### Results
 
-Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 on the array drawn for set A with the ground mesh (SIGNOFF PASS, the planted missing gate contact caught by lvs), on the extracted layout, capacitance only. The per-net figures sum every capacitor on the net in that run's extracted netlist.
+Figures from `signoff run signoff/unit_array.toml` on 2026-12-20 on the array drawn for set A with the ground mesh and the trunk shields (SIGNOFF PASS, the planted missing gate contact caught by lvs), on the extracted layout, capacitance only. The per-net figures sum every capacitor on the net in that run's extracted netlist.
 
 | Figure | Value | Budget |
 |---|---|---|
 | drc (kit KLayout deck and Magic's full rules) | no error | 0 |
 | lvs | 496 devices and 37 ports match | match |
 | Area (um2) | 21002 (113.95 x 184.31 um) | |
-| Wiring capacitance, all nets (fF) | 2413 | |
-| Wiring on outp / outn, every capacitor on the net (fF) | 90.5 / 92.8 | 200 with the devices |
-| of which to vss / between outp and outn (fF) | 52.9 and 53.4 / 15.9 | |
-| Wiring on each tap line (fF) | 61.9 to 64.7 | |
-| Ground drop at code 31, worst cell (mV) | 0.258 at 27 C, 0.339 at 125 C, 0.403 at 125 C with high sheet resistance | 1 |
-| array_settle at slow: settling from the clk pin (ns) | 2.258 | 2.5 (row) |
-| array_settle at slow: kick_lsb / node_min_v | 0.016 LSB / 0.533 V | 0.1 LSB / 0.45 V |
+| Wiring capacitance, all nets (fF) | 2812 | |
+| Wiring on outp / outn, every capacitor on the net (fF) | 92.8 / 94.9 | 200 with the devices |
+| of which to vss / between outp and outn (fF) | 56.0 and 56.5 / 15.9 | |
+| Wiring on each tap line (fF) | 69.2 to 71.2 | |
+| Ground drop at code 31, worst cell (mV) | 0.225 at 27 C, 0.295 at 125 C, 0.358 at 125 C with high sheet resistance | 1 |
+| array_settle at slow: settling from the clk pin (ns) | 2.259 | 2.5 (row) |
+| array_settle at slow: kick_lsb / node_min_v | 0.017 LSB / 0.515 V | 0.1 LSB / 0.45 V |
 
-The settle deck changed between this run and the one before the mesh, so the settling figures of the two drawings are not compared here. The mesh added 1.9 and 2.4 fF to outp and outn and 2.0 to 3.1 fF to each tap line, where the metal 3 straps pass under their metal 4 trunks (see the wiring note). The area grew by 12% for the two buses. The straps also put about 50 fF more on vbn, over the source gates, which only decouples that bias line.
+The settle deck changed between this run and the one before the mesh, so the settling figures of the two drawings are not compared here. The mesh added 1.9 and 2.4 fF to outp and outn and 2.0 to 3.1 fF to each tap line, where the metal 3 straps pass under their metal 4 trunks (see the wiring note). The area grew by 12% for the two buses. The straps also put about 50 fF more on vbn, over the source gates, which only decouples that bias line. The trunk shields then added 2.2 and 2.1 fF to outp and outn and about 7 fF to each tap line, and the taps cross about 13 ps later at slow. The settle deck was being changed in the same period, so the settling figures before and after the shields (2.258 and 2.259 ns) may not come from the same deck.
 
 ## Not run
 

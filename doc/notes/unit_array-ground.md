@@ -18,27 +18,27 @@ The tests (`tests/test_ground.py`) check a strip of known squares, touching rect
 
 ## Results
 
-`python3 -m crosstap.ground build/gds/crosstap_unit_array.gds` on the array drawn on 2026-12-20 (87,900 tiles, about 6 s):
+`python3 -m crosstap.ground build/gds/crosstap_unit_array.gds` on the array drawn on 2026-12-20 with the tap-line trunk shields (98,806 tiles, about 6 s):
 
 | Sheet resistance | Temperature (C) | Worst cell (mV) | Mean of 64 cells (mV) | Mean drop over full scale (ohm) |
 |---|---|---|---|---|
-| typical | -40 | 0.199 | 0.158 | 0.065 |
-| typical | 27 | 0.258 | 0.205 | 0.085 |
-| typical | 125 | 0.339 | 0.269 | 0.111 |
-| high | -40 | 0.239 | 0.193 | 0.080 |
-| high | 27 | 0.308 | 0.249 | 0.103 |
-| high | 125 | 0.403 | 0.324 | 0.134 |
-| low | -40 | 0.167 | 0.132 | 0.055 |
-| low | 27 | 0.217 | 0.171 | 0.071 |
-| low | 125 | 0.286 | 0.225 | 0.093 |
+| typical | -40 | 0.174 | 0.153 | 0.063 |
+| typical | 27 | 0.225 | 0.198 | 0.082 |
+| typical | 125 | 0.295 | 0.259 | 0.107 |
+| high | -40 | 0.215 | 0.188 | 0.078 |
+| high | 27 | 0.276 | 0.242 | 0.100 |
+| high | 125 | 0.358 | 0.314 | 0.130 |
+| low | -40 | 0.143 | 0.126 | 0.052 |
+| low | 27 | 0.186 | 0.164 | 0.068 |
+| low | 125 | 0.244 | 0.216 | 0.089 |
 
-Every point stays below the 1 mV budget, the worst by a factor of 2.5. The worst cell sits in the lowest core row, as far from the ports as the cells of the top core row. With both buses held at 0 V over their whole length, the worst cell reads 0.134 mV at 27 C, so the buses carry about half of the drop.
+Every point stays below the 1 mV budget, the worst by a factor of 2.8. The metal 4 shields beside the tap-line trunks join every strap through a via 3, in parallel with the buses, and lowered the worst cell from 0.258 to 0.225 mV at 27 C and typical sheet resistance. On the drawing before the shields the worst cell sat in the lowest core row, as far from the ports as the cells of the top core row, and with both buses held at 0 V over their whole length it read 0.134 mV at 27 C, so the buses carried about half of the drop.
 
 The same command on the array drawn before the mesh, with one vss label on the metal 1 spine at the top left corner, gives 43.5 mV worst and 34.4 mV mean at 27 C and typical sheet resistance (57.2 mV at 125 C), in line with the 19 to 40 mV that the design review estimated by hand at 2 mA. On the present placement without the mesh the figure is 69 mV, because the two empty pad slots of every row break the cells' own metal 1 rails between the pads and the grid. The row's rail in the top cell now runs unbroken from spine to spine.
 
 ## In the top netlist
 
-The top (crosstap_fir_dac) joins the array's vss pin to the macro's vss through one kit resistor, sky130_fd_pr__res_generic_m3 with w=20 l=36.4, which the command prints as the equivalent of the mean drop at 27 C and typical sheet resistance. The bias and every other block stay on the macro's vss, so the cells' sources sit the whole mean drop above the bias's ground. This is the conservative case for the full-scale rows, since the architecture senses the bias's reference at the array's centre. In ngspice at tt the resistor reads 0.0848 ohm at 27 C, 0.0648 ohm at -40 C and 0.1129 ohm at 125 C, within 1.5% of the network's own figures, because the model's tc1 is that of metal 3 while the vias in the network have lower coefficients. The benches that include the top (settle and every bench of the whole macro) carry it, and the block deck of the model copies it with vss as node 0. The full-scale trim procedure builds its own deck of bias, array and loads with the array's ground on node 0, so the full-scale rows do not yet see the drop. At 0.2 mV it is under 1% of the 30 mV that the budget links to a 15% full-scale error, so those rows should move by about 0.1%, and by about 0.05% between -40 and 125 C. They have not been run with the resistor.
+The top (crosstap_fir_dac) joins the array's vss pin to the macro's vss through one kit resistor, sky130_fd_pr__res_generic_m3 with w=20 l=36.4, which the command printed as the equivalent of the mean drop at 27 C and typical sheet resistance before the trunk shields. With the shields it prints l=35.1 (0.0817 ohm), so the top's resistor is 4% high, on the conservative side. The bias and every other block stay on the macro's vss, so the cells' sources sit the whole mean drop above the bias's ground. This is the conservative case for the full-scale rows, since the architecture senses the bias's reference at the array's centre. In ngspice at tt the resistor reads 0.0848 ohm at 27 C, 0.0648 ohm at -40 C and 0.1129 ohm at 125 C, within 1.5% of the network's own figures, because the model's tc1 is that of metal 3 while the vias in the network have lower coefficients. The benches that include the top (settle and every bench of the whole macro) carry it, and the block deck of the model copies it with vss as node 0. The full-scale trim procedure builds its own deck of bias, array and loads with the array's ground on node 0, so the full-scale rows do not yet see the drop. At 0.2 mV it is under 1% of the 30 mV that the budget links to a 15% full-scale error, so those rows should move by about 0.1%, and by about 0.05% between -40 and 125 C. They have not been run with the resistor.
 
 ## Not done
 

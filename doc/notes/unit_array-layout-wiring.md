@@ -56,3 +56,7 @@ The ground mesh (see the ground note) puts metal 3 straps under every metal 4 tr
 | 3. 2 with the straps from 0.1 um above the base | 90.5, 92.8 | 61.9 to 64.7 | The top tracks 2.9 to 3.1 fF, the others 2.0 to 2.6 fF. Drop 0.285 mV against 0.277 mV, with the ports 8 um above the middle of the buses. Kept, with the ports moved to the middle. |
 
 What the mesh adds to the outputs comes from the seven straps that pass under each output trunk, and is about the same on both. The four top tracks keep about 1 fF more than the others, from the next row's strap, which adds under 2% to those lines' load.
+
+## Trunk shields
+
+A vss shield now runs in metal 4 beside every tap-line trunk (see the note on taps 0 and 15 crossing late). In `signoff run signoff/unit_array.toml` on 2026-12-20 the shields added 2.2 and 2.1 fF to outp and outn (92.8 and 94.9 fF), mostly to vss, and about 7 fF to each tap line (69.2 to 71.2 fF). outp to outn stays at 15.9 fF. The tap lines now put 11.0 fF in all on outp and 5.1 fF on outn, against 11.8 and 6.0 fF before.
