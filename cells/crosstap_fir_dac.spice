@@ -41,10 +41,10 @@ Xload outp outn vldp vldn vss crosstap_load
 * ARRAY GROUND
 * The array's extraction holds capacitance only, so its drawn vss mesh enters as one kit metal 3
 * resistor between the cells' ground and the macro's vss, where the bias is referenced. Its size
-* gives the mean drop of the 64 cell sources at code 31 in the drawn array, 0.085 ohm at 27 C and
+* gives the mean drop of the 64 cell sources at code 31 in the drawn array, 0.082 ohm at 27 C and
 * typical sheet resistance (python3 -m crosstap.ground), and the kit's model moves it with
 * temperature and corner.
-Rground_array vss_array vss sky130_fd_pr__res_generic_m3 w=20 l=36.4
+Rground_array vss_array vss sky130_fd_pr__res_generic_m3 w=20 l=35.1
 
 * ESTIMATED WIRE LOADS
 * Plain capacitors to vss stand for the routing outside the drawn array, as an extractor would

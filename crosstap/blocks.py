@@ -213,18 +213,24 @@ def load_resistance(reads):
     return tuple(values)
 
 
+def _trace(time_s, values, name, start_s, stop_s):
+    """A finite record as long as its time, holding the window from start_s to stop_s."""
+    time_s = np.asarray(time_s, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time_s.ndim != 1 or values.shape != time_s.shape or not np.all(np.isfinite(values)):
+        raise ValueError(f"a finite {name} record as long as its time is needed")
+    if not (time_s[0] <= start_s < stop_s <= time_s[-1]):
+        raise ValueError(f"the {name} window lies outside the record")
+    return time_s, values
+
+
 def pole_tau_s(time_s, volts, edge_s, stop_s, fit_ns=POLE_FIT_NS):
     """Time constant of an output's settling after an edge, by a line through log |V - V_end|.
 
     V_end is the output just before stop_s, where it has settled. The fit window must hold the
     decay from at least 20 times the settled error down to 2 times it.
     """
-    time_s = np.asarray(time_s, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time_s.ndim != 1 or volts.shape != time_s.shape or not np.all(np.isfinite(volts)):
-        raise ValueError("a finite output record as long as its time is needed")
-    if not (time_s[0] <= edge_s < stop_s <= time_s[-1]):
-        raise ValueError("the edge and the stop lie outside the record")
+    time_s, volts = _trace(time_s, volts, "output", edge_s, stop_s)
     final = float(np.interp(stop_s - 0.1e-9, time_s, volts))
     window = (time_s >= edge_s + fit_ns[0] * 1e-9) & (time_s <= edge_s + fit_ns[1] * 1e-9)
     if window.sum() < 5:
@@ -274,12 +280,7 @@ def excess_charge(time_s, current_a, start_s, stop_s, before_a, steps, tau_s):
     before_a. The response to a step at t0 is 1 - exp(-(t - t0)/tau), so its charge up to stop
     is (stop - t0) - tau (1 - exp(-(stop - t0)/tau)).
     """
-    time_s = np.asarray(time_s, dtype=float)
-    current_a = np.asarray(current_a, dtype=float)
-    if time_s.ndim != 1 or current_a.shape != time_s.shape or not np.all(np.isfinite(current_a)):
-        raise ValueError("a finite current record as long as its time is needed")
-    if not (time_s[0] <= start_s < stop_s <= time_s[-1]):
-        raise ValueError("the charge window lies outside the record")
+    time_s, current_a = _trace(time_s, current_a, "current", start_s, stop_s)
     if not tau_s >= 0.0:
         raise ValueError("the pole must be zero or positive")
     inside = (time_s > start_s) & (time_s < stop_s)

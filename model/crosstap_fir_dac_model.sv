@@ -161,20 +161,23 @@ module crosstap_fir_dac_model (
   // At each falling edge the latches open and every tap that changes switches at its own
   // instant after the edge, rise_ps for a bit going to 1 and fall_ps for a bit going to 0.
   real event_time [2 * TAPS];
+  real event_window [2 * TAPS];   // start of the window of the edge that scheduled it
   int event_tap [2 * TAPS];
   logic event_bit [2 * TAPS];
   int events = 0;
 
-  function automatic void schedule(real at, int k, logic bit_value);
+  function automatic void schedule(real at, real window_start, int k, logic bit_value);
     int slot;
     slot = events;
     while (slot > 0 && event_time[slot - 1] > at) begin
       event_time[slot] = event_time[slot - 1];
+      event_window[slot] = event_window[slot - 1];
       event_tap[slot] = event_tap[slot - 1];
       event_bit[slot] = event_bit[slot - 1];
       slot--;
     end
     event_time[slot] = at;
+    event_window[slot] = window_start;
     event_tap[slot] = k;
     event_bit[slot] = bit_value;
     events++;
@@ -189,6 +192,7 @@ module crosstap_fir_dac_model (
   // edge n is published there.
   real now_s;
   real charge [2];
+  real carried [2];               // switching charge of taps that crossed before their edge's window
 
   task automatic advance(real stop_s);
     real mean;
@@ -202,8 +206,12 @@ module crosstap_fir_dac_model (
 
   // A transition draws its charge from each output at once. The output capacitance takes it,
   // and the load returns it through the pole; with no capacitance the load delivers it at once.
-  task automatic inject(int side, real coulombs);
-    charge[side] += coulombs;
+  // The charge counts in the period of the edge that caused it. A tap that crosses a picosecond
+  // before the taps' mean instant would otherwise move its charge a whole period earlier, and
+  // the rejection would follow the sub-picosecond order of the taps.
+  task automatic inject(int side, real coulombs, logic early);
+    if (early) carried[side] += coulombs;
+    else charge[side] += coulombs;
     if (cap_pf[side] > 0.0) volts[side] -= coulombs / (1e-12 * cap_pf[side]);
     else load_charge[side] += coulombs;
   endtask
@@ -216,9 +224,10 @@ module crosstap_fir_dac_model (
     steering[k] = event_bit[0];
     load_cells(steering);
     for (int side = 0; side < 2; side++)
-      inject(side, 1e-15 * (event_bit[0] ? rise_fc[k][side] : fall_fc[k][side]));
+      inject(side, 1e-15 * (event_bit[0] ? rise_fc[k][side] : fall_fc[k][side]), event_time[0] < event_window[0]);
     for (int slot = 1; slot < events; slot++) begin
       event_time[slot - 1] = event_time[slot];
+      event_window[slot - 1] = event_window[slot];
       event_tap[slot - 1] = event_tap[slot];
       event_bit[slot - 1] = event_bit[slot];
     end
@@ -245,6 +254,8 @@ module crosstap_fir_dac_model (
       held = next;
       steering = next;
       events = 0;
+      carried[0] = 0.0;
+      carried[1] = 0.0;
       load_cells(steering);
       for (int side = 0; side < 2; side++) begin
         volts[side] = (supply_v / load_ohm[side] - amps[side] + siemens[side] * ref_v[side])
@@ -262,15 +273,18 @@ module crosstap_fir_dac_model (
       outn_load_fc = 1e15 * (1e-9 * period_ns) * (supply_v - read_v[1]) / load_ohm[1];
     end else begin
       for (int k = 0; k < TAPS; k++)
-        if (next[k] !== held[k]) schedule(edge_s + 1e-12 * (next[k] ? rise_ps[k] : fall_ps[k]), k, next[k]);
+        if (next[k] !== held[k])
+          schedule(edge_s + 1e-12 * (next[k] ? rise_ps[k] : fall_ps[k]), edge_s + window_s, k, next[k]);
       held = next;
 
       // the window that ends w after this edge: the last edge's taps, the read, this edge,
       // then this edge's taps that switch before w
       end_s = edge_s + window_s;
       read_s = edge_s - 1e-9 * read_before_ns;
-      charge[0] = 0.0;
-      charge[1] = 0.0;
+      charge[0] = carried[0];
+      charge[1] = carried[1];
+      carried[0] = 0.0;
+      carried[1] = 0.0;
       load_cells(steering);
       while (events > 0 && event_time[0] < read_s) switch_next();
       if (read_s >= now_s) advance(read_s);

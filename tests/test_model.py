@@ -124,6 +124,23 @@ def test_switching_charge_lands_on_its_side_in_its_period(player, tmp_path, cap_
     assert (table[4, 1] - plain[4, 1]) * PERIOD_PS == pytest.approx(6.0, abs=1e-5)
 
 
+@pytest.mark.parametrize("instant_ps", [299.0, 301.0])
+def test_switching_charge_stays_with_its_edge_on_either_side_of_the_mean_instant(player, tmp_path, instant_ps):
+    # Every tap crosses at 300 ps but tap 3 at instant_ps, 1 ps either side of the cells' mean
+    # instant where the windows start. Its 10 fC rise charge still lands in its own edge's period.
+    base = model.ideal_parameters()
+    base["taps"] = [(w, current, 300.0, 300.0) for w, current, _, _ in base["taps"]]
+    taps = list(base["taps"])
+    taps[3] = (taps[3][0], taps[3][1], instant_ps, instant_ps)
+    base = dict(base, taps=taps)
+    charged = with_charges(base, 3, (10.0, 0.0, 0.0, 0.0))
+    plain = model.play(player, write(tmp_path, base, "plain.params"), single_one(), tmp_path, "plain")
+    table = model.play(player, write(tmp_path, charged, "charged.params"), single_one(), tmp_path, "charged")
+    extra = (table[:, 0] - plain[:, 0]) * PERIOD_PS
+    assert extra[3] == pytest.approx(10.0, abs=1e-5)
+    assert np.abs(np.delete(extra, 3)).max() < 1e-5
+
+
 def test_output_conductance_sets_each_sides_current(player, tmp_path):
     # In reset 32 units sit on each side; with g a unit draws g (V - ref_v) more.
     parameters = dict(model.ideal_parameters(), cell_g_us=2.0, ref_v=(1.4, 1.4))

@@ -135,11 +135,11 @@ The clk pin loads its source with 77 to 92 fF (slow to fast), din with about 1 f
 
 ## Stretch row
 
-The stretch row asks for 45 dB of rejection. The weights are the best of every symmetric set of 64 units on the fixed stimulus, and a local search over general sets ends on the same set (`make coefficients`, `doc/coefficients.md`), at 39.64 dB with ideal units. That quantization bound of 16 taps and 64 units lies 5.4 dB below the stretch row, so no sample can reach it in this architecture. The best sample reads 39.87 dB on the model.
+The stretch row asks for 45 dB of rejection. The weights come from an exact search of every set of 32 even and 32 odd units on the input grid (`make coefficients`, `doc/coefficients.md`): the best set with taps of 8 units or fewer, the chosen one, reaches 38.87 dB with ideal units, and the best set with no limit on a tap 39.08 dB. 45 dB needs 54 units a sign with 16 taps. Three attempts on the model at slow (`doc/stretch_attempts.txt`) read 37.20 dB for the first weights, 38.65 dB for the chosen weights and 37.68 dB for the best set on the three fixed tones, so no sample can reach the row in this architecture.
 
 ## Model
 
-The real-number model (model/crosstap_fir_dac_model.sv) gives each tap its own current, its own switching instants for rising and falling data, each output its load, capacitance and the units' output conductance, and integrates each output exactly over every clock period. Its parameters come from one ngspice run of the clock driver, latches, extracted array, bias and loads at the corner and sample (`doc/notes/model-design.md`). Against the transistor impulse at the same trim code it differs by 0.0074% of full scale at worst, and the rejections of the two impulses differ by 0.024 dB at worst.
+The real-number model (model/crosstap_fir_dac_model.sv) gives each tap its own current, its own switching instants for rising and falling data and the charge that each of its transitions puts on either output, each output its load, capacitance and the units' output conductance, and integrates each output exactly over every clock period. Its parameters come from one ngspice run of the clock driver, latches, extracted array, bias and loads at the corner and sample (`doc/notes/model-design.md`). It is held against the transistors twice: on the impulse response at the same trim code (model_match), and on each period's differential charge of the convert record after one common gain and delay are removed (charge_error).
 
 ## Plots
 

@@ -38,7 +38,7 @@ The same command on the array drawn before the mesh, with one vss label on the m
 
 ## In the top netlist
 
-The top (crosstap_fir_dac) joins the array's vss pin to the macro's vss through one kit resistor, sky130_fd_pr__res_generic_m3 with w=20 l=36.4, which the command printed as the equivalent of the mean drop at 27 C and typical sheet resistance before the trunk shields. With the shields it prints l=35.1 (0.0817 ohm), so the top's resistor is 4% high, on the conservative side. The bias and every other block stay on the macro's vss, so the cells' sources sit the whole mean drop above the bias's ground. This is the conservative case for the full-scale rows, since the architecture senses the bias's reference at the array's centre. In ngspice at tt the resistor reads 0.0848 ohm at 27 C, 0.0648 ohm at -40 C and 0.1129 ohm at 125 C, within 1.5% of the network's own figures, because the model's tc1 is that of metal 3 while the vias in the network have lower coefficients. The benches that include the top (settle and every bench of the whole macro) carry it, and the block deck of the model copies it with vss as node 0. The full-scale trim procedure builds its own deck of bias, array and loads with the array's ground on node 0, so the full-scale rows do not yet see the drop. At 0.2 mV it is under 1% of the 30 mV that the budget links to a 15% full-scale error, so those rows should move by about 0.1%, and by about 0.05% between -40 and 125 C. They have not been run with the resistor.
+The top (crosstap_fir_dac) joins the array's vss pin to the macro's vss through one kit resistor, sky130_fd_pr__res_generic_m3 with w=20 l=35.1 (0.0817 ohm), which the command prints as the equivalent of the mean drop at 27 C and typical sheet resistance with the trunk shields (l=36.4 before them). The bias and every other block stay on the macro's vss, so the cells' sources sit the whole mean drop above the bias's ground. This is the conservative case for the full-scale rows, since the architecture senses the bias's reference at the array's centre. In ngspice at tt the resistor at l=36.4 read 0.0848 ohm at 27 C, 0.0648 ohm at -40 C and 0.1129 ohm at 125 C, within 1.5% of the network's own figures, because the model's tc1 is that of metal 3 while the vias in the network have lower coefficients. The benches that include the top (settle and every bench of the whole macro) carry it, and the block deck of the model copies it with vss as node 0. The full-scale trim procedure builds its own deck of bias, array and loads, and copies the resistor there too (crosstap/trim.py), so the full-scale rows see the drop at each temperature. At slow the full-scale error at code 16 moved from 0.398 / 0.349 / 0.364% to 0.492 / 0.448 / 0.468% at -40 / 27 / 125 C with it (`signoff sim signoff/crosstap.toml fullscale --corner slow`, 2026-12-20, before the trunk shields).
 
 ## Not done
 
