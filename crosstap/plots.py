@@ -230,7 +230,7 @@ def model_spectrum(parameters_path, output):
     axis.set_ylim(-130, 10)
     axis.set_xlabel("frequency in the record sampled at 200 MHz (MHz)")
     axis.set_ylabel(f"dB of full scale a bin\n({(frequency[1] - frequency[0]) / 1e3:.2f} kHz bins)", fontsize=8)
-    axis.set_title(f"Model spectrum, {run_label(parameters_path.parent)}, grid record {record.key} (the weights' worst): "
+    axis.set_title(f"Model, {run_label(parameters_path.parent)}, grid record {record.key}:\n"
                    f"DC to 60 MHz noise {rejection:.2f} dB below the ideal hold", fontsize=9)
     axis.legend(fontsize=7, loc="upper left", ncol=2)
     axis.grid(alpha=0.3)

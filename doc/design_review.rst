@@ -71,9 +71,10 @@ part stands in ``signoff/pending``.
      - The planted fault "one odd tap left uncrossed" named no tap, and tap 13 (one unit)
        moves the tracking error by only about 3% of full scale.
      - serious
-     - The fault uncrosses tap 7, which holds 8 units.
-     - ``tests/faults/tap7_uncrossed.patch``, now on the top netlist, which must fail the
-       impulse row (F5).
+     - The fault uncrossed tap 7, which held 8 units of the first weights, and now tap 11, the
+       heaviest odd tap of set A (H6).
+     - ``tests/faults/tap11_uncrossed.patch``, on the top netlist, which must fail the
+       impulse row at tt (F5).
    * - R7
      - A planted reset fault that sets a stage to 1 leaves a known value, so the reset test
        passes.
@@ -156,7 +157,8 @@ part stands in ``signoff/pending``.
      - serious
      - The odd taps' sign is made in the top level, by crossing dp and dn at the array's
        inputs, so every cell is alike and the tap 7 fault is a patch on the top netlist.
-     - ``tests/faults/tap7_uncrossed.patch``, which must fail the impulse row.
+     - ``tests/faults/tap11_uncrossed.patch`` (tap 7 before the weights changed), which must
+       fail the impulse row.
    * - F6
      - No failure. Static mismatch alone gives 39.25 to 39.86 dB at slow against 39.64 dB
        ideal, which leaves about 1.4 dB for skew, edges, output conductance and gradients.

@@ -29,81 +29,100 @@ in steps of 0.02, six carriers from 100.37 to 102.0 MHz, and two starting states
 
 ## Results
 
-Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit d1120b5 on 2026-12-20 at 14:48 UTC,
-which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml` (their
-`build/signoff/NAME/spec/values.csv` and run folders). In every transistor bench the unit array
-is its Magic extraction (capacitance only), and the clock driver, latches, register, bias and
-loads are schematic, with junction areas and the top's estimated wire loads for the wiring
-outside the array. signoff's table for crosstap labels these figures "on the schematic", because
-that configuration lists schematic blocks beside the drawn one, while each run's `cells.spice`
-holds the extracted array. The model rows come from the real-number model, whose parameters come
-from block runs on the same netlists, the logic rows from Icarus, and the flow rows from the
-routed register. Both configurations end SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives
-every row with its source, the timing, power by supply, noise, trim and plots.
+Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit 3c784b1
+on 2026-12-20 from 21:26 UTC, which ran `signoff run` on `signoff/crosstap.toml` and
+`signoff/unit_array.toml` (their `build/signoff/NAME/spec/values.csv` and run folders). In every
+transistor bench the unit array is its Magic extraction (capacitance only), and the clock driver,
+latches, register, bias and loads are schematic, with junction areas, the top's estimated wire
+loads for the wiring outside the array and the array's ground resistor. signoff's table for
+crosstap labels these figures "on the schematic", because that configuration lists schematic
+blocks beside the drawn one, while each run's `cells.spice` holds the extracted array. The model
+rows come from the real-number model, whose parameters come from block runs on the same
+netlists, the logic rows from Icarus, and the flow rows from the routed register. Both
+configurations end SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives every row with its
+source, the timing, power by supply, noise, trim and plots.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt and function, tracking error against the ideal FIR (%) | 3 | 0.084 | 0.111 | 0.078 |
-| impulse, worst tap after trim (% of 2 mA) | 3 | 0.035 | 0.058 | 0.007 |
-| fullscale_untrimmed and fullscale_trimmed, code 16, at -40 / 27 / 125 C (%) | 20 and 2 | 0.266 / 0.218 / 0.157 | 0.398 / 0.349 / 0.364 | 0.146 / 0.092 / 0.000 |
-| settling, 1 pF per side, crosstap and unit_array (ns) | 2.5 | | 2.231 and 2.233 | |
-| rejection, share of 40 samples at 38 dB or more, model | 0.95 | | 1 (38.90 to 39.87 dB) | |
+| function_tt and function, tracking error against the ideal FIR (%) | 3 | 0.031 | 0.074 | 0.026 |
+| impulse, worst tap after trim (% of 2 mA) | 3 | 0.033 | 0.054 | 0.008 |
+| fullscale_untrimmed and fullscale_trimmed, code 16, at -40 / 27 / 125 C (%) | 20 and 2 | 0.345 / 0.302 / 0.245 | 0.488 / 0.444 / 0.464 | 0.213 / 0.163 / 0.075 |
+| settling, 1 pF per side, crosstap and unit_array (ns) | 2.5 | | 2.258 and 2.258 | |
+| rejection, share of 40 samples at 38 dB or more on the grid, model | 0.95 | | 1 (38.29 to 38.93 dB) | |
 | rejection_stretch, the same at 45 dB, model (stretch) | 0.95 | | 0 | |
-| power while converting (mW) | 9 | 5.354 | | |
-| model_match, model against the transistor impulse, worst tap (%) | 2 | 0.0073 | 0.0074 | 0.0067 |
+| power while converting (mW) | 9 | 5.568 | | |
+| model_match, model against the transistor impulse, worst tap (%) | 2 | 0.0018 | 0.0021 | 0.0016 |
 | logic_bench and logic_reset, mismatches and unknown outputs (Icarus) | 0 | 0 and 0 | | |
 | flow_setup, flow_hold (ns) and flow_route, routed register | 0 or more, 0 | 0.425, 0.210, 0 | | |
 
-The stretch row is out of reach in this architecture: the best 16-tap set of 64 units scores
-39.64 dB on the fixed stimulus with ideal units (`doc/coefficients.md`), and the best sample reads
-39.87 dB. A stretch row gates nothing, so it is printed and left unmet.
+The rejection row is judged on the grid: each of the 40 samples at slow plays the 8 grid records
+whose ideal figure is lowest for the weights, and its figure is the worst of them. The worst
+sample reads 38.29 dB, the second 38.38 dB and the third 38.40 dB (median 38.65 dB), against
+38.87 dB for the chosen weights with ideal units. `make rejection-sweep` played the whole grid
+of 432 records on the model at slow, without mismatch and in three samples, and found no record
+below 38 dB (worst 38.58 dB, `doc/rejection_sweep.txt`). The stretch row is out of reach in this
+architecture: 45 dB needs 54 units a sign with 16 taps, and three attempts on the model read
+37.36 to 38.66 dB (`doc/coefficients.md`, `doc/stretch_attempts.txt`). A stretch row gates
+nothing, so it is printed and left unmet.
 
 ### Own rows
 
 | Row | Limit | Result |
 |---|---|---|
-| din_setup, din_hold at the clk pin (ns) | -2.5 to 2, 2 | -0.25 / -0.35 / -0.25 and 0.20 / 0.30 / 0.20 at tt / slow / fast |
-| impulse_tt, impulse at tt alone (%) | 3 | 0.035 |
-| impulse_rejection, rejection of the measured impulse (dB) | 38 or more | 39.617 / 39.616 / 39.620 |
-| impulse_samples, 3 samples at slow (%) | 3 | 0.037, 0.149, 0.142 at codes 15, 16, 18 |
-| rejection_static, static tap currents, share of 40 samples at slow | 0.95 | 1 (39.09 to 40.08 dB) |
-| cell_sigma, one cell over the sample's mean unit, 40 samples at slow | 0.008 | 0.0045 |
-| tap_skew, taps 2 to 13, 40 samples at slow (ps) | 10 | 3.53 to 7.45 |
-| fullscale_untrimmed_samples, fullscale_trimmed_samples, 10 a corner (%) | 20, 2 | worst 2.47 and 0.91 |
-| model_match_rejection, model's impulse rejection less the transistors' (dB) | 0.5 | 0.023 / 0.024 / 0.020 |
-| rejection_nominal, model at slow without mismatch (dB) | 38 or more | 39.442 |
+| charge_error, each period's differential charge, model against transistors on the convert record (% of 10 pC) | 0.1 | 0.0328 / 0.0334 / 0.0265 at tt / slow / fast |
+| settle_slow_clock, settling at slow with clk edges of 1.0 ns from 10 to 90% (ns) | 2.5 | 2.320 |
+| din_setup, din_hold at the clk pin (ns) | -2.5 to 2, 2 | -0.45 / -0.55 / -0.35 and 0.60 / 0.80 / 0.50 |
+| impulse_tt, impulse at tt alone (%) | 3 | 0.033 |
+| impulse_rejection, rejection of the measured impulse, worst of the grid (dB) | 38 or more | 38.868 at every corner |
+| impulse_samples, 3 samples at slow (%) | 3 | 0.061, 0.069, 0.072 at codes 15, 17, 17 |
+| rejection_static, static tap currents on the grid, share of 40 samples at slow | 0.95 | 1 (38.50 to 39.15 dB) |
+| cell_sigma, tap 0's single cell over the sample's mean unit, 40 samples at slow | 0.008 | 0.0042 |
+| tap_skew, all 16 taps, 40 samples at slow (ps) | 10 | 3.62 to 7.36 |
+| fullscale_untrimmed_samples, fullscale_trimmed_samples, 10 a corner (%) | 20, 2 | worst 2.73 and 1.07 |
+| model_match_rejection, model's impulse rejection less the transistors' (dB) | 0.5 | 0.000 at every corner |
+| rejection_nominal, model at slow without mismatch, worst of 40 grid records (dB) | 38 or more | 38.660 |
 
-The settle bench also prints, without a row, the lowest switch common node (node_min_v, 0.547 V
-at slow against the 0.45 V that the cell stack needs) and the output error left by the bias lines
-one period after a full-scale step (kick_lsb, 0.033 LSB at slow).
+The settle benches also print, without a row, the lowest switch common node (node_min_v, 0.515 V
+at slow against the 0.45 V that the cell stack needs), the output error left by the bias lines
+one period after a full-scale step (kick_lsb, 0.017 LSB at slow) and the clock path from the
+clk pin to the latest tap crossing (clock_path_ns, 0.348 ns with 100 ps edges and 0.412 ns with
+1 ns edges at slow). The convert bench prints the delay fitted between model and transistors
+(-8.1 to -8.8 ps) and the charge of the preamble's two-period toggle on each side, 0.5 and 0.4 fC
+at tt on the transistors.
 
 ### Planted faults
 
 | Fault | Part | Caught by |
 |---|---|---|
-| tap7_uncrossed, tap 7 enters the array uncrossed | top netlist | impulse_tt, 24.97% (its rejection_db falls to 9.42 dB) |
-| tap7_cell_short, one cell of tap 7 has both switch gates on a vss shield | layout script | rejection_nominal, 33.03 dB (tap 7 reads 217.9 uA) |
-| reset_stage_open, stage 15 left out of the reset | RTL | logic_reset, 6 outputs unknown |
-| gate_contact_missing, the dp gate of one tap 7 cell loses its via to the dp7 line | layout script | lvs of unit_array |
+| tap11_uncrossed, tap 11 (7 units, the heaviest odd tap) enters the array uncrossed | top netlist | impulse_tt, 21.84% |
+| tap11_cell_short, one cell of tap 11 has both switch gates on a vss shield | layout script | rejection_nominal, 33.53 dB |
+| reset_stage_open, stage 15 left out of the reset | RTL | logic_reset, 8 outputs unknown |
+| gate_contact_missing, the dp gate of one tap 11 cell loses its via to the dp11 line | layout script | lvs of unit_array (port dp11 lacks one gate) |
 
-In the whole CI run of the commit before, c049f52, the cell-short fault was aimed at the
-specification's rejection row and failed it too, with all 40 samples between 32.71 and 33.25 dB,
-but signoff reran it two samples at a time for 24 minutes
-(`doc/notes/unit_array-cell-short-fault.md`). A wiring slip that passes every other row, latch 13
-fed from q14, read 1.563% on impulse and 33.58 dB on impulse_rejection at tt in a run on a copy
-of the project with the slip applied (`doc/notes/impulse-wiring-slip.md`).
+In an earlier whole CI run, of commit c049f52, the cell-short fault was aimed at the
+specification's rejection row and failed it too, but signoff reran it two samples at a time for
+24 minutes (`doc/notes/unit_array-cell-short-fault.md`). A wiring slip that passes every other
+row of the first weights, latch 13 fed from q14, read 1.563% on impulse and 33.58 dB on
+impulse_rejection at tt in a run on a copy of the project with the slip applied
+(`doc/notes/impulse-wiring-slip.md`).
 
 ### Unit array
 
 | Figure | Value |
 |---|---|
-| Area | 18809 um2 (102.05 x 184.31 um) |
-| drc, lvs | no error; 528 devices and 37 ports match |
-| Wiring on outp / outn, every capacitor on the net in the extraction | 88.6 / 90.4 fF |
-| Ideal rejection under a 3% gradient across the array, x / y | 39.62 / 39.56 dB (`make placement`, 2026-12-20, ideal FIR, no circuit) |
+| Area | 21002 um2 (113.95 x 184.31 um) |
+| drc, lvs | no error; 496 devices and 37 ports match |
+| Wiring on outp / outn, every capacitor on the net in the extraction | 92.8 / 94.9 fF |
+| Wiring on each tap line | 69.2 to 71.2 fF |
+| Ground drop from any cell's source to the vss ports at code 31 (2.417 mA) | 0.225 mV at 27 C, 0.358 mV at worst (125 C, high sheet resistance); `make layout` in the CI run |
+| Ideal rejection under a 3% gradient across the array, x / y | 38.85 / 38.87 dB, worst of the grid (`tests/test_placement.py`, ideal FIR, no circuit) |
 
-The 64 cells sit in common centroid in an 8 x 8 core inside a ring of 36 dummies, with the
-even-tap and odd-tap centroids both at the array centre (`doc/notes/unit_array-design.md`).
+The 64 cells sit in an 8 x 8 core inside a ring of 36 dummies, with the even-tap and odd-tap
+centroids both exactly at the array centre, and every tap line carries 7 switch pairs in two
+rows. A metal 3 strap over every row's vss rail, with vias at each cell, joins 4 um buses with a
+vss port on each side, and a vss shield runs beside every metal 4 tap-line trunk
+(`doc/notes/unit_array-design.md`, `doc/notes/unit_array-ground.md`,
+`doc/notes/unit_array-single-cell-skew.md`).
 
 ![Layout of the unit array](doc/unit_array_layout.png)
 
@@ -111,14 +130,20 @@ even-tap and odd-tap centroids both at the array centre (`doc/notes/unit_array-d
 
 ### CI time
 
-The run printed 1773 s of wall time and 178 core-minutes of CPU on 8 cores. The last whole run,
-of commit a87f7f2 on 2026-12-20 at 15:22 UTC (documents, the pending list and a refactor of the
-model's block deck after d1120b5), gave the same figures in 1596 s and 162 core-minutes, against
-the 30 minutes and about 160 core-minutes that CI aims at. The largest items, summed from the run
-folders' times of the first of the two runs while the cores were shared, are the model bench (41
-runs, 49 minutes), convert and impulse (about 30 each), fullscale_samples (21), model_match (19)
-and pins (15). The two configurations run at once, and the planted faults take about 4 minutes
-after the spec check.
+The run printed 2691 s of wall time and 283 core-minutes of CPU on 8 cores, so it misses the
+30 minutes and about 200 core-minutes that CI aims at; on a 2-core machine it would not finish
+within CI's 120-minute limit unless the runs there go faster than under the 8-way load. Summed
+from the run folders' times, with every core busy, the model bench takes 107 minutes (41 runs,
+about 2.6 minutes each), convert 41, impulse 36, fullscale_samples 27, model_match 25 and pins
+21; the planted faults take 5.5 minutes after the spec check. The model bench's block deck alone,
+run by hand with at most one other job on the machine, took 59 s (23 s of model expansion, 14 s of dc, 21 s of
+transient), against about 2 minutes under the CI's load, so much of the CPU is the load itself.
+The cuts not made yet are the block deck's four-edge transient (two edges would serve if the
+switching charge were taken per cell direction instead of per tap parity), the fixed tones in
+every model sample, and a shorter din sweep. The earlier runs of this configuration took 1596
+to 1980 s and 162 to 178 core-minutes. After this run the impulse_samples row was moved ahead of
+the shorter rows in `signoff/crosstap.toml`, because signoff queues runs in row order and its
+three 7-minute runs were the last to start; no figure depends on the order.
 
 ## Pins
 
@@ -160,9 +185,9 @@ on din and 28 to 34 fF on rst_n (`doc/datasheet.md`).
   directly and leaked 2 LSB of clock feedthrough onto the outputs at every rising edge
   (`doc/notes/tap_latch-feedthrough.md`). clkl is gone. clkl_b comes from the clk pin through a
   three-stage pin buffer skewed toward the falling edge (`doc/notes/clock_driver-design.md`).
-- The clock path from the clk pin to the latest tap crossing reads 0.406 ns at slow with 1 ns
-  clk edges on the extracted array, 6 ps over the 0.4 ns that the settling budget gives it. The
-  settle_slow_clock row still holds (`doc/notes/clock_driver-slow-edge.md`).
+- The clock path from the clk pin to the latest tap crossing reads 0.412 ns at slow with 1 ns
+  clk edges on the extracted array, 12 ps over the 0.4 ns that the settling budget gives it. The
+  settle_slow_clock row still holds at 2.320 ns (`doc/notes/clock_driver-slow-edge.md`).
 - The odd taps' sign is made in the top level, which crosses dp and dn of every odd tap at the
   array's inputs, as the architecture allows. Every cell is then wired alike, and the planted
   fault that leaves tap 11 uncrossed is a patch on the top netlist, which still acts once the
@@ -181,7 +206,7 @@ on din and 28 to 34 fF on rst_n (`doc/datasheet.md`).
 - The largest trim step meets 1.4% only without mismatch. With mismatch it reads 1.42 to 1.78%
   in 30 samples at slow (`doc/notes/bias-design.md`). Half a step plus drift stays inside the
   2% row after trim.
-- The drawn array puts 90.5 fF of wiring on outp and 92.8 fF on outn, and its devices about
+- The drawn array puts 92.8 fF of wiring on outp and 94.9 fF on outn, and its devices about
   109 fF at slow, so each output carries about 200 fF against the 150 fF of the first budget
   (`doc/notes/unit_array-layout-wiring.md`). Settling still meets its rows.
 - The array's ground drop is our own figure, from a resistor network of the drawn vss shapes

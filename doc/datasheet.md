@@ -47,69 +47,74 @@ The pin loads are the charge that a 50 ohm source with 100 ps edges delivers ove
 
 ## Performance
 
-Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit d1120b5 on 2026-12-20 at 14:48 UTC, which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml`. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low). The source column says what was simulated: "extracted array" means the unit array as its Magic extraction (capacitance only) with the clock driver, latches, register, bias and loads as transistor schematics, "model" the real-number model with parameters from block runs on the same netlists, "RTL" the register and model in Icarus, and "routed" the register after the stock OpenROAD flow.
+Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit 3c784b1 on 2026-12-20 from 21:26 UTC, which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml`. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low). The source column says what was simulated: "extracted array" means the unit array as its Magic extraction (capacitance only) with the clock driver, latches, register, bias and loads as transistor schematics, "model" the real-number model with parameters from block runs on the same netlists, "RTL" the register and model in Icarus, and "routed" the register after the stock OpenROAD flow.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Impulse response against the coefficients after trim, worst tap (% of 2 mA) | 3 | 0.035 | 0.058 | 0.007 | extracted array |
-| Bitstream to output, RMS error against the ideal FIR (%) | 3 | 0.084 | 0.111 | 0.078 | extracted array |
-| Full scale at code 16, at -40 / 27 / 125 C (% from 2 mA) | 20 | 0.27 / 0.22 / 0.16 | 0.40 / 0.35 / 0.36 | 0.15 / 0.09 / 0.00 | extracted array |
-| Full scale with the code set at 27 C, at -40 / 27 / 125 C (%) | 2 | 0.27 / 0.22 / 0.16 | 0.40 / 0.35 / 0.36 | 0.15 / 0.09 / 0.00 | extracted array |
-| Settling of each output to half an LSB, 1 pF a side (ns) | 2.5 | | 2.231 | | extracted array |
-| Rejection of the shaped noise, DC to 60 MHz, share of 40 mismatch samples at 38 dB or more | 0.95 | | 1 (40 of 40) | | model |
+| Impulse response against the coefficients after trim, worst tap (% of 2 mA) | 3 | 0.033 | 0.054 | 0.008 | extracted array |
+| Bitstream to output, RMS error against the ideal FIR (%) | 3 | 0.031 | 0.074 | 0.026 | extracted array |
+| Full scale at code 16, at -40 / 27 / 125 C (% from 2 mA) | 20 | 0.35 / 0.30 / 0.25 | 0.49 / 0.44 / 0.46 | 0.21 / 0.16 / 0.08 | extracted array |
+| Full scale with the code set at 27 C, at -40 / 27 / 125 C (%) | 2 | 0.35 / 0.30 / 0.25 | 0.49 / 0.44 / 0.46 | 0.21 / 0.16 / 0.08 | extracted array |
+| Settling of each output to half an LSB, 1 pF a side (ns) | 2.5 | | 2.258 | | extracted array |
+| Rejection of the shaped noise, DC to 60 MHz, worst grid record, share of 40 mismatch samples at 38 dB or more | 0.95 | | 1 (40 of 40) | | model |
 | Rejection at 45 dB, stretch (share of 40 samples) | 0.95 | | 0 | | model |
-| Power while converting (mW) | 9 | 5.354 | 4.636 | 6.287 | extracted array |
-| Model against the transistor impulse, worst tap (% of 2 mA) | 2 | 0.0073 | 0.0074 | 0.0067 | model and extracted array |
+| Power while converting (mW) | 9 | 5.568 | 4.795 | 6.595 | extracted array |
+| Model against the transistor impulse, worst tap (% of 2 mA) | 2 | 0.0018 | 0.0021 | 0.0016 | model and extracted array |
 | Self-checking RTL bench, mismatches | 0 | 0 | | | RTL |
 | Outputs unknown after reset | 0 | 0 | | | RTL |
 | Worst setup slack at the slow and fast Liberty corners, 5% derate (ns) | 0 or more | 0.425 | | | routed |
 | Worst hold slack, the same (ns) | 0 or more | 0.210 | | | routed |
 | Detailed-routing violations | 0 | 0 | | | routed |
 
-The full-scale rows are trimmed at the corner's process, 1.8 V and 27 C, where every corner picks code 16 without mismatch, so the two full-scale rows read alike. Power is the specification's row at tt only, and the slow and fast figures are the same bench's readings. The model's rejection in the 40 samples reads 38.90 dB at worst (third lowest 39.09 dB, median 39.45 dB, best 39.87 dB), against 39.64 dB for the ideal quantized weights.
+The full-scale rows are trimmed at the corner's process, 1.8 V and 27 C, where every corner picks code 16 without mismatch, so the two full-scale rows read alike. They include the drop of the array's ground mesh, which the top carries as a kit metal 3 resistor. Power is the specification's row at tt only, and the slow and fast figures are the same bench's readings.
+
+Rejection is judged on the input grid: levels 0.10 to 0.80 of full scale in steps of 0.02, carriers on the odd bins nearest 100.37, 100.6, 101.0, 101.45, 101.9 and 102.0 MHz, and the modulator's integrators starting at zero and at (-0.238, -0.202), 432 records of 2^16 bits, each normalised to the DAC's own gain at its carrier (`doc/coefficients.md`). Between grid points the figure can fall a few hundredths of a dB further. Each mismatch sample plays the 8 records whose ideal figure is lowest for the weights, and the run without mismatch the 40 lowest. The 40 samples read 38.29 dB at worst (second 38.38 dB, third 38.40 dB, median 38.65 dB, best 38.93 dB), against 38.87 dB for the ideal weights. On the three fixed tones of the first design they read 39.05 to 39.59 dB. The whole grid, played on the model at slow without mismatch and in three samples, holds no record below 38 dB (worst 38.58 dB, `doc/rejection_sweep.txt`). The weights were chosen for the grid's worst record with the bench's modulator. On a white-noise model of the modulator they score about 2 dB below the first weights (the architecture's figure, not run here), so their lead belongs to the bench's modulator, whose shaped noise is far from white.
 
 The project adds its own rows, in the same run:
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| din setup at the clk pin (ns, negative: din may change after the edge) | -2.5 to 2 | -0.25 / -0.35 / -0.25 at tt / slow / fast | extracted array |
-| din hold at the clk pin (ns) | 2 | 0.20 / 0.30 / 0.20 | extracted array |
-| Rejection of the measured impulse's FIR (dB) | 38 or more | 39.617 / 39.616 / 39.620 | extracted array |
-| Static rejection of the block-run tap currents, share of 40 samples at slow | 0.95 | 1 (39.09 to 40.08 dB) | extracted array |
-| One cell over the sample's mean unit, sigma/mean, 40 samples at slow | 0.008 | 0.0045 | extracted array |
-| Full scale with mismatch, 10 samples a corner, worst of -40, 27 and 125 C (%) | 20 untrimmed, 2 trimmed | 2.47 untrimmed, 0.91 trimmed | extracted array |
-| Impulse with mismatch, 3 samples at slow (%) | 3 | 0.037, 0.149, 0.142 | extracted array |
-| Tap skew over taps 2 to 13, 40 samples at slow (ps) | 10 | 3.53 to 7.45 | extracted array |
-| Model's rejection of its impulse less the transistors' (dB) | 0.5 | 0.023 / 0.024 / 0.020 | model and extracted array |
-| Model's rejection at slow without mismatch (dB) | 38 or more | 39.44 | model |
+| Each period's differential charge, model against transistors on the convert record, RMS after a common gain and delay (% of 10 pC) | 0.1 | 0.0328 / 0.0334 / 0.0265 at tt / slow / fast | model and extracted array |
+| Settling at slow with clk edges of 1.0 ns from 10 to 90% (ns) | 2.5 | 2.320 | extracted array |
+| din setup at the clk pin (ns, negative: din may change after the edge) | -2.5 to 2 | -0.45 / -0.55 / -0.35 at tt / slow / fast | extracted array |
+| din hold at the clk pin (ns) | 2 | 0.60 / 0.80 / 0.50 | extracted array |
+| Rejection of the measured impulse's FIR, worst of the grid (dB) | 38 or more | 38.868 at every corner | extracted array |
+| Static rejection of the block-run tap currents on the grid, share of 40 samples at slow | 0.95 | 1 (38.50 to 39.15 dB) | extracted array |
+| Tap 0's single cell over the sample's mean unit, sigma/mean, 40 samples at slow | 0.008 | 0.0042 | extracted array |
+| Full scale with mismatch, 10 samples a corner, worst of -40, 27 and 125 C (%) | 20 untrimmed, 2 trimmed | 2.73 untrimmed, 1.07 trimmed | extracted array |
+| Impulse with mismatch, 3 samples at slow (%) | 3 | 0.061, 0.069, 0.072 | extracted array |
+| Tap skew over all 16 taps, 40 samples at slow (ps) | 10 | 3.62 to 7.36 | extracted array |
+| Model's rejection of its impulse less the transistors' (dB) | 0.5 | 0.000 at every corner | model and extracted array |
+| Model's rejection at slow without mismatch, worst of 40 grid records (dB) | 38 or more | 38.66 | model |
 
 ## Timing
 
 | Figure | Value |
 |---|---|
-| din sampled | on the rising edge of clk, through the clock driver, about 0.2 to 0.35 ns after the edge at the pin. The pins bench reads setup -0.25 / -0.35 / -0.25 ns and hold 0.20 / 0.30 / 0.20 ns at tt / slow / fast, in 50 ps steps of the din edge. |
-| din changes | on the falling edge of clk, which leaves more than 2 ns on either side of the sampling instant |
-| Cells switch | 0.21 ns at tt (`signoff sim signoff/crosstap.toml model --corner tt --samples 0`, 2026-12-20) and 0.30 ns at slow (the 40 samples) after the falling edge at the clk pin, at the dp/dn crossing of taps 2 to 13 |
-| Latency | a bit sampled on a rising edge reaches tap 0 at the next falling edge, so tap k carries it from falling edge k after its own, and the output settles to half an LSB within 2.23 ns of that edge |
+| clk edges | 1.0 ns from 10 to 90% at the slowest; the settle_slow_clock row holds settling at 2.320 ns at slow with such edges, measured from the 50% point of the falling edge at the pin |
+| din sampled | on the rising edge of clk, through the clock driver, about 0.45 to 0.8 ns after the edge at the pin. The pins bench reads setup -0.45 / -0.55 / -0.35 ns and hold 0.60 / 0.80 / 0.50 ns at tt / slow / fast, each data direction read on its own in 0.1 ns steps of the din edge; the worse of the two directions is given. |
+| din changes | on the falling edge of clk, which leaves more than 1.7 ns on either side of the sampling window |
+| Cells switch | 0.35 ns at slow after the falling edge at the clk pin with 100 ps edges, 0.41 ns with 1 ns edges (clock_path_ns of the settle benches), all 16 taps within 7.4 ps of each other in every mismatch sample |
+| Latency | a bit sampled on a rising edge reaches tap 0 at the next falling edge, so tap k carries it from falling edge k after its own, and the output settles to half an LSB within 2.26 ns of that edge |
 | Reset | rst_n low clears the register at once. The latches pass the cleared register while clk is low, so from the next falling edge every tap holds 0, even taps steer to outn and odd taps to outp, and the differential output is zero. At power-up the latches are unknown until the first falling edge. |
 
-The register is simulated from the kit's SPICE netlist of sky130_fd_sc_hd__dfrtp_1, which has no junction areas or internal wiring. Its clock-to-q reads 527 and 470 ps at ss, 1.60 V and -40 C against 826 and 862 ps in the kit's Liberty (register_block bench), so the setup and hold figures above are slightly optimistic. With the Liberty's own figures din must be stable from about 0.03 to 0.32 ns after the rising edge at the pin at ss, still far inside the 2 ns rows.
+The register is simulated from the kit's SPICE netlist of sky130_fd_sc_hd__dfrtp_1, which has no junction areas or internal wiring. Its clock-to-q reads 527 and 470 ps at ss, 1.60 V and -40 C against 826 and 862 ps in the kit's Liberty (register_block bench, `doc/notes/shift_register-clock-to-q.md`), so the setup and hold figures above are slightly optimistic, by about 0.3 ns at slow, still far inside the 2 ns rows.
 
 ## Power by supply
 
 | Supply | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
 | vdda (bias) | 0.174 | 0.156 | 0.192 |
-| vddd (register, clock driver, latches) | 1.540 | 1.201 | 2.091 |
-| vldp and vldn (loads and array) | 3.593 | 3.227 | 3.960 |
+| vddd (register, clock driver, latches) | 1.756 | 1.362 | 2.402 |
+| vldp and vldn (loads and array) | 3.590 | 3.225 | 3.958 |
 | iref | 0.048 | 0.052 | 0.044 |
-| Total | 5.354 | 4.636 | 6.287 |
+| Total | 5.568 | 4.795 | 6.595 |
 
-These are averages over the 24 modulator bits of the convert bench at 0.5 of full scale, with code 16.
+These are averages over the 24 modulator bits of the convert bench at 0.5 of full scale, with code 16, in the CI run named under Performance. The clock driver's pin buffer added about 0.14 mW at tt.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the output noise is an estimate. The model bench runs .noise on the block deck at rest (every unit on one side) from 100 kHz to 60 MHz. At slow it reads 0.83 uA RMS of differential output current in that band (median of 40 samples), an average density of about 107 pA per root hertz, or about -142 dB of a full-scale sine per hertz. The model adds it as a white, seeded random current of 1.07 uA RMS a period, which puts the same power in the band. That lies about 25 dB below the shaped noise left in the band, so it lowers the rejection by 0.01 to 0.02 dB, and the SINAD of the quietest tone (0.25 of full scale) by 0.9 dB (one model run at slow without mismatch, with and without the noise, 2026-12-20).
+ngspice has no periodic noise analysis, so the output noise is an estimate. The model bench runs .noise on the block deck at rest (every unit on one side) from 100 kHz to 60 MHz. At slow it reads 0.83 uA RMS of differential output current in that band (median of the 40 samples of the CI run), an average density of about 107 pA per root hertz, or about -142 dB of a full-scale sine per hertz. The model adds it as a white, seeded random current of 1.07 uA RMS a period (median), which puts the same power in the band. That lies about 25 dB below the shaped noise left in the band, so it lowers the worst rejection of the grid by 0.007 dB (38.667 to 38.660 dB), and the SINAD of the quietest fixed tone (0.25 of full scale) by 0.8 dB (59.46 to 58.70 dB). These come from the parameters of the model bench's run at slow without mismatch on commit f657c63, played with and without the noise over the 40 lowest grid records and the fixed tones (2026-12-20).
 
 ## Trim
 
@@ -125,17 +130,21 @@ Full scale follows the 5-bit trim code as full scale x (56 + code) / 72, within 
 | 24 | 2.2171 | 2.2164 | 2.2179 |
 | 31 | 2.4108 | 2.4100 | 2.4116 |
 
-The table comes from the trim_table bench without mismatch (`make trim-table`, 2026-12-20 13:20 UTC, `doc/notes/trim_table-bench.md`, which lists every code at each corner's own supply and temperature too).
+The table comes from the trim_table bench without mismatch (`make trim-table`, 2026-12-20 13:20 UTC, `doc/notes/trim_table-bench.md`, which lists every code at each corner's own supply and temperature too). That run used the array of the first weights and no ground resistor; it was not run again for the redrawn array, whose 64 cells and bias are the same.
 
-## Output conductance and pin loads
+## Output conductance, headroom and pin loads
 
-Each unit cell's output resistance, with the switch in the stack, reads 206 Mohm at tt without mismatch, 147 to 179 Mohm over the 40 samples at slow, and 21.4 Mohm at ss, 1.62 V and 125 C, the worst case (`signoff sim benches/crossed/crossed.toml model --corner ss_hot_low`, 2026-12-20, rejection 39.41 dB there). All 64 units on one output then add about 3 uS against the load's 3.6 mS. The model takes the conductance from its block run at each corner and sample.
+Each unit cell's output resistance, with the switch in the stack, reads 145 to 183 Mohm over the 40 samples at slow in the CI run. At ss, 1.62 V and 125 C the cascode leaves saturation at code 31 (common node below its saturation level by up to 0.13 V while switching), and the cell's resistance falls from 21.5 Mohm at code 16 to 2.50 Mohm. The model at that crossed corner shows the cost (`signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --schematic`, 2026-12-20): the worst of the 8 lowest grid records reads 38.669 dB at code 16 and 38.629 dB at code 31, and removing the output conductance moves it by 0.004 dB, both under the 0.1 dB that the headroom budget allows. The bias was left as it is, because keeping the cascode saturated there would take vbc 0.07 to 0.13 V lower at every corner, beyond the source transistor's 0.10 V margin (`doc/crossed_corners.md`, `doc/notes/bias-design.md`).
 
-The clk pin loads its source with 77 to 92 fF (slow to fast), din with about 1 fF and rst_n with 28 to 34 fF, from the pins bench of the same CI run.
+The lowest output at code 31 is 0.905 V at ss, 1.62 V, 125 C and 0.897 V at ff with high passives and 125 C, from array_block at the six crossings of the specification's ranges (run 4 of `doc/crossed_corners.md`, array as schematic).
+
+The iref pin sits at 0.954 / 1.031 / 0.871 V at tt / slow / fast in the pins bench of the CI run, and at 0.872 to 1.032 V over the crossed corners (bias_block), so the reference source must reach 0.87 to 1.03 V.
+
+The pin loads in the pin table hold the devices on the pin only: clk 27.8 to 38.0 fF, din 1.0 to 1.2 fF and rst_n 27.8 to 33.5 fF from slow to fast in the CI run. The top carries no wiring on the pin nets, so a placed macro adds its own.
 
 ## Stretch row
 
-The stretch row asks for 45 dB of rejection. The weights come from an exact search of every set of 32 even and 32 odd units on the input grid (`make coefficients`, `doc/coefficients.md`): the best set with taps of 8 units or fewer, the chosen one, reaches 38.87 dB with ideal units, and the best set with no limit on a tap 39.08 dB. 45 dB needs 54 units a sign with 16 taps. Three attempts on the model at slow (`doc/stretch_attempts.txt`) read 37.20 dB for the first weights, 38.65 dB for the chosen weights and 37.68 dB for the best set on the three fixed tones, so no sample can reach the row in this architecture.
+The stretch row asks for 45 dB of rejection. The weights come from an exact search of every set of 32 even and 32 odd units on the input grid (`make coefficients`, `doc/coefficients.md`): the best set with taps of 8 units or fewer, the chosen one, reaches 38.87 dB with ideal units, and the best set with no limit on a tap 39.08 dB. 45 dB needs 54 units a sign with 16 taps. Three attempts on the model at slow (`doc/stretch_attempts.txt`) read 37.36 dB for the first weights, 38.66 dB for the chosen weights and 37.62 dB for the best set on the three fixed tones, so no sample can reach the row in this architecture.
 
 ## Model
 
