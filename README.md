@@ -153,10 +153,10 @@ three 7-minute runs were the last to start; no figure depends on the order.
 | vddd | supply | Shift register, clock driver and latches, 1.62 to 1.98 V |
 | vldp, vldn | supply | Returns of the outp and outn loads, tied to vdda in use; separate so that a testbench can read each output current |
 | vss | ground | One ground for the whole macro |
-| clk | input | 200 MHz clock. The register shifts on the rising edge and the outputs switch on the falling edge. |
+| clk | input | 200 MHz clock, edges of 1.0 ns from 10 to 90% or faster. The register shifts on the rising edge and the outputs switch on the falling edge. |
 | din | input | Bitstream, sampled on the rising edge of clk. din must change on the falling edge of clk (see Timing). |
 | rst_n | input | Asynchronous reset, active low. The register clears at once, and the differential output is zero from the next falling edge of clk. |
-| iref | input | Reference current, 50 uA sourced into the pin |
+| iref | input | Reference current, 50 uA sourced into the pin; the pin sits at 0.87 to 1.03 V |
 | trim[4:0] | input | Full-scale trim, binary, code 16 nominal, full scale x (56 + code) / 72 |
 | outp, outn | output | Differential output, 250 ohm to vldp and vldn, up to 1 pF of external load per side |
 
@@ -166,17 +166,21 @@ din is sampled by the register clock, which comes through the clock driver, so t
 instant lies after the rising edge at the clk pin. The `pins` bench sweeps the din edge around
 the rising edge of clk and prints the setup and hold at the pin (din_setup_ns, din_hold_ns). A
 source must change din on the falling edge of clk, as every bench here does. Both figures are
-held within 2 ns at every corner by the project's own rows din_setup and din_hold.
+held within 2 ns at every corner by the project's own rows din_setup and din_hold. Each data
+direction is read on its own, hold as the earliest offset that misses and setup as the negative
+of the latest offset that is taken, and the worse direction is given.
 
 The register is simulated from the kit's SPICE netlist of sky130_fd_sc_hd__dfrtp_1, which has no
 junction areas or internal wiring. Its clock-to-q reads 527 and 470 ps (rising and falling) at
 ss, 1.60 V and -40 C, against 826 and 862 ps in the kit's Liberty at ss_n40C_1v60, and 225 and
 190 ps against 260 and 269 ps at ff_n40C_1v95 (register_block bench, 2026-12-20,
 `doc/notes/shift_register-clock-to-q.md`). A slower register only widens the latch hold margin.
-With the Liberty's own setup and hold, din must be stable from about 0.03 to 0.32 ns after the
-rising edge at the pin at ss, against -0.35 and 0.30 ns from the pins bench at slow, both far
-inside the 2 ns rows. The pins bench also reads each pin's load, 77 to 92 fF on clk, about 1 fF
-on din and 28 to 34 fF on rst_n (`doc/datasheet.md`).
+The pin buffer of the clock driver moved the sampling instant about 0.37 ns later at slow, so the
+pins bench now reads setup -0.55 ns and hold 0.80 ns there, still far inside the 2 ns rows. Before
+the buffer, the Liberty's own setup and hold put the window at about 0.03 to 0.32 ns after the
+edge at ss against -0.35 and 0.30 ns from the pins bench; that comparison was not repeated. The pins
+bench also reads each pin's load, 28 to 38 fF on clk (77 to 92 fF before the pin buffer), about
+1 fF on din and 28 to 34 fF on rst_n, devices only (`doc/datasheet.md`).
 
 ## Departures from the architecture
 

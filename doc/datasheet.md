@@ -118,7 +118,7 @@ ngspice has no periodic noise analysis, so the output noise is an estimate. The 
 
 ## Trim
 
-Full scale follows the 5-bit trim code as full scale x (56 + code) / 72, within 0.035% of 2 mA at every code at 1.8 V and 27 C. One step is 1.38% of 2 mA, so the code set at 27 C leaves at most 0.7% plus drift. Without mismatch code 16 is nearest 2 mA at every corner. With mismatch the search picks 15 or 16 in the full-scale samples, and 15, 16 or 18 in the impulse samples.
+Full scale follows the 5-bit trim code as full scale x (56 + code) / 72, within 0.035% of 2 mA at every code at 1.8 V and 27 C. One step is 1.38% of 2 mA, so the code set at 27 C leaves at most 0.7% plus drift. Without mismatch code 16 is nearest 2 mA at every corner. With mismatch the search picks codes 15 to 18 in the 30 full-scale samples of the CI run (code 17 in 12 of them), and 15, 17 and 17 in the three impulse samples.
 
 | Code | tt (mA) | slow at 1.8 V, 27 C (mA) | fast at 1.8 V, 27 C (mA) |
 |---|---|---|---|

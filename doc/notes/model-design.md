@@ -36,7 +36,7 @@ The two extra periods lengthen the transient from 9.7 to 20.4 ns. The whole bloc
 
 ## Rejection
 
-The model's averages are the charge that the cells deliver to each output in each period. A period's window runs from the mean switching instant after one falling edge to the same instant after the next. A delay common to every tap then moves no charge between periods, while a tap's own skew moves the share of its change that falls beyond the window's edge into the next or the previous lag.
+The model's averages are the charge that the cells deliver to each output in each period. A period's window runs from the mean switching instant after one falling edge to the same instant after the next. A delay common to every tap then moves no charge between periods, while a tap's own skew moves the share of its change that falls beyond the window's edge into the next or the previous lag. A transition's switching charge counts in the period of the edge that caused it, even where the tap crosses a little before the mean instant. Counted at its instant, it moved a whole period whenever a tap crossed a picosecond early, and once the trunk shields brought the 16 crossings within about 1 ps of each other, the model's nominal rejection at slow followed their sub-picosecond order: 38.519 dB against 38.659 dB with every tap at one delay (`signoff sim signoff/crosstap.toml model --corner slow --samples 0`, 2026-12-20). With the rule it reads 38.660 dB, and a test puts one tap 1 ps either side of the mean instant.
 
 The first cut integrated the load current over windows that started at the falling edge. The 296 ps common delay at slow then moved 6% of every tap into the next lag, and the output pole moved about 7% more. Both act on the sampled record like the kernel (1 - a, a), whose gain at half the clock is 1 - 2a, so the record's carrier fell against its noise near DC and the model read 38.35 dB at tt without mismatch against 39.64 dB for the ideal taps. A continuous-time output loses nothing to a pure delay, and a 0.35 ns pole costs it only about 0.15 dB between the carrier and the band below 60 MHz. So the windows now follow the mean switching instant, and the pole, which is common to every tap, weights the spectrum of the cells' charge as a single pole (crosstap.spectrum.band_power with pole_s). With ideal parameters the model gives the coefficient script's figure, and a tap 1 ns late gives the figure of the hand calculation in tests/test_model.py.
 
