@@ -293,8 +293,10 @@ part stands in ``signoff/pending``.
    * - G11
      - A clean-clone CI run took 2116 s and 202 core-minutes on a shared machine.
      - minor
-     - About 200 core-minutes at most, 30 minutes on 8 cores.
-     - ``.ci/run``, which prints its wall and CPU time (README, CI time).
+     - About 200 core-minutes at most, 30 minutes on 8 cores. Not met yet: the whole CI of
+       28b6a09 took 2133 s and 239 core-minutes, most of it the model bench's 41 block runs.
+     - ``.ci/run``, which prints its wall and CPU time (README, CI time, with the cuts still to
+       make).
    * - H2
      - Between the first grid's levels the figures fell further, and the mismatch allowance was
        taken at 0.45% while cell_sigma allows 0.8%.

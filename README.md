@@ -88,7 +88,7 @@ one period after a full-scale step (kick_lsb, 0.017 LSB at slow) and the clock p
 clk pin to the latest tap crossing (clock_path_ns, 0.348 ns with 100 ps edges and 0.412 ns with
 1 ns edges at slow). The convert bench prints the delay fitted between model and transistors
 (-8.1 to -8.8 ps) and the charge of the preamble's two-period toggle on each side, 0.5 and 0.4 fC
-at tt on the transistors.
+at tt on the transistors against 1.0 and 7.1 fC in the model, well inside the charge row.
 
 ### Planted faults
 
@@ -130,20 +130,22 @@ vss port on each side, and a vss shield runs beside every metal 4 tap-line trunk
 
 ### CI time
 
-The run printed 2691 s of wall time and 283 core-minutes of CPU on 8 cores, so it misses the
-30 minutes and about 200 core-minutes that CI aims at; on a 2-core machine it would not finish
-within CI's 120-minute limit unless the runs there go faster than under the 8-way load. Summed
-from the run folders' times, with every core busy, the model bench takes 107 minutes (41 runs,
-about 2.6 minutes each), convert 41, impulse 36, fullscale_samples 27, model_match 25 and pins
-21; the planted faults take 5.5 minutes after the spec check. The model bench's block deck alone,
-run by hand with at most one other job on the machine, took 59 s (23 s of model expansion, 14 s of dc, 21 s of
-transient), against about 2 minutes under the CI's load, so much of the CPU is the load itself.
-The cuts not made yet are the block deck's four-edge transient (two edges would serve if the
-switching charge were taken per cell direction instead of per tap parity), the fixed tones in
-every model sample, and a shorter din sweep. The earlier runs of this configuration took 1596
-to 1980 s and 162 to 178 core-minutes. After this run the impulse_samples row was moved ahead of
-the shorter rows in `signoff/crosstap.toml`, because signoff queues runs in row order and its
-three 7-minute runs were the last to start; no figure depends on the order.
+The run printed 2691 s of wall time and 283 core-minutes of CPU on 8 cores. After it the
+impulse_samples row was moved ahead of the shorter rows in `signoff/crosstap.toml`, because
+signoff queues runs in row order and its three 7-minute runs were the last to start. The whole CI
+of the next commit, 28b6a09 (that order, documents and plots), on a clean clone from 22:14 UTC,
+gave every figure above unchanged in 2133 s and 239 core-minutes. Both miss the 30 minutes and
+about 200 core-minutes that CI aims at, and at 239 core-minutes a 2-core machine would need about
+120 minutes if its runs went no faster than under this load, at CI's limit. The earlier runs of this configuration took 1596 to
+1980 s and 162 to 178 core-minutes. Summed from the run folders' times of the first run, with
+every core busy, the model bench takes 107 minutes (41 runs, about 2.6 minutes each), convert
+41, impulse 36, fullscale_samples 27, model_match 25 and pins 21, and the planted faults 4 to 6
+minutes after the spec check. The model bench's block deck alone, run by hand with at most one
+other job on the machine, took 59 s (23 s of model expansion, 14 s of dc, 21 s of transient),
+against about 2 minutes under the CI's load. The cuts not made yet are the block deck's
+four-edge transient (two edges would serve if the switching charge were taken per cell
+direction instead of per tap parity), the fixed tones in every model sample, and a shorter din
+sweep.
 
 ## Pins
 
