@@ -13,7 +13,7 @@ import numpy as np
 
 from crosstap import bench, spice, taps, timing, trim
 from crosstap.coefficients import SIGNS, TAPS, UNITS, WEIGHTS
-from crosstap.measure import full_scale_from_patterns
+from crosstap.measure import full_scale_from_patterns, interval_charge
 
 NOISE_TOP_HZ = 60e6
 NOISE_BOTTOM_HZ = 100e3
@@ -283,9 +283,7 @@ def excess_charge(time_s, current_a, start_s, stop_s, before_a, steps, tau_s):
     time_s, current_a = _trace(time_s, current_a, "current", start_s, stop_s)
     if not tau_s >= 0.0:
         raise ValueError("the pole must be zero or positive")
-    inside = (time_s > start_s) & (time_s < stop_s)
-    grid = np.concatenate(([start_s], time_s[inside], [stop_s]))
-    measured = float(np.trapezoid(np.interp(grid, time_s, current_a), grid))
+    measured = interval_charge(time_s, current_a, start_s, stop_s)
     predicted = before_a * (stop_s - start_s)
     for instant, change in steps:
         if not start_s <= instant < stop_s:

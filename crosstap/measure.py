@@ -321,6 +321,12 @@ def pin_charge_ff(time_s, current_a, start_s, stop_s):
     inside = (time_s >= start_s) & (time_s <= stop_s)
     if inside.sum() < 3:
         raise ValueError("too few points in the window")
-    times = np.concatenate([[start_s], time_s[inside], [stop_s]])
-    values = np.interp(times, time_s, current_a)
-    return float(np.trapezoid(values, times) * 1e15)
+    return interval_charge(time_s, current_a, start_s, stop_s) * 1e15
+
+
+def interval_charge(time_s, current_a, start_s, stop_s):
+    """Charge in coulombs of a current between two instants inside a checked record, by the
+    trapezoid rule on the record's own points and the two instants."""
+    inside = (time_s > start_s) & (time_s < stop_s)
+    grid = np.concatenate(([start_s], time_s[inside], [stop_s]))
+    return float(np.trapezoid(np.interp(grid, time_s, current_a), grid))

@@ -9,6 +9,7 @@ from scipy.signal import windows
 
 from crosstap.coefficients import TAPS, WEIGHTS, UNITS
 from crosstap.grid import carrier_gain, grid_bits
+from crosstap.measure import interval_charge
 from crosstap.modulator import CLOCK_HZ, RECORD_BITS, WARMUP_BITS
 from crosstap.spectrum import rejection_db
 from crosstap.taps import REJECTION_LIMIT_DB  # noqa: F401  the static rows' 38 dB, which the model rows share
@@ -203,12 +204,7 @@ def period_charges(time_s, current_a, edges_s):
         raise ValueError("at least two rising edge times are needed")
     if edges_s[0] < time_s[0] or edges_s[-1] > time_s[-1]:
         raise ValueError("a period lies outside the record")
-    charges = []
-    for start, stop in zip(edges_s, edges_s[1:]):
-        inside = (time_s > start) & (time_s < stop)
-        grid = np.concatenate(([start], time_s[inside], [stop]))
-        charges.append(float(np.trapezoid(np.interp(grid, time_s, current_a), grid)))
-    return np.array(charges)
+    return np.array([interval_charge(time_s, current_a, start, stop) for start, stop in zip(edges_s, edges_s[1:])])
 
 
 def _records(*records):
