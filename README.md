@@ -134,7 +134,8 @@ The run printed 2691 s of wall time and 283 core-minutes of CPU on 8 cores. Afte
 impulse_samples row was moved ahead of the shorter rows in `signoff/crosstap.toml`, because
 signoff queues runs in row order and its three 7-minute runs were the last to start. The whole CI
 of the next commit, 28b6a09 (that order, documents and plots), on a clean clone from 22:14 UTC,
-gave every figure above unchanged in 2133 s and 239 core-minutes. Both miss the 30 minutes and
+gave every figure above unchanged in 2133 s and 239 core-minutes. The last whole CI, of 35784ec (one interval-charge helper shared by
+three measurements), again gave every figure unchanged, in 2021 s and 226 core-minutes. Both miss the 30 minutes and
 about 200 core-minutes that CI aims at, and at 239 core-minutes a 2-core machine would need about
 120 minutes if its runs went no faster than under this load, at CI's limit. The earlier runs of this configuration took 1596 to
 1980 s and 162 to 178 core-minutes. Summed from the run folders' times of the first run, with
