@@ -1,4 +1,5 @@
 PYTHON ?= python3
+COMMIT ?= $(shell git rev-parse --short=7 HEAD)
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export TMPDIR ?= /tmp
 
@@ -95,12 +96,12 @@ ground-drop:
 # The layout plot of the documents, from the drawn array
 .PHONY: layout-plot
 layout-plot:
-	$(PYTHON) layout/plot.py $(ARRAY_GDS) doc/unit_array_layout.png 460 760
+	$(PYTHON) layout/plot.py $(ARRAY_GDS) doc/unit_array_layout.png 460 760 $(COMMIT)
 
 # CONVERSION AT TT
 convert-plot: generated model
 	signoff sim signoff/crosstap.toml convert --corner tt
-	$(PYTHON) -m crosstap.plots build/signoff/crosstap.sim.convert/spec/convert/tt/convert.dat build/convert_tt.png
+	$(PYTHON) -m crosstap.plots build/signoff/crosstap.sim.convert/spec/convert/tt/convert.dat build/convert_tt.png --commit $(COMMIT)
 
 # CHECKS
 test: model

@@ -24,8 +24,12 @@ MODELS = {"m1": "sky130_fd_pr__res_generic_m1", "m2": "sky130_fd_pr__res_generic
           "m3": "sky130_fd_pr__res_generic_m3", "m4": "sky130_fd_pr__res_generic_m4",
           "via1": "mrcvia", "via2": "mrcvia2", "via3": "mrcvia3"}
 MCON = (67, 44)
+LICON = (66, 44)
 POLY = (66, 20)
 DIFF = (65, 20)
+
+# Contact cuts of a cell's source: licon from diffusion to local interconnect, mcon on to metal 1
+CONTACT_MODELS = {"licon": "mrcn", "mcon": "mrcl1"}
 
 # ARRAY AT CODE 31
 FULL_SCALE_A = 2.417e-3
@@ -43,8 +47,8 @@ class GroundError(Exception):
 
 # KIT RESISTANCES
 
-def kit_resistances(corner="typical", pdk_root=None):
-    """{layer: (value, tc1, tc2, tnom)}: ohm a square for metal, ohm a cut for vias, from the kit's ngspice files."""
+def kit_resistances(corner="typical", pdk_root=None, models_by_layer=None):
+    """{layer: (value, tc1, tc2, tnom)}: ohm a square for metal, ohm a cut for vias and contacts, from the kit's ngspice files."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice"
     models = root / "sky130_fd_pr__model__r+c.model.spice"
     values = root / "r+c" / f"{CORNERS[corner]}.spice"
@@ -56,13 +60,13 @@ def kit_resistances(corner="typical", pdk_root=None):
                                   models.read_text() + "\n" + values.read_text(), re.MULTILINE):
         params[name] = float(value)
     found = {}
-    for layer, model in MODELS.items():
+    for layer, model in (models_by_layer or MODELS).items():
         match = re.search(rf"^\.model\s+{model}\s+r\s+(.*)$", models.read_text(), re.MULTILINE)
         if not match:
             raise GroundError(f"no model {model} in {models}")
         fields = dict(re.findall(r"(\w+)\s*=\s*\{?([\w.+-]+)\}?", match.group(1)))
         try:
-            value = params[fields["rsh" if layer.startswith("m") else "res"]]
+            value = params[fields["rsh" if "rsh" in fields else "res"]]
             tc1, tc2 = params[fields["tc1r"]], params[fields["tc2r"]]
             tnom = float(fields["tnom"])
         except (KeyError, ValueError) as error:
@@ -289,25 +293,64 @@ def read_layout(path, cell_name="crosstap_unit", source_name="crosstap_source", 
     if unit is None or source is None or cascode is None:
         raise GroundError(f"{path}: no {cell_name} with a {source_name} and a {cascode_name}")
     contacts, gate = _diffusion_contacts(layout, source)
+    for to_top, cascode_at in _cell_devices(path, layout, top, unit, source, cascode):
+        far = _source_side(contacts, gate, to_top, cascode_at, f"{path}: the {source_name} device")
+        cells.append([(p.x * dbu, p.y * dbu) for p in far])
+    return rectangles, cuts, ports, cells
+
+
+def source_contacts(path, cell_name="crosstap_unit", source_name="crosstap_source", cascode_name="crosstap_cascode"):
+    """Count of licon and of mcon cuts on the source side of every unit cell, [(licon, mcon)]."""
+    import klayout.db as kdb
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise GroundError(f"no layout {path}")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    unit, source, cascode = layout.cell(cell_name), layout.cell(source_name), layout.cell(cascode_name)
+    if unit is None or source is None or cascode is None:
+        raise GroundError(f"{path}: no {cell_name} with a {source_name} and a {cascode_name}")
+    licon, gate = _diffusion_contacts(layout, source, LICON)
+    mcon, _ = _diffusion_contacts(layout, source, MCON)
+    counts = []
+    for to_top, cascode_at in _cell_devices(path, layout, top, unit, source, cascode):
+        counts.append(tuple(len(_source_side(points, gate, to_top, cascode_at, f"{path}: the {source_name} device"))
+                            for points in (licon, mcon)))
+    return counts
+
+
+def contact_ohm(licon, mcon, resistances):
+    """Resistance of a source's contacts, the licon cuts and the mcon cuts above them each in parallel."""
+    if licon < 1 or mcon < 1:
+        raise GroundError("a source needs licon and mcon cuts")
+    return resistances["licon"] / licon + resistances["mcon"] / mcon
+
+
+def _cell_devices(path, layout, top, unit, source, cascode):
+    """For every placed unit cell, its source device's transformation and its cascode's origin, in the top."""
+    import klayout.db as kdb
+    found = []
     for instance in _placements(top, unit.cell_index()):
         placed = {}
         for child in unit.each_inst():
             if child.cell_index in (source.cell_index(), cascode.cell_index()):
                 placed[child.cell_index] = instance * child.cplx_trans
         if len(placed) != 2:
-            raise GroundError(f"{path}: a {cell_name} lacks its source or cascode device")
-        to_top = placed[source.cell_index()]
-        cascode_at = placed[cascode.cell_index()] * kdb.Point(0, 0)
-        sides = {}
-        for point in contacts:
-            side = 1 if (point.x - gate.x) * (1 if gate.horizontal else 0) + (point.y - gate.y) * (0 if gate.horizontal else 1) > 0 else -1
-            sides.setdefault(side, []).append(to_top * point)
-        if len(sides) != 2:
-            raise GroundError(f"{path}: the {source_name} device needs contacts on both sides of its gate")
-        # the source side lies away from the cascode, which shares the other one
-        far = max(sides.values(), key=lambda points: sum(p.distance(cascode_at) for p in points) / len(points))
-        cells.append([(p.x * dbu, p.y * dbu) for p in far])
-    return rectangles, cuts, ports, cells
+            raise GroundError(f"{path}: a {unit.name} lacks its source or cascode device")
+        found.append((placed[source.cell_index()], placed[cascode.cell_index()] * kdb.Point(0, 0)))
+    return found
+
+
+def _source_side(contacts, gate, to_top, cascode_at, what):
+    """The contacts, placed in the top, on the side of the gate away from the cascode, which shares the other one."""
+    sides = {}
+    for point in contacts:
+        side = 1 if (point.x - gate.x) * (1 if gate.horizontal else 0) + (point.y - gate.y) * (0 if gate.horizontal else 1) > 0 else -1
+        sides.setdefault(side, []).append(to_top * point)
+    if len(sides) != 2:
+        raise GroundError(f"{what} needs contacts on both sides of its gate")
+    return max(sides.values(), key=lambda points: sum(p.distance(cascode_at) for p in points) / len(points))
 
 
 class _Gate:
@@ -316,10 +359,10 @@ class _Gate:
         self.horizontal = horizontal
 
 
-def _diffusion_contacts(layout, device):
-    """Contact cuts on the device's diffusion outside its gate, and the gate, in the device's units."""
+def _diffusion_contacts(layout, device, cut=MCON):
+    """Contact cuts of one layer on the device's diffusion outside its gate, and the gate, in the device's units."""
     import klayout.db as kdb
-    layers = [layout.find_layer(*number) for number in (POLY, DIFF, MCON)]
+    layers = [layout.find_layer(*number) for number in (POLY, DIFF, cut)]
     if any(layer is None for layer in layers):
         raise GroundError(f"{device.name}: poly, diffusion or contacts missing")
     poly, diff, mcon = (kdb.Region(device.begin_shapes_rec(layer)) for layer in layers)
@@ -409,6 +452,20 @@ def main(argv=None):
                       f"  {figures.mean() / FULL_SCALE_A:10.4f}")
         print(f"top netlist: sky130_fd_pr__res_generic_m3 w={NETLIST_WIDTH_UM:g} "
               f"l={netlist_length_um(equivalent):.1f} for {equivalent:.4f} ohm at 27 C")
+
+        # Source contacts, outside the gate: they belong to the device, and the bias's unit source copy
+        # carries the same cuts at the same current, so the mirror cancels them to first order.
+        counts = set(source_contacts(args.gds))
+        if len(counts) != 1:
+            raise GroundError(f"the cells' sources differ in their contacts: {sorted(counts)}")
+        licon, mcon = counts.pop()
+        print(f"source contacts: {licon} licon and {mcon} mcon a cell, not held to the limit")
+        print("corner   temp_C  contact_ohm  contact_mV")
+        for corner in CORNERS:
+            resistances = kit_resistances(corner, models_by_layer=CONTACT_MODELS)
+            for celsius in TEMPERATURES_C:
+                ohm = contact_ohm(licon, mcon, at_temperature(resistances, celsius))
+                print(f"{corner:8s} {celsius:6.0f}  {ohm:11.3f}  {ohm * FULL_SCALE_A / UNITS * 1e3:10.4f}")
     except GroundError as error:
         print(f"ground drop: {error}", file=sys.stderr)
         return 1

@@ -97,9 +97,16 @@ def run_label(folder):
     return f"{match.group(1)}, mismatch sample {match.group(2)}" if match else Path(folder).name
 
 
-def _finish(figure, folder, paths, extra=""):
-    """Lay the figure out above a footnote that names the run folder and the date of the files read."""
-    text = f"From {folder}, files of {file_dates(paths)}. {extra}".strip()
+def made_by(command, commit):
+    """The run that a plot comes from, as its footnote names it: the command and the commit it ran on."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", commit or ""):
+        raise ValueError(f"a commit hash is needed to name the run, not {commit!r}")
+    return f"{command} at commit {commit}"
+
+
+def _finish(figure, run, paths, extra=""):
+    """Lay the figure out above a footnote that names the run (command and commit) and the date of the files read."""
+    text = f"From {run}, files of {file_dates(paths)}. {extra}".strip()
     lines = textwrap.wrap(text, 150)
     figure.tight_layout(rect=(0, 0.035 * len(lines) + 0.01, 1, 1))
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.35", ha="left", va="bottom")
@@ -132,7 +139,7 @@ def worst_pct(taps_ua, reference_ua):
     return float(np.max(np.abs(np.asarray(taps_ua) - np.asarray(reference_ua)))) / (FULL_SCALE_MA * 1e3) * 100
 
 
-def impulse_corners(run, output):
+def impulse_corners(run, output, source):
     folders = [Path(run) / "spec" / "model_match" / corner for corner in CORNERS]
     logs = [folder / "command.log" for folder in folders]
     reads = [read_impulse_taps(log) for log in logs]
@@ -157,7 +164,7 @@ def impulse_corners(run, output):
     axes[0].legend(fontsize=6.5, loc="upper left", ncol=2, handlelength=1.2, columnspacing=0.8)
     figure.suptitle(f"Impulse response after trim against (-1)^k w_k x 2 mA / 64, {', '.join(sorted(sources))}",
                     fontsize=9)
-    _finish(figure, run, logs, "Worst tap in % of 2 mA: transistors from the coefficients, model from the transistors.")
+    _finish(figure, source, logs, "Worst tap in % of 2 mA: transistors from the coefficients, model from the transistors.")
     _save(figure, output)
 
 
@@ -202,7 +209,7 @@ def pole_weight(frequency, pole_s, reference_hz=CLOCK_HZ / 2):
     return (1.0 + (2 * np.pi * reference_hz * pole_s) ** 2) / (1.0 + (2 * np.pi * np.asarray(frequency) * pole_s) ** 2)
 
 
-def model_spectrum(parameters_path, output):
+def model_spectrum(parameters_path, output, source):
     parameters_path = Path(parameters_path).resolve()
     pole = model.pole_s(model.read_parameters(parameters_path))
     record = ranked(WEIGHTS)[0][0]
@@ -234,7 +241,7 @@ def model_spectrum(parameters_path, output):
                    f"DC to 60 MHz noise {rejection:.2f} dB below the ideal hold", fontsize=9)
     axis.legend(fontsize=7, loc="upper left", ncol=2)
     axis.grid(alpha=0.3)
-    _finish(figure, parameters_path.parent, [parameters_path],
+    _finish(figure, source, [parameters_path],
             f"Cells' differential output over its gain at the carrier, weighted by the output pole "
             f"({pole * 1e9:.3f} ns). Means of {SMOOTHING_BINS} bins, the tone's bins left out. "
             f"Block runs with {block_sources(parameters_path.parent)}.")
@@ -260,7 +267,7 @@ def sample_logs(folder, corner, count):
     return [folder / f"{corner}_sample_{n}" / "command.log" for n in found]
 
 
-def rejection_samples(run, output, count=REJECTION_SAMPLES):
+def rejection_samples(run, output, source, count=REJECTION_SAMPLES):
     logs = sample_logs(Path(run) / "spec" / "model", "slow", count)
     reads = [read_rejection(log) for log in logs]
     rejections = np.array([rejection for rejection, _ in reads])
@@ -287,7 +294,7 @@ def rejection_samples(run, output, count=REJECTION_SAMPLES):
                    f"{meeting} of {count} at {model.REJECTION_LIMIT_DB:g} dB or more", fontsize=9)
     axis.legend(fontsize=7, loc="center right")
     axis.grid(alpha=0.3)
-    _finish(figure, run, logs, "Worst of the grid records that each sample plays.")
+    _finish(figure, source, logs, "Worst of the grid records that each sample plays.")
     _save(figure, output)
 
 
@@ -299,7 +306,7 @@ def held_edges():
     return [(clock.falls[edge], clock.falls[edge] + bench.HOLD_NS - bench.READ_BEFORE_NS) for edge in bench.SETTLE_EDGES]
 
 
-def settle_slow(run, output):
+def settle_slow(run, output, source):
     folder = Path(run) / "spec" / "settle" / "slow"
     data = folder / "settle.dat"
     post = folder / "post.log"
@@ -325,7 +332,7 @@ def settle_slow(run, output):
     axes[0].set_ylabel("output less its held level (mV)")
     figure.suptitle(f"Settling at slow, 1 pF a side, {block_sources(folder)}: worst {settle_ns:.3f} ns (dotted)",
                     fontsize=9)
-    _finish(figure, run, [data, post], "Held level read 0.1 ns before the 20 ns stop ends.")
+    _finish(figure, source, [data, post], "Held level read 0.1 ns before the 20 ns stop ends.")
     _save(figure, output)
 
 
@@ -343,7 +350,7 @@ def trim_law_ma(codes):
     return FULL_SCALE_MA * (TRIM_OFFSET + np.asarray(codes, dtype=float)) / (TRIM_OFFSET + TRIM_NOMINAL)
 
 
-def fullscale_codes(sim, output):
+def fullscale_codes(sim, output, source):
     folders = [Path(sim) / "crosstap.sim.trim_table" / "spec" / "trim_table" / corner for corner in CORNERS]
     logs = [folder / "command.log" for folder in folders]
     reads = [read_trim_table(log) for log in logs]
@@ -371,14 +378,14 @@ def fullscale_codes(sim, output):
         axis.set_xlim(-0.5, TRIM_CODES - 0.5)
         axis.grid(alpha=0.3)
     figure.suptitle(f"Full-scale differential current over trim codes, {', '.join(sorted(sources))}", fontsize=9)
-    _finish(figure, Path(sim) / "crosstap.sim.trim_table", logs,
+    _finish(figure, source, logs,
             "Own supply and temperature: tt 1.8 V 27 C, slow 1.62 V -40 C, fast 1.98 V 125 C.")
     _save(figure, output)
 
 
 # CONVERT BENCH
 
-def convert(data, output, title):
+def convert(data, output, title, source):
     wave, clock, _, full_scale = bench.convert_record(data)
     bits = bench.convert_bits()
     differential = wave["i(vvldn)"] - wave["i(vvldp)"]
@@ -392,7 +399,7 @@ def convert(data, output, title):
     axis.set_title(title)
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
+    _finish(figure, source, [data])
     figure.savefig(output)
 
 
@@ -411,14 +418,17 @@ def datasheet(arguments):
     parser.add_argument("--params", type=Path, help="model parameters (default: slow sample 1 of the run)")
     parser.add_argument("--samples", type=int, default=REJECTION_SAMPLES, help="model samples the run must hold")
     parser.add_argument("--only", nargs="+", choices=DATASHEET_PLOTS, default=DATASHEET_PLOTS)
+    parser.add_argument("--commit", required=True, help="commit that the runs were made on, named in each footnote")
     args = parser.parse_args(arguments)
+    whole = made_by("signoff run signoff/crosstap.toml", args.commit)
+    trim_runs = made_by("make trim-table", args.commit)
     params = args.params or args.run / "spec" / "model" / "slow_sample_1" / "model.params"
     makers = {
-        "impulse_corners": lambda path: impulse_corners(args.run, path),
-        "model_spectrum": lambda path: model_spectrum(params, path),
-        "rejection_samples": lambda path: rejection_samples(args.run, path, args.samples),
-        "settle_slow": lambda path: settle_slow(args.run, path),
-        "fullscale_codes": lambda path: fullscale_codes(args.sim, path),
+        "impulse_corners": lambda path: impulse_corners(args.run, path, whole),
+        "model_spectrum": lambda path: model_spectrum(params, path, whole),
+        "rejection_samples": lambda path: rejection_samples(args.run, path, whole, args.samples),
+        "settle_slow": lambda path: settle_slow(args.run, path, whole),
+        "fullscale_codes": lambda path: fullscale_codes(args.sim, path, trim_runs),
     }
     for name in args.only:
         path = args.out / f"{name}.png"
@@ -436,8 +446,11 @@ def main(arguments=None):
     parser.add_argument("data", type=Path, help="convert.dat from a convert run")
     parser.add_argument("output", type=Path)
     parser.add_argument("--title", default="convert bench, tt, unit array extracted")
+    parser.add_argument("--command", default="signoff sim signoff/crosstap.toml convert --corner tt",
+                        help="the run that wrote the data, named in the footnote")
+    parser.add_argument("--commit", required=True, help="commit that the run was made on")
     args = parser.parse_args(arguments)
-    convert(args.data, args.output, args.title)
+    convert(args.data, args.output, args.title, made_by(args.command, args.commit))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ PLOTS_OUT ?= doc
 
 datasheet-plots:
 	$(MAKE) -f Makefile model
-	$(PYTHON) -m crosstap.plots datasheet --run $(RUN) --sim $(SIM) --params $(PARAMS) --samples $(SAMPLES) --out $(PLOTS_OUT)
+	$(PYTHON) -m crosstap.plots datasheet --run $(RUN) --sim $(SIM) --params $(PARAMS) --samples $(SAMPLES) --out $(PLOTS_OUT) --commit $(COMMIT)
 
 # Every signoff sim empties its folder first, so the three corners run in one call.
 .PHONY: trim-table

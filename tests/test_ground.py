@@ -92,7 +92,8 @@ def test_missing_kit_fails(tmp_path):
 # One unit cell: a source device with contacts on both sides of its gate, a cascode to its right,
 # and a metal 1 strip from the source's left contacts to a vss label.
 
-def write_cell(path, strip=(-40.6, -1.2, -0.6, 1.2), cascode_x=5.0, label=(-39.4, 0.0), gap=False):
+def write_cell(path, strip=(-40.6, -1.2, -0.6, 1.2), cascode_x=5.0, label=(-39.4, 0.0), gap=False,
+               licon=((-0.75, (-1.5, -0.5, 0.5, 1.5)), (0.75, (-1.0, 0.0, 1.0)))):
     import klayout.db as kdb
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -105,6 +106,9 @@ def write_cell(path, strip=(-40.6, -1.2, -0.6, 1.2), cascode_x=5.0, label=(-39.4
     for x in (-0.75, 0.75):
         for y in (-1.0, 0.0, 1.0):
             source.shapes(layout.layer(67, 44)).insert(kdb.DBox(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+    for x, ys in licon:
+        for y in ys:
+            source.shapes(layout.layer(66, 44)).insert(kdb.DBox(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
     cascode.shapes(layout.layer(65, 20)).insert(kdb.DBox(-1, -1, 1, 1))
     unit.insert(kdb.DCellInstArray(source.cell_index(), kdb.DTrans(0.0, 0.0)))
     unit.insert(kdb.DCellInstArray(cascode.cell_index(), kdb.DTrans(cascode_x, 0.0)))
@@ -182,6 +186,42 @@ def test_command_fails_without_a_layout(tmp_path, capsys):
 def test_command_fails_at_the_limit(monkeypatch, capsys, figures, status):
     monkeypatch.setattr(ground, "read_layout", lambda path: ({"m1": [(0.0, 0.0, 1.0, 1.0)]}, {}, [], []))
     monkeypatch.setattr(ground, "drops", lambda *args, **kwargs: np.array(figures))
+    monkeypatch.setattr(ground, "source_contacts", lambda path: [(17, 16)])
     assert ground.main(["array.gds"]) == status
     if status:
         assert "reaches the 1 mV limit" in capsys.readouterr().err
+
+
+# SOURCE CONTACTS
+
+def test_source_contacts_are_counted_away_from_the_cascode(tmp_path):
+    # four licon on the left, three on the right; the cascode on the right makes the left the source
+    assert ground.source_contacts(write_cell(tmp_path / "right.gds")) == [(4, 3)]
+    assert ground.source_contacts(write_cell(tmp_path / "left.gds", cascode_x=-5.0)) == [(3, 3)]
+
+
+def test_source_contacts_need_both_sides(tmp_path):
+    with pytest.raises(ground.GroundError, match="both sides"):
+        ground.source_contacts(write_cell(tmp_path / "cell.gds", licon=((-0.75, (0.0,)),)))
+
+
+def test_source_contacts_fail_without_a_layout(tmp_path):
+    with pytest.raises(ground.GroundError, match="no layout"):
+        ground.source_contacts(tmp_path / "none.gds")
+
+
+def test_contact_resistance_of_parallel_cuts():
+    resistances = {"licon": 182.0, "mcon": 9.3}
+    assert ground.contact_ohm(17, 16, resistances) == pytest.approx(182.0 / 17 + 9.3 / 16, rel=1e-12)
+    assert ground.contact_ohm(17, 16, resistances) == pytest.approx(2 * ground.contact_ohm(34, 32, resistances))
+    with pytest.raises(ground.GroundError):
+        ground.contact_ohm(0, 16, resistances)
+
+
+def test_kit_contact_resistances():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    typical = ground.kit_resistances("typical", models_by_layer=ground.CONTACT_MODELS)
+    assert typical["licon"][0] == pytest.approx(182.0) and typical["mcon"][0] == pytest.approx(9.3)
+    high = ground.kit_resistances("high", models_by_layer=ground.CONTACT_MODELS)
+    assert high["licon"][0] == pytest.approx(296.1)

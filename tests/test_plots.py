@@ -3,6 +3,8 @@ import pytest
 
 from crosstap import plots
 
+SOURCE = plots.made_by("signoff run signoff/crosstap.toml", "0123abc")
+
 EXTRACTED = "* crosstap_unit_array, extracted by Magic\n.subckt crosstap_unit_array dp0 dn0\n.ends\n"
 
 
@@ -149,25 +151,25 @@ def trim_run(sim, corners=plots.CORNERS):
 
 def test_fullscale_plot(tmp_path):
     trim_run(tmp_path)
-    plots.fullscale_codes(tmp_path, tmp_path / "fullscale_codes.png")
+    plots.fullscale_codes(tmp_path, tmp_path / "fullscale_codes.png", SOURCE)
     assert 0 < (tmp_path / "fullscale_codes.png").stat().st_size < 80_000
 
 
 def test_fullscale_plot_missing_corner(tmp_path):
     trim_run(tmp_path, ("tt", "slow"))
     with pytest.raises(FileNotFoundError, match="fast"):
-        plots.fullscale_codes(tmp_path, tmp_path / "fullscale_codes.png")
+        plots.fullscale_codes(tmp_path, tmp_path / "fullscale_codes.png", SOURCE)
 
 
 def test_rejection_plot_and_differing_ideal(tmp_path):
     folder = tmp_path / "spec" / "model"
     for n in range(1, 4):
         write(folder / f"slow_sample_{n}" / "command.log", f"rejection_db = {39 + n / 10}\nrejection_ideal_db = 39.640\n")
-    plots.rejection_samples(tmp_path, tmp_path / "rejection.png", 3)
+    plots.rejection_samples(tmp_path, tmp_path / "rejection.png", SOURCE, 3)
     assert (tmp_path / "rejection.png").stat().st_size > 0
     write(folder / "slow_sample_2" / "command.log", "rejection_db = 39.2\nrejection_ideal_db = 39.8\n")
     with pytest.raises(ValueError, match="ideal"):
-        plots.rejection_samples(tmp_path, tmp_path / "rejection.png", 3)
+        plots.rejection_samples(tmp_path, tmp_path / "rejection.png", SOURCE, 3)
 
 
 def test_pole_weight_is_one_at_half_the_clock():
@@ -183,3 +185,10 @@ def test_run_label():
 
 def test_trim_law():
     assert plots.trim_law_ma([0, 16, 31]) == pytest.approx([2 * 56 / 72, 2.0, 2 * 87 / 72])
+
+
+@pytest.mark.parametrize("commit", ["", None, "build/signoff/crosstap", "HEAD", "0123ab"])
+def test_run_is_named_by_a_commit(commit):
+    with pytest.raises(ValueError, match="commit"):
+        plots.made_by("signoff run signoff/crosstap.toml", commit)
+    assert plots.made_by("make trim-table", "0123abc") == "make trim-table at commit 0123abc"
