@@ -21,6 +21,7 @@ The crossed configuration gives the unit array its layout, as signoff/crosstap.t
 | 2, array extracted | `signoff sim benches/crossed/crossed.toml array_settle array_block fullscale --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high -j 2 --out build/crossed2` | 2026-12-20 | array_settle 263 to 452 s, array_block 119 to 183 s, fullscale 49 to 86 s a corner, 53 minutes in all |
 | 3, array redrawn with 89 fF of output wiring | `signoff sim benches/crossed/crossed.toml array_settle --corner ss_hot_low` and `--corner ff_passives_high,ss_cold_high -j 2 --out build/crossed3`, with the settle reading that takes its expected step from each side's load | 2026-12-20 | array_settle about 5 minutes a corner |
 | 4, tap weights of set A, array as schematic, clock driver with its pin buffer | `signoff sim benches/crossed/crossed.toml bias_block --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high -j 1`, the same for array_block with `--schematic`, and `signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --schematic` | 2026-12-20 | bias_block about 6 s, array_block 101 to 182 s a corner, cascode_cost 4.5 minutes |
+| 5, side currents against the count of cells, array extracted | `signoff sim benches/crossed/crossed.toml cascode_transfer --corner ss_hot_low,slow,fast -j 2 --out build/cascode_transfer_run` on commit 5463e02, after `make layout` (GDS md5 8a7bc217) | 2026-12-21 | 2.1 to 3.0 minutes of ngspice and about 1.3 minutes of grid playback a corner, 8.1 minutes on two cores and 12.0 core-minutes in all |
 
 In run 1 every fullscale run stopped with a Python error, because the trim search module was being changed in the working tree at the time. Run 2 repeated fullscale once the module and the testbench agreed. Run 2 read the GDS that `make layout` had written at 09:04 that day (md5 e4f95a35), without rebuilding it. `make crossed-corners` now builds the layout, then runs latch_block, bias_block, array_block, array_settle and fullscale at the six corners, about 70 minutes of one core, or 35 minutes on two.
 
@@ -131,6 +132,36 @@ At the three hot corners the common node at code 31 falls below the level that k
 
 The cell's output resistance falls ninefold at code 31 and stays above the array's 2 Mohm budget. Removing the conductance moves the rejection by 0.004 dB, and the whole step from code 16 to code 31 moves it by 0.040 dB, both under the 0.1 dB that the architecture's headroom budget allows.
 
+The model gives every cell one linear conductance, and 64 cells always conduct into one side or the other, so this comparison moves mostly the gain, which each record's normalisation removes. It cannot show a cell current that sags only when most cells sit on one side, a static nonlinearity in the count of cells. Run 5 measures that on the transistors.
+
+### Side currents against the count of cells (run 5)
+
+cascode_transfer holds bias, array and loads at trim code 31 and steps the count of cells steered to outp from 0 to 64 in one dc sweep, the array's tap inputs driven directly. The loads are the macro's: the 1 pF MIM capacitor of each side, the top's wire loads on the outputs, the array's ground resistor, and load supplies at the corner's supply. The array is the Magic extraction, which holds capacitance only. Each count is made of whole taps, and two families of subsets make it from opposite ends of the tap line (tap 0 first, then tap 15 first), which differ at 62 of the 65 counts.
+
+The differential current of each period follows from the count on outp that the bits and the crossed weights give. The bench plays every one of the 432 grid records through the measured differential transfer and through a straight line with the same end points, and judges both as the static rejection does, each record normalised to its gain at its carrier. The offset of the end points is taken out of both, as the static rejection's taps leave out every current common to all patterns, and is printed. A positive loss is the line's figure less the measured one.
+
+| Figure | ss_hot_low | slow | fast |
+|---|---|---|---|
+| Corner | ss, 1.62 V, 125 C, passives high | ss, 1.62 V, -40 C, passives high | ff, 1.98 V, 125 C, passives low |
+| outp current with 0 / 32 / 64 cells on it (uA) | 0.002 / 1200.282 / 2397.534 | 0.000 / 1201.836 / 2403.486 | 0.002 / 1207.070 / 2414.039 |
+| outn current with 0 / 32 / 64 cells on it (uA) | 0.002 / 1200.282 / 2397.534 | 0.000 / 1201.836 / 2403.486 | 0.002 / 1207.070 / 2414.039 |
+| Cell current with all 64 cells on its side, less than with one (%) | 0.194 | 0.013 | 0.007 |
+| Lowest output (V) | 0.9024 | 0.9572 | 1.4334 |
+| Common node of the first cell of taps 0 and 15 over the sweep (V) | 0.659 to 0.700 | 0.611 to 0.646 | 1.081 to 1.122 |
+| Largest departure from the end-point line, in differential steps of one cell | 0.0056 | 0.0002 | 0.0001 |
+| Offset of the end points (% of full scale) | 0.0000 | 0.0000 | 0.0000 |
+| Largest difference between the two families (uA) | 0.0000 | 0.0000 | 0.0000 |
+| Worst of the grid through the line (dB) | 38.8675 | 38.8675 | 38.8675 |
+| Worst of the grid through the measured transfer (dB) | 38.8677 | 38.8675 | 38.8675 |
+| Rejection lost (dB) | -0.0002 | -0.0000 | -0.0000 |
+| Largest loss on one record (dB) | -0.0000 | -0.0000 | -0.0000 |
+
+The worst record is 0.36/102.00/seed_two at every corner, through the line and through the measured transfer, and the line's figure is the ideal weights' grid figure. At ss_hot_low the common node stays below the 0.746 V that keeps the cascode saturated (Bias), and a cell loses 0.194% of its current as its output falls from 1.609 V with one cell to 0.902 V with 64. The two sides sag alike with their own count, so the sag's even part cancels in the differential current, and what is left departs from a straight line by 0.42 uA at most, 0.0056 of a cell's differential step. No record loses rejection through it. Read again with more digits from the same sweep file (tap 0 first, a separate script not kept), every record of the grid gains between 0.00002 and 0.001 dB. At slow and fast the cascode stays saturated, and the sag is 0.013% and 0.007%.
+
+The two families read the same currents to the last digit written. At dc a capacitance-only extraction leaves every cell on the same vbn, vbc, outputs and ground resistor, so a cell's current depends on the count alone. The drawn ground mesh is not in the extraction. Its drop gives each cell a fixed share by its place in the array, but the 64 cells always draw the same total, so that share does not move with the count.
+
+The loss is far below the 0.1 dB of the headroom budget, so the cascode is left in its linear region at ss_hot_low. A table of each side's current against its count in the model would change its figures by less than 0.001 dB, so the model keeps its one conductance a cell.
+
 ## Failures
 
 - settling at ff_passives_high: not measured in runs 1 and 2, because the settle reading's step check then rejected the 0.601 V step of a 301.6 ohm load. The reading was mended, and run 3 reads 2.370 ns on the redrawn array.
@@ -145,4 +176,5 @@ No block missed a row, so no block was changed for these corners.
 - Mismatch samples at the crossed corners.
 - The convert, impulse and pins testbenches. The block testbenches cover their blocks, and convert takes 10 to 13 minutes a corner.
 - In run 4, latch_block, fullscale and array_settle, and cascode_cost at any corner but ss_hot_low.
+- In run 5, mismatch samples, trim codes other than 31, the three other crossed corners, and the schematic array.
 - Supplies of vdda and vddd set apart from each other. Both follow the corner's supply.
