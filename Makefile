@@ -72,6 +72,7 @@ crossed-corners: layout
 	signoff sim benches/crossed/crossed.toml latch_block bias_block array_block array_settle fullscale \
 	  --corner $(CROSSED_CORNERS) -j 2 --out build/crossed
 	signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --out build/crossed_cascode
+	signoff sim benches/crossed/crossed.toml cascode_transfer --corner ss_hot_low,slow,fast -j 2 --out build/crossed_transfer
 
 # LAYOUT
 placement:
