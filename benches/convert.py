@@ -87,6 +87,8 @@ for index, side in enumerate(("p", "n")):
     toggles[f"preamble_toggle_{side}_fc"] = model.toggle_charge(*sides[side], first, stop) * 1e15
     toggles[f"preamble_toggle_{side}_model_fc"] = model.toggle_charge(
         table[:, 4 + index] * 1e-15, table[:, 2 + index] * 1e-3, first, stop) * 1e15
+toggle_error = model.toggle_error([toggles[f"preamble_toggle_{side}_fc"] for side in ("p", "n")],
+                                  [toggles[f"preamble_toggle_{side}_model_fc"] for side in ("p", "n")])
 
 print(f"fullscale_ma = {full_scale * 1e3:.4f}")
 print(f"track_error_pct = {error:.3f}")
@@ -98,8 +100,9 @@ print(f"charge_delay_ps = {delay * 1e12:.2f}")
 print(f"charge_gain = {gain:.5f}")
 for name, figure in toggles.items():
     print(f"{name} = {figure:.2f}")
-for (group, direction), (outp, outn) in found["unit_charges_c"].items():
-    print(f"unit_{group}_{direction}_p_fc = {outp * 1e15:.4f}")
-    print(f"unit_{group}_{direction}_n_fc = {outn * 1e15:.4f}")
+print(f"toggle_error_fc = {toggle_error:.2f}")
+for direction, (outp, outn) in found["unit_charges_c"].items():
+    print(f"unit_{direction}_p_fc = {outp * 1e15:.4f}")
+    print(f"unit_{direction}_n_fc = {outn * 1e15:.4f}")
 print(f"cap_p_pf = {parameters['cap_pf'][0]:.4f}")
 print(f"cap_n_pf = {parameters['cap_pf'][1]:.4f}")

@@ -23,14 +23,15 @@ OUTPUT_CAP = "sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4"
 # TRANSIENT
 # clk starts low with the latches transparent. Each rising edge closes them, the selector then
 # moves the data 0.6 ns later, about where the register's clock-to-q puts it, and the falling
-# edge switches the taps that change. The first two edges switch every tap, once with each data
-# direction, and give the delays and the pole. The last two switch the odd taps alone, so that
-# the charge of each group and data direction can be told apart.
+# edge switches the taps that change. The two falling edges switch every tap, once with each data
+# direction, so every unit moves toward outn at the first and back toward outp at the second.
+# Each is followed by a whole period with its rising edge and a data change, as in the preamble
+# of the convert record.
 FIRST_RISE_NS = 1.0
 DATA_AFTER_RISE_NS = 0.6
 WINDOW_NS = 1.0
 POLE_FIT_NS = (0.8, 2.0)     # after a falling edge, where the outputs are one exponential
-CHARGE_NS = (-0.3, 1.8)      # charge window about each falling edge at the clk pin
+MAX_STEP_PS = 25             # 50 ps moved the falling-edge crossings at slow by up to 1.6 ps
 LOADS = ["i(vvldp)", "i(vvldn)"]
 PROBES = (["v(clk)", "v(outp)", "v(outn)"] + [f"v(dp{tap})" for tap in range(TAPS)]
           + [f"v(dn{tap})" for tap in range(TAPS)] + LOADS)
@@ -44,9 +45,9 @@ def positive_bits():
 def states():
     """Bits of every dc state, with the load supply that is lowered (None, 'p' or 'n').
 
-    All zero, each tap alone, then the full-scale patterns, each beside its lowered twin, with
-    every bit at 1 just before the positive pattern. Each pair of patterns that the transient
-    steps between are neighbours, so the selector's ramp between them moves the data alone.
+    All zero, each tap alone, then the full-scale patterns, each beside its lowered twin. The
+    positive and negative patterns, which the transient steps between, are neighbours, so the
+    selector's ramp between them moves the data alone.
     """
     zero = [0] * TAPS
     rows = [(zero, None)]
@@ -56,19 +57,20 @@ def states():
         rows.append((bits, None))
     positive = positive_bits()
     negative = [1 - bit for bit in positive]
-    rows += [(positive, "p"), ([1] * TAPS, None), (positive, None), (negative, None), (negative, "n")]
+    rows += [(positive, "p"), (positive, None), (negative, None), (negative, "n")]
     return rows
 
 
 ZERO = 0
-POSITIVE_LOWERED, ONES, POSITIVE, NEGATIVE, NEGATIVE_LOWERED = TAPS + 1, TAPS + 2, TAPS + 3, TAPS + 4, TAPS + 5
-SEQUENCE = (POSITIVE, NEGATIVE, POSITIVE, ONES, POSITIVE)   # states of the transient, one a period
-EDGES = len(SEQUENCE) - 1
+POSITIVE_LOWERED, POSITIVE, NEGATIVE, NEGATIVE_LOWERED = TAPS + 1, TAPS + 2, TAPS + 3, TAPS + 4
+SEQUENCE = (POSITIVE, NEGATIVE, POSITIVE, NEGATIVE)   # states of the transient, one a period
+EDGES = 2                                             # falling edges; the last state is data alone
 
 
 def edge_times(period_ns=bench.PERIOD_NS):
-    rises = [FIRST_RISE_NS + period_ns * n for n in range(EDGES)]
-    falls = [rise + period_ns / 2 for rise in rises]
+    """Rising edges, one more than the falling edges so that the last period is whole."""
+    rises = [FIRST_RISE_NS + period_ns * n for n in range(EDGES + 1)]
+    falls = [rise + period_ns / 2 for rise in rises[:EDGES]]
     return rises, falls
 
 
@@ -76,7 +78,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
     """The block deck at one trim code, with dc, noise and transient in its control block."""
     rows = states()
     rises, falls = edge_times()
-    stop_ns = falls[-1] + CHARGE_NS[1] + 0.1
+    stop_ns = falls[-1] + bench.PERIOD_NS + 0.1
     lines = [
         "* block runs of the model: taps at dc, output noise, tap timing and switching charge",
         f".include {header}",
@@ -140,7 +142,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
         f"dc vselect 0 {len(rows) - 1} 1",
         f"wrdata {data_prefix}_dc.dat v(select) i(vvldp) i(vvldn) v(outp) v(outn) v(vldp) v(vldn)",
         f"save {saved}",
-        f"tran 2p {stop_ns:.3f}n 0 25p",
+        f"tran 2p {stop_ns:.3f}n 0 {MAX_STEP_PS}p",
         f"wrdata {data_prefix}_tran.dat {saved}",
         # KLU breaks .noise, so the noise runs last, on the sparse solver, with every vector saved.
         "delete all",
@@ -148,6 +150,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
         f"noise v(outp,outn) iref dec 10 {NOISE_BOTTOM_HZ:g} {NOISE_TOP_HZ:g}",
         "setplot noise2",
         "echo noise total $&onoise_total",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -259,9 +262,15 @@ def noise_ua_per_period(onoise_total_v, load_ohm, clock_hz=2e8):
 
 # SWITCHING CHARGE
 # The model steps each tap's current at its dp/dn crossing and lets the load follow through the
-# output pole. What the transistors' load delivers beyond that, from a little before each
-# falling edge until the outputs have settled, is the charge that the switching itself puts on
-# each side: gate charge through the switches, and the common node's recharge.
+# output pole. What the transistors' load delivers beyond that over a whole period, from one
+# falling edge to the next, is the charge that the switching puts on each side: gate charge
+# through the switches, the common node's recharge, and the clock's feedthrough at the falling
+# edge and at the rising edge where the latches close. Each side's period is referred to its
+# own current at the period's read, so the dc sweep's levels, taken with clk low, enter only
+# through the model's own steps.
+
+DIRECTIONS = ("to_outp", "to_outn")   # a unit's move at an edge where every unit moves alike
+
 
 def directions(old, new):
     """Data direction of every tap between two patterns: +1 rising, -1 falling, 0 held."""
@@ -273,108 +282,111 @@ def on_outp(k, bit):
     return bool(bit) != bool(k % 2)
 
 
-def excess_charge(time_s, current_a, start_s, stop_s, before_a, steps, tau_s):
-    """Load charge over (start_s, stop_s) less that of current steps through a single pole.
+def units_on_outp(bits):
+    return sum(WEIGHTS[k] for k in range(TAPS) if on_outp(k, bits[k]))
 
-    steps are (instant in s, change in A) of the cells' current on one side, which starts at
-    before_a. The response to a step at t0 is 1 - exp(-(t - t0)/tau), so its charge up to stop
-    is (stop - t0) - tau (1 - exp(-(stop - t0)/tau)).
-    """
+
+def period_excess(time_s, current_a, start_s, period_s=bench.PERIOD_NS * 1e-9,
+                  read_before_s=bench.READ_BEFORE_NS * 1e-9):
+    """Load charge over the period from start_s, less the period times the current at its read."""
+    stop_s = start_s + period_s
     time_s, current_a = _trace(time_s, current_a, "current", start_s, stop_s)
-    if not tau_s >= 0.0:
-        raise ValueError("the pole must be zero or positive")
-    measured = interval_charge(time_s, current_a, start_s, stop_s)
-    predicted = before_a * (stop_s - start_s)
-    for instant, change in steps:
-        if not start_s <= instant < stop_s:
-            raise ValueError("a step lies outside the charge window")
-        span = stop_s - instant
-        settling = tau_s * (1.0 - np.exp(-span / tau_s)) if tau_s > 0.0 else 0.0
-        predicted += change * (span - settling)
-    return measured - predicted
+    settled = float(np.interp(stop_s - read_before_s, time_s, current_a))
+    return interval_charge(time_s, current_a, start_s, stop_s) - period_s * settled
 
 
-GROUPS = (("even", "rise"), ("even", "fall"), ("odd", "rise"), ("odd", "fall"))
+def model_period_excess(parameters, side, old, new):
+    """The same excess in the model with no switching charge, for a period that starts settled in
+    pattern old at a falling edge that switches it to new.
 
-
-def group_units(sequence_bits, weights=WEIGHTS):
-    """Units that switch at each edge in each group of GROUPS, one row an edge."""
-    rows = []
-    for old, new in zip(sequence_bits, sequence_bits[1:]):
-        row = dict.fromkeys(GROUPS, 0.0)
-        for k, direction in enumerate(directions(old, new)):
-            if direction:
-                row[("odd" if k % 2 else "even", "rise" if direction > 0 else "fall")] += weights[k]
-        rows.append([row[group] for group in GROUPS])
-    return np.array(rows)
-
-
-def unit_charges(edge_charges, sequence_bits, weights=WEIGHTS):
-    """Charge a unit puts on each side for each group and data direction, from each edge's charges.
-
-    edge_charges holds (outp, outn) in coulombs for every edge. The sequence must switch every
-    group and direction apart from the others, or the split is refused.
+    It follows the model's equations: each side is one exponential between the taps' instants,
+    C dV/dt = (Vdd - V)/R - I_on - G_on (V - V_ref), and the load delivers (Vdd - V)/R.
     """
-    edge_charges = np.asarray(edge_charges, dtype=float)
-    units = group_units(sequence_bits, weights)
-    if edge_charges.shape != (units.shape[0], 2) or not np.all(np.isfinite(edge_charges)):
+    supply = parameters["supply_v"]
+    resistance = parameters["load_ohm"][side]
+    capacitance = parameters["cap_pf"][side] * 1e-12
+    reference = parameters["ref_v"][side]
+    unit_g = parameters["cell_g_us"] * 1e-6
+    period_s = parameters["period_ns"] * 1e-9
+    read_s = period_s - parameters["read_before_ns"] * 1e-9
+    taps = parameters["taps"]
+
+    def cells(bits):
+        chosen = [k for k in range(TAPS) if on_outp(k, bits[k]) == (side == 0)]
+        return sum(taps[k][1] for k in chosen) * 1e-6, sum(taps[k][0] for k in chosen) * unit_g
+
+    def target(amps, siemens):
+        return (supply / resistance - amps + siemens * reference) / (1.0 / resistance + siemens)
+
+    events = []
+    for k, direction in enumerate(directions(old, new)):
+        if direction:
+            instant = 1e-12 * (taps[k][2] if direction > 0 else taps[k][3])
+            if not 0.0 <= instant < read_s:
+                raise ValueError(f"tap {k} switches outside its period")
+            events.append((instant, k))
+    events.sort()
+
+    state = list(old)
+    amps, siemens = cells(state)
+    volts = target(amps, siemens)
+    now = charge = 0.0
+    read_v = None
+    for stop, k in events + [(read_s, None), (period_s, None)]:
+        span = stop - now
+        if span > 0.0:
+            settled = target(amps, siemens)
+            tau = capacitance / (1.0 / resistance + siemens)
+            if tau > 0.0:
+                mean = settled + (volts - settled) * tau / span * (1.0 - np.exp(-span / tau))
+                volts = settled + (volts - settled) * np.exp(-span / tau)
+            else:
+                mean = volts = settled
+            charge += span * (supply - mean) / resistance
+            now = stop
+        if k is None:
+            read_v = volts if read_v is None else read_v
+        else:
+            state[k] = new[k]
+            amps, siemens = cells(state)
+    return charge - period_s * (supply - read_v) / resistance
+
+
+def unit_charges(excess_c, sequence_bits, edges=EDGES):
+    """Charge that a unit puts on (outp, outn) when it moves toward each side, in coulombs.
+
+    excess_c holds each edge's (outp, outn) switching charge. Each edge must move every unit the
+    same way, and the two directions must both appear; an edge's charge, feedthrough included,
+    is shared by its units alike.
+    """
+    excess_c = np.asarray(excess_c, dtype=float)
+    if excess_c.shape != (edges, 2) or not np.all(np.isfinite(excess_c)):
         raise ValueError("a finite (outp, outn) charge is needed for every edge")
-    if np.linalg.matrix_rank(units) < len(GROUPS):
-        raise ValueError("the edges do not tell every group and direction apart")
-    solution, *_ = np.linalg.lstsq(units, edge_charges, rcond=None)
-    return {group: tuple(solution[index]) for index, group in enumerate(GROUPS)}
+    found = {}
+    for edge, (old, new) in enumerate(zip(sequence_bits[:edges], sequence_bits[1 : edges + 1])):
+        before, after = units_on_outp(old), units_on_outp(new)
+        if {before, after} != {0, UNITS}:
+            raise ValueError(f"edge {edge} does not move every unit from one side to the other")
+        found.setdefault("to_outp" if after == UNITS else "to_outn", []).append(excess_c[edge] / UNITS)
+    if set(found) != set(DIRECTIONS):
+        raise ValueError("the edges do not move the units toward both sides")
+    return {direction: tuple(np.mean(found[direction], axis=0)) for direction in DIRECTIONS}
 
 
 def tap_charges_fc(unit, weights=WEIGHTS):
-    """Each tap's (rise outp, rise outn, fall outp, fall outn) charge in fC: its units times the unit's."""
+    """Each tap's (rise outp, rise outn, fall outp, fall outn) charge in fC: its units times the unit's.
+
+    Rising data moves an even tap toward outp and an odd tap, crossed, toward outn.
+    """
     charges = []
     for k, weight in enumerate(weights):
-        group = "odd" if k % 2 else "even"
-        rise, fall = unit[(group, "rise")], unit[(group, "fall")]
+        rise = unit["to_outp" if on_outp(k, 1) else "to_outn"]
+        fall = unit["to_outp" if on_outp(k, 0) else "to_outn"]
         charges.append(tuple(weight * 1e15 * value for value in (*rise, *fall)))
     return charges
 
 
-def edge_charges(wave, falls_s, sequence_bits, tap_currents_a, side_reads, sequence, cap_f, loads, cell_g,
-                 window_s=WINDOW_NS * 1e-9, charge_ns=CHARGE_NS):
-    """Switching charge (outp, outn) of every edge, in coulombs.
-
-    Each tap steps at its own dp/dn crossing by its dc current, scaled on each side so that the
-    steps add up to the dc change between the two patterns. Each side's pole is that of the
-    model: its capacitance over its load and the units that it carries after the edge.
-    """
-    charges = []
-    for edge, (old, new) in enumerate(zip(sequence_bits, sequence_bits[1:])):
-        fall = falls_s[edge]
-        start, stop = fall + charge_ns[0] * 1e-9, fall + charge_ns[1] * 1e-9
-        moves = []
-        for k, direction in enumerate(directions(old, new)):
-            if not direction:
-                continue
-            difference = wave[f"v(dp{k})"] - wave[f"v(dn{k})"]
-            instant = timing.first_crossing(wave["time"], difference, fall, fall + window_s, direction, f"tap {k}")
-            moves.append((instant, k, 1.0 if on_outp(k, new[k]) else -1.0))
-        if not moves:
-            raise ValueError(f"edge {edge} switches no tap")
-        sides = []
-        for index, (side, probe) in enumerate((("p", "i(vvldp)"), ("n", "i(vvldn)"))):
-            sign = 1.0 if side == "p" else -1.0
-            raw = [(instant, sign * toward * abs(tap_currents_a[k])) for instant, k, toward in moves]
-            total = side_reads[index][sequence[edge + 1]] - side_reads[index][sequence[edge]]
-            scale = total / sum(change for _, change in raw)
-            units = sum(WEIGHTS[k] for k in range(TAPS) if on_outp(k, new[k]) == (side == "p"))
-            tau = cap_f[index] / (1.0 / loads[index] + units * cell_g)
-            sides.append(excess_charge(wave["time"], -wave[probe], start, stop, side_reads[index][sequence[edge]],
-                                       [(instant, change * scale) for instant, change in raw], tau))
-        charges.append(tuple(sides))
-    return charges
-
-
 # PARAMETERS
-
-def units_on_outp(bits):
-    return sum(WEIGHTS[k] for k in range(TAPS) if on_outp(k, bits[k]))
-
 
 def assemble_parameters(reads, wave, vdd, onoise_total_v):
     """Every figure of one block run, and the model's parameters, from its dc reads and its transient.
@@ -405,17 +417,17 @@ def assemble_parameters(reads, wave, vdd, onoise_total_v):
         [wave[f"v(dp{tap})"] for tap in range(TAPS)], [wave[f"v(dn{tap})"] for tap in range(TAPS)],
         vdd / 2, edges, WINDOW_NS * 1e-9)
 
-    # pole of each side after the first edge
-    stop_s = (falls[1] - 0.2) * 1e-9
-    tau = [pole_tau_s(wave["time"], wave[f"v({side})"], falls_s[0], stop_s) for side in ("outp", "outn")]
-    units = units_on_outp(sequence_bits[1])
-    units_on = (units, UNITS - units)
-    cap_f = [tau[i] * (1.0 / loads[i] + units_on[i] * cell_g) for i in range(2)]
-
-    # switching charge
-    side_reads = (reads["outp_a"], reads["outn_a"])
-    charges = edge_charges(wave, falls_s, sequence_bits, figures["taps"], side_reads, SEQUENCE, cap_f, loads, cell_g)
-    unit = unit_charges(charges, sequence_bits)
+    # pole of each side after each edge, as a capacitance with the units that the side then carries
+    tau = []
+    cap_edges = []
+    for edge in range(EDGES):
+        stop_s = (falls[edge] + bench.PERIOD_NS - 0.2) * 1e-9
+        units = units_on_outp(sequence_bits[edge + 1])
+        side_tau = [pole_tau_s(wave["time"], wave[f"v({side})"], falls_s[edge], stop_s) for side in ("outp", "outn")]
+        tau.append(tuple(side_tau))
+        cap_edges.append(tuple(side_tau[i] * (1.0 / loads[i] + units_on * cell_g)
+                               for i, units_on in enumerate((units, UNITS - units))))
+    cap_f = tuple(float(np.mean([cap[i] for cap in cap_edges])) for i in range(2))
 
     currents = np.abs(figures["taps"]) * 1e6
     for tap in range(TAPS):
@@ -432,14 +444,26 @@ def assemble_parameters(reads, wave, vdd, onoise_total_v):
         "noise_ua": noise_ua_per_period(onoise_total_v, float(np.mean(loads))),
         "seed": 1,
         "taps": [(WEIGHTS[k], float(currents[k]), delays["rise"][k], delays["fall"][k]) for k in range(TAPS)],
-        "charges_fc": tap_charges_fc(unit),
     }
+
+    # switching charge: each whole period's excess on the transistors less the model's own
+    excess = []
+    for edge in range(EDGES):
+        old, new = sequence_bits[edge], sequence_bits[edge + 1]
+        start = falls[edge] * 1e-9
+        excess.append(tuple(period_excess(wave["time"], -wave[probe], start)
+                            - model_period_excess(parameters, side, old, new)
+                            for side, probe in enumerate(LOADS)))
+    unit = unit_charges(excess, sequence_bits)
+    parameters["charges_fc"] = tap_charges_fc(unit)
+
     return {
         "taps": figures,
         "delays": delays,
         "conductance_s": conductance,
-        "tau_s": tuple(tau),
-        "edge_charges_c": charges,
+        "tau_s": tau,
+        "cap_edges_f": cap_edges,
+        "edge_charges_c": excess,
         "unit_charges_c": unit,
         "full_scale": full_scale_from_patterns(reads["outp_a"][POSITIVE] - reads["outn_a"][POSITIVE],
                                                reads["outp_a"][NEGATIVE] - reads["outn_a"][NEGATIVE]),

@@ -251,6 +251,20 @@ def toggle_charge(charges_c, settled_a, first, stop, period_s=PERIOD_NS * 1e-9):
     return float(np.mean(excess[0::2] + excess[1::2]))
 
 
+def toggle_error(transistor_fc, model_fc):
+    """Larger of the two sides' difference between the model's toggle charge and the transistors'.
+
+    Each argument holds the (outp, outn) toggle charges, in any one unit.
+    """
+    transistor = np.asarray(transistor_fc, dtype=float)
+    modelled = np.asarray(model_fc, dtype=float)
+    if transistor.shape != (2,) or modelled.shape != (2,):
+        raise ValueError("an (outp, outn) toggle charge is needed from each record")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise ValueError("a toggle charge is not finite")
+    return float(np.max(np.abs(modelled - transistor)))
+
+
 # FIGURES
 
 LEVEL_TOLERANCE_DB = 0.5     # a record's tone against its level at the calibrated gain

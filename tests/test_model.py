@@ -344,3 +344,13 @@ def test_toggle_charge_keeps_what_the_pole_and_a_delay_hand_back():
         model.toggle_charge(charges, settled, 2, 15)
     with pytest.raises(ValueError):
         model.toggle_charge(charges, settled, 2, 18)
+
+
+def test_toggle_error_takes_the_worse_side_in_either_order():
+    assert model.toggle_error((0.5, 0.4), (1.0, 7.1)) == pytest.approx(6.7)
+    assert model.toggle_error((0.4, 0.5), (7.1, 1.0)) == pytest.approx(6.7)
+    assert model.toggle_error((1.0, -0.8), (1.5, 0.9)) == pytest.approx(1.7)
+    assert model.toggle_error((-0.8, 1.0), (0.9, 1.5)) == pytest.approx(1.7)
+    for transistor, modelled in (((0.5,), (1.0, 2.0)), ((0.5, np.nan), (1.0, 2.0)), ((0.5, 0.4), None)):
+        with pytest.raises((ValueError, TypeError)):
+            model.toggle_error(transistor, modelled)
