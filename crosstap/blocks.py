@@ -139,6 +139,9 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        # Every point of the sweep falls back to gmin stepping from scratch here, so the plain
+        # Newton attempt ahead of it is skipped; the solutions are the same.
+        "option noopiter",
         f"dc vselect 0 {len(rows) - 1} 1",
         f"wrdata {data_prefix}_dc.dat v(select) i(vvldp) i(vvldn) v(outp) v(outn) v(vldp) v(vldn)",
         f"save {saved}",
