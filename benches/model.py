@@ -24,12 +24,14 @@ found = blocks.run(header, netlist, run_dir, NOMINAL_CODE, vdd)
 parameters = dict(found["parameters"], seed=1000 + seed)
 model.write_parameters(run_dir / "model.params", parameters)
 
-# MODEL ON THE GRID AND ON THE FIXED TONES
+# MODEL ON THE GRID, AND ON THE FIXED TONES IN THE NOMINAL RUN
+# No row reads the fixed tones, and each record costs about a second of the player, so the
+# mismatch samples play the grid records alone.
 lowest = ranked(model.WEIGHTS)
 played = [record for record, _ in lowest[:NOMINAL_RECORDS if seed == 0 else SAMPLE_RECORDS]]
 pole = model.pole_s(parameters)
 figures = model.rejection_figures(player, run_dir / "model.params", run_dir, played, pole)
-fixed = model.rejection_figures(player, run_dir / "model.params", run_dir, fixed_records(), pole)
+fixed = model.rejection_figures(player, run_dir / "model.params", run_dir, fixed_records(), pole) if seed == 0 else None
 
 tap_figures = found["taps"]
 static_rejection, static_ok = taps.rejection_figures(tap_figures["taps"])
@@ -55,13 +57,15 @@ print(f"records_played = {len(played)}")
 for index, figure in enumerate(figures["records"]):
     print(f"# record {index} {figure['record'].key}: {figure['rejection_db']:.3f} dB, ideal {lowest[index][1]:.3f} dB, "
           f"tone {figure['departure_db']:+.3f} dB from its level")
-for index, figure in enumerate(fixed["records"]):
-    print(f"tone_{index}_rejection_db = {figure['rejection_db']:.3f}")
-    print(f"tone_{index}_sinad_db = {figure['sinad_db']:.3f}")
+if fixed:
+    for index, figure in enumerate(fixed["records"]):
+        print(f"tone_{index}_rejection_db = {figure['rejection_db']:.3f}")
+        print(f"tone_{index}_sinad_db = {figure['sinad_db']:.3f}")
 print(f"# worst record {figures['worst_record'].key}")
 print(f"rejection_db = {figures['rejection_db']:.3f}")
-print(f"rejection_fixed_db = {fixed['rejection_db']:.3f}")
+if fixed:
+    print(f"rejection_fixed_db = {fixed['rejection_db']:.3f}")
 print(f"rejection_ideal_db = {grid_rejection_db()[0]:.3f}")
 print(f"rejection_ok = {model.ok(figures['rejection_db'], model.REJECTION_LIMIT_DB)}")
 print(f"rejection45_ok = {model.ok(figures['rejection_db'], model.STRETCH_LIMIT_DB)}")
-print(f"sinad_db = {min(figures['sinad_db'], fixed['sinad_db']):.3f}")
+print(f"sinad_db = {min(figures['sinad_db'], fixed['sinad_db']) if fixed else figures['sinad_db']:.3f}")
