@@ -10,7 +10,7 @@ Each period runs from the falling edge at which a bit reaches tap 0 to the next.
 
 where R_model[n] is the model's settled differential current at the end of period n. A common delay moves d times the step between two settled levels into the period before, so the fit is linear in g and g d. charge_error_pct is the RMS of what is left, over every period but the first, in % of the 10 pC of a full-scale period (2 mA for 5 ns). The bench refuses a gain more than 10% from 1 and a delay beyond 100 ps, since either means that the two records are not of the same circuit and code.
 
-The bench also prints the fitted delay (charge_delay_ps, positive when the transistors are later), the gain (charge_gain), and the mean charge of a pair of periods in the full preamble, beyond the settled currents, on each side (preamble_toggle_p_fc and preamble_toggle_n_fc for the transistors, with _model_ for the model). Over a pair of periods of a toggle, the pole and any common delay give back what they take, so what remains is the charge that the switching leaves on that side.
+The bench also prints the fitted delay (charge_delay_ps, positive when the transistors are later), the gain (charge_gain), and the mean charge of a pair of periods in the full preamble, beyond the settled currents, on each side (preamble_toggle_p_fc and preamble_toggle_n_fc for the transistors, with _model_ for the model). Over a pair of periods of a toggle, the pole and any common delay give back what they take, so what remains is the charge that the switching leaves on that side. A common delay takes up most of a wrong switching charge in charge_error_pct, so the own row toggle_error holds toggle_error_fc, the larger of the two sides' differences between the model's toggle and the transistors', at 2 fC at every corner (Model: switching charge on outn many times the transistors').
 
 ## Runs
 
@@ -33,8 +33,10 @@ Runs 4 to 6 are the design as it stands. Without the switching charge (its param
 
 - The block deck simulates with a 25 ps maximum step and the convert deck with 50 ps. The same block deck at slow (run 1's cells) read tap delays of 244.3 to 248.5 ps with 25 ps and 237.8 to 241.2 ps with 50 ps, about 7 ps earlier, which is the fitted delay of runs 1 and 4.
 - In run 1 every transition toward outp came about 5 ps earlier in the convert record, relative to the model's instants, than in the block deck (10.8 fC on each side, opposite signs), while the transitions toward outn agreed within 1.5 fC. This left an alternating residual of +23 and -4 fC in the full preamble. The cause was not found. With the pin buffer in the clock driver (run 4) the convert's transitions agree with the block deck's within 1 fC in both directions, and in runs 4 to 6 the residual stays within 3 fC in every period.
-- The model has no charge at the rising edge of clk, where the latches close. In run 4 it puts about -0.6 fC a period on each side, common to both, which is why the model's toggle reads about 1.2 fC above the transistors'.
+- The model had no charge at the rising edge of clk, where the latches close. In run 4 it puts about -0.6 fC a period on each side, common to both, which is why the model's toggle read about 1.2 fC above the transistors'. The block run now takes each edge's charge over a whole period, rising edge included, and shares it by units.
 
 ## CPU time
 
-In run 4 the convert deck took 8 min 8 s and the block deck 95 s of wall time while other runs shared the machine, and the model under 1 s.
+In `signoff sim signoff/crosstap.toml convert --corner fast` at commit 6ccbef5 (2026-12-21, about six other ngspice runs on the 8 cores) the convert deck's transient took 760 s of CPU and the block deck 72 s, read from the processes' own counts every 2 s. The block decks at tt and slow took 79 s and 75 s by ngspice's `rusage all`.
+
+A 100 ps maximum step in place of the 50 ps print step was tried on the first 75 ns of the same deck at tt, by hand with the bench's header and `.spiceinit`: 1276 accepted points in place of 1857 and 164 s of analysis in place of 200 s, with every read within 1 nA but the period charges moved by up to 2.5 fC a side, alternating between periods like a shift of the switching instants by about 1 ps. The step stays at 50 ps.

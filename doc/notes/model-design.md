@@ -17,22 +17,22 @@ The model bench writes a parameter file for its own run from one ngspice deck of
 | I_k | dc sweep with clk low: all-zero bits, each tap's bit alone, half the change of the differential current |
 | G per unit | dc sweep: each side with all 64 units and its load supply lowered by 0.1 V |
 | R | dc sweep: each side's supply less its output, over its current, at full scale |
-| C | transient: the time constant of each output after the first falling edge, times the side's conductance |
+| C | transient: the time constant of each output after each falling edge, times the side's conductance, the mean of the two edges |
 | rise_ps, fall_ps | transient: the clk pin's falling edge (vdd/2) to each tap's dp/dn crossing, both data directions |
-| switching charge | transient: the load charge around each falling edge less that of the taps' current steps through the pole, per unit of each group and data direction |
+| switching charge | transient: each side's load charge over the whole period after a falling edge, beyond its own current at the read, less the same excess of the model without switching charge, per unit of each cell direction |
 | noise | .noise of the differential output from 100 kHz to 60 MHz, as a white current a period with the same power in the band |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so .noise sees the array at rest in one state, and its flicker noise below a few MHz is spread as white noise.
 
 ## Switching charge
 
-The transient steps the latch inputs through five patterns, one a period: every tap to outn, every tap to outp, the odd taps alone to outn, and back. The first two edges give the delays and the pole, as before. At each edge the load charge of each side, from 0.3 ns before the falling edge at the clk pin to 1.8 ns after it, is compared with what the model's own steps would give: each tap's dc current stepping at its measured dp/dn crossing, scaled on each side to the dc change between the two patterns, through the side's pole. The rest is the charge that the switching puts on that side (gate charge through the switches, the common node's recharge, and any part of the current step that does not follow the crossing).
+The transient steps the latch inputs between the positive and negative patterns, one a period: every tap to outn, then every tap back to outp, and the data change once more ahead of the last period. Both falling edges switch every tap, so they give the rise and fall delays of every tap, the pole of each side after each edge, and the switching charge of each cell direction. Each falling edge is followed by a whole period, from that edge to the next, with the rising edge where the latches close and the data change, as in the preamble of the convert record.
 
-The block run cannot switch taps one at a time without a period each, so the charge is solved per unit for four groups (even and odd taps, rising and falling data) from the four edges, and each tap takes its units' share. The pads of the short taps have source and drain on vss and put nothing on the outputs, so the split by units holds for the cells, while any coupling from a tap line to the output wiring of the extracted array goes with the line and is shared out by units here. The split also assumes that the charges of the two groups add when both switch at one edge.
+For each side the transistors' excess is the load charge over the period less the period times the load current at the period's read, 0.1 ns before the next falling edge. The model's excess for the same pattern change is computed from its own equations (`crosstap.blocks.model_period_excess`): the side starts settled in the old pattern, each tap steps at its measured crossing by its dc current, and the side follows the pole between the crossings. The difference is the charge that the switching puts on that side over the period: gate charge through the switches, the common node's recharge, any part of the current step that does not follow the crossing, and the clock's feedthrough at both edges. Each side is referred to its own current at the read, so a difference between the transient's levels (clk high) and the dc sweep's (clk low) does not enter the charge.
+
+Every unit moves at each edge, so the edge's charge is shared by its 64 units alike, even and odd taps, and a tap's transition carries its units' share of its cell direction (toward outp or toward outn). The charge that every edge puts on the outputs whatever the data, the clock's feedthrough among it, is then carried by the taps that switch. In the preamble every tap switches, so the model's two-period toggle charge equals the block run's by construction, while a period in which few taps switch carries less of the feedthrough than the transistors do. The toggle_error row holds each side's toggle charge of the convert record's preamble, model against transistors, at every corner.
 
 The parameter file carries the four charges of each tap on its line after fall_ps, in fC, and both the player and `read_parameters` refuse a file without them. The player also writes each period's load charge from one falling edge to the next, which the convert bench compares with the transistors.
-
-The two extra periods lengthen the transient from 9.7 to 20.4 ns. The whole block deck at slow took 71 s of wall time with the 25 ps maximum step, and 95 s inside a convert bench run, both on 2026-12-20 while other runs shared the machine (Convert bench: charge per period, CPU time). At about 20 s more a run, the 41 block runs of the model bench cost some 14 core-minutes more.
 
 ## Rejection
 
@@ -48,10 +48,20 @@ Each sample plays about 200,000 periods. Icarus took 67 s for the three tones, a
 
 ## CPU time
 
-One model bench run at slow took 52 s of one core on 2026-12-20 (`signoff sim signoff/crosstap.toml model --corner slow --samples 0`): about 18 s for the deck's expansion and dc sweep, 14 s for the 9.7 ns transient, 1 s for the noise and 3 s for the model. The transient ran 26 s with a 10 ps maximum step, and the 25 ps step now used moved every delay by about 0.3 ps and the skews by less than 0.05 ps.
-A 50 ps maximum step cut the transient to 8 s, but moved the delays of falling data by 0.2 to 0.34 ps against 0.04 to 0.1 ps for rising data, and the skew of the same run from 1.20 to 1.34 ps, so the step stays at 25 ps.
+Every bench runs ngspice with the `.spiceinit` that signoff gives it (`ngbehavior=hsa`), under which the kit's subcircuit and parameter expansion of the block deck takes about 3 s, and every point of the dc sweep is solved from scratch by gmin stepping (Model block deck: every dc point solved from scratch). Without that file the expansion takes about 30 s, which the figures of earlier runs by hand included.
 
-ngspice's own count for the same deck, run alone with `rusage` while other runs shared the machine (2026-12-20), gave 29.8 s of subcircuit and parameter expansion and 9.4 s of netlist parsing out of 52 s, so about half of every run goes into the kit's device models before any analysis starts. In the whole CI run of commit d1120b5 the 41 model runs (40 samples and the nominal run at slow) summed to 48.6 minutes of wall time with the cores shared.
+The block deck at slow without mismatch, by ngspice's `rusage all` in `signoff sim signoff/crosstap.toml model --corner slow --samples 0` (extracted array, 2026-12-21, other runs sharing the machine):
+
+| Commit | Transient | dc sweep | Block deck (s) | Of which transient (s) |
+|---|---|---|---|---|
+| ae30684 | two edges, 13.6 ns | 21 points | 88.0 | 26.5 |
+| 6ccbef5 | two edges, 13.6 ns | 21 points, no plain Newton attempt | 68.2 | 34.4 |
+
+The transient's share grew in the second run because the machine was busier, which also sets much of the spread below.
+
+In `signoff sim signoff/crosstap.toml model --corner slow --samples 8 -j 1 --out build/signoff/model_s8` at commit 6ccbef5 (2026-12-21, about six other ngspice runs on the 8 cores) the eight mismatch samples' block decks took 61 to 81 s of CPU each and one took 156 s, whose dc sweep needed 8930 iterations in place of about 3850. Each sample then plays 8 grid records and the calibration record at about 0.9 s each, and builds the grid's forms for the static rejection (about 5 s). The nominal run plays 40 records and the three fixed tones, about 55 s of the player.
+
+A 50 ps maximum step in the transient (the same command on ae30684 with the step changed, before the noopiter option) cut it from 26.5 to 23.1 s at slow, but moved the crossings of the first edge about 1.5 ps later against the second's and the skew from 1.17 to 3.07 ps, so the step stays at 25 ps.
 
 ## Failures met while building it
 
