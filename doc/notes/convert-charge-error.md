@@ -37,6 +37,6 @@ Runs 4 to 6 are the design as it stands. Without the switching charge (its param
 
 ## CPU time
 
-In `signoff sim signoff/crosstap.toml convert --corner fast` at commit 6ccbef5 (2026-12-21, about six other ngspice runs on the 8 cores) the convert deck's transient took 760 s of CPU and the block deck 72 s, read from the processes' own counts every 2 s. The block decks at tt and slow took 79 s and 75 s by ngspice's `rusage all`.
+In `signoff sim signoff/crosstap.toml convert --corner fast` at commit 6ccbef5 (2026-12-21, about six other ngspice runs on the 8 cores) the convert deck's transient took 760 s of CPU and the block deck 72 s, read from the processes' own counts every 2 s. By ngspice's `rusage all` the block decks at slow and fast took 79 s and 75 s of elapsed time.
 
 A 100 ps maximum step in place of the 50 ps print step was tried on the first 75 ns of the same deck at tt, by hand with the bench's header and `.spiceinit`: 1276 accepted points in place of 1857 and 164 s of analysis in place of 200 s, with every read within 1 nA but the period charges moved by up to 2.5 fC a side, alternating between periods like a shift of the switching instants by about 1 ps. The step stays at 50 ps.
