@@ -57,7 +57,7 @@ The block deck at slow without mismatch, by ngspice's `rusage all` in `signoff s
 | ae30684 | two edges, 13.6 ns | 21 points | 88.0 | 26.5 |
 | 6ccbef5 | two edges, 13.6 ns | 21 points, no plain Newton attempt | 68.2 | 34.4 |
 
-The transient's share grew in the second run because the machine was busier, which also sets much of the spread below.
+The transient's share grew in the second run because the machine was busier, which also sets much of the spread below. The deck of 217896a (four edges over 20.4 ns, 22 dc points), run the same way from a plain copy of that commit on the same day, took 156 s of wall time, 86 s of it in the dc sweep and 65 s in the transient, while model_match shared the machine.
 
 In `signoff sim signoff/crosstap.toml model --corner slow --samples 8 -j 1 --out build/signoff/model_s8` at commit 6ccbef5 (2026-12-21, about six other ngspice runs on the 8 cores) the eight mismatch samples' block decks took 61 to 81 s of CPU each and one took 156 s, whose dc sweep needed 8930 iterations in place of about 3850. Each sample then plays 8 grid records and the calibration record at about 0.9 s each, and builds the grid's forms for the static rejection (about 5 s). The nominal run plays 40 records and the three fixed tones, about 55 s of the player.
 

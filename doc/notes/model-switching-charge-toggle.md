@@ -26,3 +26,5 @@ Each run is `signoff sim signoff/crosstap.toml convert --corner CORNER` (extract
 The figure in parentheses is computed from the printed toggles of that run, which had no toggle_error row.
 
 charge_error_pct rose from 0.0328 to 0.0499% at tt, and against the README's figures of the whole CI of 35784ec from 0.0334 to 0.0500% at slow and from 0.0265 to 0.0431% at fast, each still well inside the 0.1% row. Replaying the model by hand on the transistor record of the tt run of 217896a, with the block run of the new deck, the residual left after the common gain and delay is mostly a slow offset of about -7 fC a period through the preamble, not switching charge: in the block transient the negative pattern settles 3 uA above its dc level on outn while the positive pattern settles on its dc level, and the model takes its levels from the dc sweep. The charges of 217896a happened to cancel part of that offset. With the switching charge set to zero the same record reads 0.0511%.
+
+In the model bench at slow without mismatch (`signoff sim signoff/crosstap.toml model --corner slow --samples 0`, 217896a against 6ccbef5, 2026-12-21) the taps, delays and skew read the same. The capacitances moved from 1.3684 / 1.4148 pF to 1.4004 / 1.3927 pF (the mean of both edges in place of the first edge's), rejection_db from 38.660 to 38.661 dB, rejection_fixed_db from 39.362 to 39.367 dB and sinad_db from 57.352 to 57.678 dB.
