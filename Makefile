@@ -2,7 +2,7 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export TMPDIR ?= /tmp
 
-.PHONY: all spice stimuli generated model rejection-sweep coefficients stretch-attempts crossed-corners placement layout test signoff check convert-plot clean
+.PHONY: all spice stimuli generated model rejection-sweep coefficients stretch-attempts crossed-corners placement layout test signoff check cpu-table convert-plot clean
 
 all: generated convert-plot
 
@@ -124,6 +124,10 @@ signoff:
 	  echo "== signoff run $$config exit status $$code"; \
 	  [ "$$code" = 0 ] || status=1; \
 	done; exit $$status
+
+# Core-minutes of every ngspice run under build/signoff, by bench and planted fault, from their rusage lines
+cpu-table:
+	$(PYTHON) -m crosstap.cputime build/signoff
 
 check:
 	$(MAKE) -B generated

@@ -8,11 +8,8 @@ from crosstap.measure import full_scale_error_pct  # noqa: E402
 
 header, netlist, run_dir, vdd, temp = command_environment()
 
-# SEARCH AT 1.8 V AND 27 C
-code, _ = trim.search(header, netlist, run_dir)
-
-# JUDGE AT THE ROW'S SUPPLY AND TEMPERATURE
-judged = trim.full_scale_at(header, netlist, run_dir, "trim_judge", [(vdd, temp)], {trim.NOMINAL_CODE, code})[0]
+# SEARCH AT 1.8 V AND 27 C, JUDGE AT THE ROW'S SUPPLY AND TEMPERATURE
+code, _, (judged,) = trim.search_and_judge(header, netlist, run_dir, [(vdd, temp)])
 
 print(f"code = {code}")
 print(f"untrimmed_error_pct = {full_scale_error_pct(judged[trim.NOMINAL_CODE]):.3f}")

@@ -7,13 +7,10 @@ from crosstap import bench, trim  # noqa: E402
 header, netlist, run_dir, vdd, _ = bench.command_environment()
 TEMPERATURES = {"n40": -40, "27": 27, "125": 125}
 
-# SEARCH AT 1.8 V AND 27 C
-# Both runs hold the same instances in the same order, so they draw the same mismatch sample.
-code, _ = trim.search(header, netlist, run_dir)
-
-# JUDGE AT THE CORNER'S SUPPLY AND EACH TEMPERATURE
+# SEARCH AT 1.8 V AND 27 C, JUDGE AT THE CORNER'S SUPPLY AND EACH TEMPERATURE
+# One ngspice run, so the search and the judged figures come from the same mismatch sample.
 conditions = [(vdd, temp) for temp in TEMPERATURES.values()]
-judged = trim.full_scale_at(header, netlist, run_dir, "trim_judge", conditions, {trim.NOMINAL_CODE, code})
+code, _, judged = trim.search_and_judge(header, netlist, run_dir, conditions)
 figures, worst = trim.judged_figures(code, dict(zip(TEMPERATURES, judged)))
 
 print(f"code = {code}")

@@ -10,12 +10,15 @@ Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 0
 Vtrim4 trim4_src 0 {vdd}
 
+* The stop is the last cycle's end (crosstap.bench.pins_sources). Register and pin edges are
+* breakpoints of the sources, so the step may grow to 0.5 ns between them.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
-tran 50p 140n
+tran 50p 105n 0 0.5n
 wrdata pins.dat v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
+rusage all
 .endc
 .end

@@ -199,8 +199,11 @@ def top_subcircuit():
 
 # DIN TIMING AT THE CLK PIN
 # Cycle m toggles din at its rising edge plus offset m, so each read of q0 says on which side
-# of the sampling instant that offset lies.
-PINS_OFFSETS_NS = tuple(round(-0.2 + 0.05 * m, 3) for m in range(25))
+# of the sampling instant that offset lies. din rises in even cycles and falls in odd ones, each
+# direction in steps of 0.1 ns from 0.15 to 0.95 ns, which holds the window at every corner
+# (0.35 to 0.80 ns) with a step or more to spare. The first change comes well ahead of the edge,
+# where the pin load is read.
+PINS_OFFSETS_NS = (-0.2,) + tuple(round(0.15 + 0.05 * m, 3) for m in range(17))
 
 
 def pins_sources():

@@ -6,7 +6,8 @@ import numpy as np
 
 from crosstap import bench, spice
 from crosstap.coefficients import TAPS
-from crosstap.measure import TrimWindowError, best_trim_code, full_scale_error_pct, full_scale_from_patterns
+from crosstap.measure import (FULL_SCALE_A, TrimWindowError, best_trim_code, full_scale_error_pct,
+                              full_scale_from_patterns)
 
 CODES = 32
 NOMINAL_CODE = 16
@@ -65,23 +66,20 @@ def array_ground(top_text):
     return node, [re.sub(r"\bvss\b", "0", line) for line in returns]
 
 
-def sweep_deck(header, netlist, states, conditions, data_prefix):
-    """DC deck that sweeps through states, given as (code, levels), at each (vdd, temp) condition."""
+def block_deck(header, netlist, states, vdd, control):
+    """Deck of bias, array and loads whose selector steps through states, given as (code, levels)."""
     if len(states) < 2:
         raise ValueError("a sweep needs at least two states")
-    if not conditions:
-        raise ValueError("no condition to sweep at")
     for code, levels in states:
         if not 0 <= code < CODES or len(levels) != TAPS:
             raise ValueError("each state needs a trim code and levels for every tap")
-    first_vdd = conditions[0][0]
     lines = [
         "* dc reads of bias, array and loads",
         f".include {header}",
         f".include {netlist}",
-        f"Vvdda vdda 0 {first_vdd}",
-        f"Vvldp vldp 0 {first_vdd}",
-        f"Vvldn vldn 0 {first_vdd}",
+        f"Vvdda vdda 0 {vdd}",
+        f"Vvldp vldp 0 {vdd}",
+        f"Vvldn vldn 0 {vdd}",
         "Iref 0 iref 50u",
         "Rref iref 0 10meg",
         "Vselect select 0 0",
@@ -105,19 +103,30 @@ def sweep_deck(header, netlist, states, conditions, data_prefix):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        *control,
+        "rusage all",
+        ".endc",
+        ".end",
     ]
-    last = len(states) - 1
+    return "\n".join(lines) + "\n"
+
+
+def condition_lines(vdd, temp):
+    return [f"alter vvdda = {vdd}", f"alter vvldp = {vdd}", f"alter vvldn = {vdd}", f"option temp={temp}"]
+
+
+def sweep_deck(header, netlist, states, conditions, data_prefix):
+    """DC deck that sweeps through states, given as (code, levels), at each (vdd, temp) condition."""
+    if not conditions:
+        raise ValueError("no condition to sweep at")
+    control = []
     for index, (vdd, temp) in enumerate(conditions):
-        lines += [
-            f"alter vvdda = {vdd}",
-            f"alter vvldp = {vdd}",
-            f"alter vvldn = {vdd}",
-            f"option temp={temp}",
-            f"dc vselect 0 {last} 1",
+        control += [
+            *condition_lines(vdd, temp),
+            f"dc vselect 0 {len(states) - 1} 1",
             f"wrdata {data_prefix}_{index}.dat v(select) i(vvldp) i(vvldn)",
         ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return block_deck(header, netlist, states, conditions[0][0], control)
 
 
 def state_reads(table, selectors):
@@ -184,19 +193,137 @@ def windowed_search(read):
         return best_trim_code(searched), searched
 
 
-def search(header, netlist, run_dir):
-    """The code nearest 2 mA at the corner's process, 1.8 V and 27 C, with the figures searched.
+# SEARCH IN THE CONTROL BLOCK
+# The search runs in the control block of the deck that it trims, so that the runs that use its
+# code need no second ngspice process and no second expansion of the netlist. The control block
+# mirrors windowed_search, and chosen_code checks its choice against windowed_search itself.
 
-    The search reads the positive full-scale pattern alone, whose differential current lies
-    within a few 0.01% of the two-pattern full scale, so that it takes one state a code.
+SEARCH_TAG = "trim"
+
+
+def _nearest_lines(full_scale, step):
+    """Control lines that set code to the swept code whose full scale lies nearest 2 mA; the first wins a tie."""
+    return [
+        f"let error = abs({full_scale} - {FULL_SCALE_A})",
+        "let best = 0",
+        "let index = 1",
+        "while index < length(error)",
+        "  if error[index] < error[best]",
+        "    let best = index",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        f"let code = v(select)[best] / {step}",
+        "let last = length(error) - 1",
+    ]
+
+
+def search_control(full_scale, probes, step=1):
+    """Control lines that search the code nearest 2 mA at the present supply and temperature.
+
+    full_scale is the ngspice expression of the full scale over a dc sweep of the selector, on
+    which the point step*k applies code k. The window is swept first and every code when its best
+    code lies on an edge that is not the end of the range. The sweeps go to trim_search_9.dat and
+    trim_search_32.dat, the code is left in the variable $code and echoed as 'trim code N'.
     """
-    def read(codes):
-        states = [(code, pattern_levels(True)) for code in codes]
-        reads = run_sweep(header, netlist, run_dir, f"trim_search_{len(states)}", states,
-                          [(SEARCH_VDD, SEARCH_TEMP)])[0]
-        return {code: float(outp - outn) for code, (outp, outn) in zip(codes, reads)}
+    window = f"dc vselect {step * SEARCH_WINDOW[0]} {step * SEARCH_WINDOW[-1]} {step}"
+    every = f"dc vselect 0 {step * (CODES - 1)} {step}"
+    return [
+        window,
+        f"wrdata trim_search_{len(SEARCH_WINDOW)}.dat v(select) {probes}",
+        *_nearest_lines(full_scale, step),
+        f"if (best = 0 & code > 0) | (best = last & code < {CODES - 1})",
+        every,
+        f"wrdata trim_search_{CODES}.dat v(select) {probes}",
+        *_nearest_lines(full_scale, step),
+        "end",
+        'set code = "$&code"',
+        f"echo {SEARCH_TAG} code $code",
+    ]
 
-    return windowed_search(read)
+
+def chosen_code(run_dir, log_text, read):
+    """The control block's code and the figures searched, checked against windowed_search.
+
+    read(table, codes) gives {code: amps} from a search sweep's table over those codes.
+    """
+    chosen = spice.echoed(log_text, SEARCH_TAG).get("code")
+    if chosen is None or chosen != int(chosen):
+        raise RuntimeError("the control block echoed no whole trim code")
+
+    def from_file(codes):
+        table = bench.read_wrdata(run_dir / f"trim_search_{len(codes)}.dat", ["v(select)", "i(vvldp)", "i(vvldn)"])
+        return read(table, codes)
+
+    code, searched = windowed_search(from_file)
+    if code != int(chosen):
+        raise RuntimeError(f"the control block chose code {int(chosen)}, the search's sweeps give {code}")
+    return code, searched
+
+
+def clear_search(run_dir):
+    """Remove the sweeps of an earlier search in a run folder, which chosen_code would read."""
+    for size in (len(SEARCH_WINDOW), CODES):
+        (run_dir / f"trim_search_{size}.dat").unlink(missing_ok=True)
+
+
+# SEARCH AND JUDGE IN ONE RUN
+# The deck holds both full-scale patterns of every code, the positive one at selector 2k and the
+# negative one at 2k + 1. The search reads the positive pattern alone, whose differential current
+# lies within a few 0.01% of the two-pattern full scale, so that it takes one point a code.
+
+PROBES = "i(vvldp) i(vvldn)"
+
+
+def positive_reads(table, codes):
+    """{code: outp less outn} at the positive pattern of each code, from a search sweep."""
+    reads = state_reads(table, [2 * code for code in codes])
+    return {code: float(outp - outn) for code, (outp, outn) in zip(codes, reads)}
+
+
+def search_and_judge(header, netlist, run_dir, conditions):
+    """The code nearest 2 mA at the corner's process, 1.8 V and 27 C, the figures searched, and the
+    full scale at code 16 and at the chosen code at each (vdd, temp) condition, one {code: amps} each.
+    """
+    if not conditions:
+        raise ValueError("no condition to judge at")
+    states = full_scale_states(range(CODES))
+    control = [
+        f"save v(select) {PROBES}",
+        *condition_lines(SEARCH_VDD, SEARCH_TEMP),
+        *search_control("i(vvldn) - i(vvldp)", PROBES, step=2),
+        "let first = 2 * $code",
+        "let second = first + 1",
+        'set first = "$&first"',
+        'set second = "$&second"',
+    ]
+    for index, (vdd, temp) in enumerate(conditions):
+        control += [
+            *condition_lines(vdd, temp),
+            f"dc vselect {2 * NOMINAL_CODE} {2 * NOMINAL_CODE + 1} 1",
+            f"wrdata trim_judge_{index}_nominal.dat v(select) {PROBES}",
+            f"if $code <> {NOMINAL_CODE}",
+            "dc vselect $first $second 1",
+            f"wrdata trim_judge_{index}_trimmed.dat v(select) {PROBES}",
+            "end",
+        ]
+    clear_search(run_dir)
+    for stale in run_dir.glob("trim_judge_*.dat"):
+        stale.unlink()
+    log = spice.run(block_deck(header, netlist, states, SEARCH_VDD, control), run_dir, "trim")
+    code, searched = chosen_code(run_dir, log, positive_reads)
+
+    judged = []
+    for index in range(len(conditions)):
+        by_code = {}
+        for name, judged_code in (("nominal", NOMINAL_CODE), ("trimmed", code)):
+            if judged_code in by_code:
+                continue
+            table = bench.read_wrdata(run_dir / f"trim_judge_{index}_{name}.dat", ["v(select)", "i(vvldp)", "i(vvldn)"])
+            pair = [2 * judged_code, 2 * judged_code + 1]
+            by_code.update(full_scale_from_reads([states[state] for state in pair], state_reads(table, pair)))
+        judged.append(by_code)
+    return code, searched, judged
 
 
 # JUDGED FIGURES

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -107,3 +109,29 @@ def test_common_nodes_under_either_name(tmp_path):
         bench.read_common_nodes(path, [0])
     with pytest.raises(FileNotFoundError):
         bench.read_common_nodes(tmp_path / "missing.dat", [0])
+
+
+def test_pins_sweep_holds_both_directions_around_the_window():
+    offsets = bench.PINS_OFFSETS_NS
+    rising = [offset for m, offset in enumerate(offsets) if m % 2 == 0]
+    falling = [offset for m, offset in enumerate(offsets) if m % 2 == 1]
+    # the window lay between 0.35 and 0.80 ns at tt, slow and fast, each direction in 0.1 ns steps
+    for direction in (rising, falling):
+        assert min(direction) <= 0.25 and max(direction) >= 0.85
+        steps = np.diff(sorted(offset for offset in direction if offset > 0))
+        assert steps == pytest.approx(0.1)
+    assert offsets[0] == pytest.approx(-0.2)   # ahead of the din load window, 9.4 to 9.9 ns
+
+
+def test_plain_decks_stop_at_the_end_of_their_stimulus():
+    pins, _ = bench.pins_sources()
+    settle = bench.Clock(len(bench.settle_bits()), stops=bench.SETTLE_EDGES)
+    for name, end_ns in (("pins.sp", pins.end_ns), ("settle.sp", settle.end_ns), ("settle_slow_clock.sp", settle.end_ns)):
+        stop_ns = float(re.search(r"^tran 50p (\S+)n", (bench.ROOT / "benches" / name).read_text(), re.M).group(1))
+        assert end_ns <= stop_ns <= end_ns + 1.0
+
+
+def test_every_deck_reports_its_cpu():
+    for name in ("pins.sp", "settle.sp", "settle_slow_clock.sp"):
+        control = (bench.ROOT / "benches" / name).read_text().split(".control")[1]
+        assert control.split(".endc")[0].strip().splitlines()[-1] == "rusage all"
