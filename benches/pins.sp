@@ -10,8 +10,8 @@ Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 0
 Vtrim4 trim4_src 0 {vdd}
 
-* The stop is the last cycle's end (crosstap.bench.pins_sources). Register and pin edges are
-* breakpoints of the sources, so the step may grow to 0.5 ns between them.
+* The stop is the last cycle's end (crosstap.bench.pins_sources). The step may grow to 0.5 ns
+* between edges, and the stimulus's Vgrid holds it under 40 ps through the pin-load windows.
 .control
 set wr_singlescale
 set wr_vecnames

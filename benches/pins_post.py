@@ -29,8 +29,8 @@ for name, (edge_setup, edge_hold) in edges.items():
 # Charge that each pin's source delivers over its first rising edge, over the swing: the
 # effective input capacitance of the devices on the pin, switching and Miller charge included.
 # No wiring sits on the pin nets in the top, so these loads hold none.
-for pin, source, window in (("clk", "i(vclk_src)", (9.9, 11.0)), ("din", "i(vdin_src)", (9.4, 9.9)),
-                            ("rst_n", "i(vrst_src)", (5.8, 6.8))):
+for pin, source in (("clk", "i(vclk_src)"), ("din", "i(vdin_src)"), ("rst_n", "i(vrst_src)")):
+    window = bench.PINS_LOAD_WINDOWS_NS[pin]
     charge = measure.pin_charge_ff(wave["time"], -wave[source], window[0] * 1e-9, window[1] * 1e-9)
     print(f"{pin}_cap_ff = {charge / vdd:.2f}")
 

@@ -15,8 +15,8 @@ Vtrim4 trim4_src 0 {vdd}
 * label xtapNN_u0_common in the flat extracted one. Both names are saved, ngspice skips the one that
 * does not exist, and settle_post.py reads whichever settle_nodes.dat holds.
 
-* The edges are breakpoints of the sources, and the truncation error holds the step through each
-* settling, so the step may grow to 0.5 ns where nothing moves.
+* The step may grow to 0.5 ns between edges. The stimulus's Vgrid holds it under 40 ps from 0.5 to
+* 4 ns after each stopped edge, where the outputs settle (crosstap.bench, timepoint grids).
 .control
 set wr_singlescale
 set wr_vecnames

@@ -30,6 +30,7 @@ def deck(header, netlist, sources, select, control):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        trim.NO_OP_ITERATION,
         *control,
         "rusage all",
         ".endc",

@@ -31,8 +31,10 @@ def pattern_levels(positive):
 # DC SWEEP
 # Every bench source is a piecewise-linear function of one selector source, and a dc sweep of
 # the selector in whole steps reads the states in turn. Under the sign-off's ngspice settings
-# each solution takes about 160 iterations however close it starts, so a sweep point costs
-# about 0.65 s against 1.6 s for an op.
+# every point fails its first Newton attempt, however close it starts (a step of 0.001 in the
+# selector too), and converges only by gmin stepping. noopiter goes straight to the stepping,
+# which halves the iterations and writes the same figures to every digit.
+NO_OP_ITERATION = "option noopiter"
 
 def selector_table(levels):
     """A value for each whole-number state of the selector, as an ngspice pwl of v(select)."""
@@ -103,6 +105,7 @@ def block_deck(header, netlist, states, vdd, control):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        NO_OP_ITERATION,
         *control,
         "rusage all",
         ".endc",

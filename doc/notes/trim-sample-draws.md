@@ -7,10 +7,14 @@ We saw it on one sample at slow, seed 1, with the DC deck of bias, array and loa
 ## Fix
 
 - The impulse bench now searches in the macro's own deck. The trim pins are driven from one selector source, and a dc sweep of the selector reads every code with the macro held in reset at 1.8 V and 27 C. In reset every cell steers to outp or outn, so the current of both loads together is the full scale. The transient then runs in the same deck with the selector at the chosen code. Before the transient, an op at 1.8 V and 27 C reads the full scale again, and the bench stops with an error unless it matches the search within 10 ppm. At tt it matched within 1e-8.
-- The fullscale and fullscale_samples benches search and judge in two runs of one deck writer, whose instances never change order, so both runs draw the same sample.
+- The fullscale and fullscale_samples benches search and judge in two runs of one deck writer, whose instances never change order, so both runs draw the same sample. Since then both search and judge in one ngspice run (below).
 - The taps bench uses the same deck writer as the trim search, so its tap currents come from the same sample as the fullscale_samples figures of the same seed (sample 1 at slow reads 2.00947 mA of full scale at -40 C in the taps bench and 2.0095 mA at code 16 in fullscale_samples).
 
 A trim search and the run that it trims must stay in one deck writer, or in one ngspice run.
+
+## One ngspice run
+
+The impulse, model_match, fullscale and fullscale_samples benches now search in the control block of the deck that they trim, and run what uses the code in the same ngspice process. The control block sweeps the window of codes, finds the code nearest 2 mA, sweeps every code when that code lies on the window's edge, and applies the code with alter. The bench then reads the sweeps back and stops with an error unless windowed_search chooses the same code from them. The impulse bench keeps its op at 1.8 V and 27 C before the transient, which must read the searched full scale at the chosen code within 10 ppm.
 
 ## Impulse results
 
