@@ -10,14 +10,14 @@ Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 0
 Vtrim4 trim4_src 0 {vdd}
 
-* The stop is the last cycle's end (crosstap.bench.pins_sources). The step may grow to 0.5 ns
-* between edges, and the stimulus's Vgrid holds it under 40 ps through the pin-load windows.
+* The stop is the last cycle's end (crosstap.bench.pins_sources). The step stays at 50 ps: with
+* 0.5 ns between edges the window of a rising din at slow read 0.1 ns earlier.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
-tran 50p 105n 0 0.5n
+tran 50p 105n
 wrdata pins.dat v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
 rusage all
 .endc

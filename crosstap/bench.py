@@ -213,44 +213,22 @@ def pins_sources():
     return pin_sources([0] * cycles, data_edges=data_edges)
 
 
-# TIMEPOINT GRIDS
-# A transient whose step may grow to 0.5 ns between edges leaves too few points where a figure
-# is read off a slow tail (a pin's charge, an output's settling). An unloaded source puts a
-# corner, and so a timepoint, every 0.1 ns through such windows. ngspice cuts the step to a tenth
-# after each corner, so the steps there stay under 40 ps, finer than the 50 ps that the decks
-# once held everywhere.
-GRID_NS = 0.1
+# PIN LOADS
+# Each pin's charge is read over its first rising edge, in these windows (ns).
 PINS_LOAD_WINDOWS_NS = {"clk": (9.9, 11.0), "din": (9.4, 9.9), "rst_n": (5.8, 6.8)}
-SETTLE_WINDOW_NS = (0.5, 4.0)   # after each stopped falling edge, where the outputs reach half an LSB
-
-
-def timepoint_grid(windows_ns):
-    times = set()
-    for start, stop in windows_ns:
-        steps = int(round((stop - start) / GRID_NS))
-        times.update(round(start + GRID_NS * step, 4) for step in range(steps + 1))
-    body = " ".join(f"{time:.4f}n {index % 2}" for index, time in enumerate(sorted(times)))
-    return f"Vgrid grid 0 PWL(0n 0 {body})"
-
-
-def settle_windows_ns():
-    clock = Clock(len(settle_bits()), stops=SETTLE_EDGES)
-    return [(clock.falls[edge] + SETTLE_WINDOW_NS[0], clock.falls[edge] + SETTLE_WINDOW_NS[1]) for edge in SETTLE_EDGES]
 
 
 def write_stimuli():
     """The generated pin sources of the convert, settle, settle_slow_clock and pins decks."""
     generator = "crosstap/bench.py (make stimuli)"
     _, lines = pins_sources()
-    write_include(ROOT / "benches" / "pins_stimulus.inc", lines + [timepoint_grid(PINS_LOAD_WINDOWS_NS.values())],
-                  generator)
+    write_include(ROOT / "benches" / "pins_stimulus.inc", lines, generator)
     _, lines = pin_sources(convert_bits())
     write_include(ROOT / "benches" / "convert_stimulus.inc", lines, generator)
     _, lines = pin_sources(settle_bits(), stops=SETTLE_EDGES)
-    write_include(ROOT / "benches" / "settle_stimulus.inc", lines + [timepoint_grid(settle_windows_ns())], generator)
+    write_include(ROOT / "benches" / "settle_stimulus.inc", lines, generator)
     _, lines = pin_sources(settle_bits(), stops=SETTLE_EDGES, clock_edge_ns=SLOW_CLOCK_EDGE_NS)
-    write_include(ROOT / "benches" / "settle_slow_clock_stimulus.inc", lines + [timepoint_grid(settle_windows_ns())],
-                  generator)
+    write_include(ROOT / "benches" / "settle_slow_clock_stimulus.inc", lines, generator)
 
 
 def settle_bits():

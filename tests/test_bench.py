@@ -135,19 +135,3 @@ def test_every_deck_reports_its_cpu():
     for name in ("pins.sp", "settle.sp", "settle_slow_clock.sp"):
         control = (bench.ROOT / "benches" / name).read_text().split(".control")[1]
         assert control.split(".endc")[0].strip().splitlines()[-1] == "rusage all"
-
-
-def test_timepoint_grid_covers_each_window_every_tenth_of_a_ns():
-    line = bench.timepoint_grid([(5.8, 6.8), (9.4, 9.9)])
-    tokens = line.split("(")[1].rstrip(")").split()
-    times = [float(token[:-1]) for token in tokens[0::2]]
-    values = [int(token) for token in tokens[1::2]]
-    assert times[0] == 0.0 and times[1:] == pytest.approx([5.8 + 0.1 * k for k in range(11)] + [9.4 + 0.1 * k for k in range(6)])
-    assert all(abs(a - b) == 1 for a, b in zip(values[1:], values[2:]))   # every corner turns
-
-
-def test_settle_windows_follow_the_stopped_edges():
-    clock = bench.Clock(len(bench.settle_bits()), stops=bench.SETTLE_EDGES)
-    windows = bench.settle_windows_ns()
-    assert [start - 0.5 for start, _ in windows] == pytest.approx([clock.falls[edge] for edge in bench.SETTLE_EDGES])
-    assert all(stop - start == pytest.approx(3.5) for start, stop in windows)

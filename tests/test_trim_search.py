@@ -82,3 +82,55 @@ def test_a_missing_wide_sweep_fails(tmp_path):
     (tmp_path / f"trim_search_{trim.CODES}.dat").unlink()
     with pytest.raises(FileNotFoundError):
         trim.chosen_code(tmp_path, log, impulse.reset_reads)
+
+
+# SEARCH AND JUDGE
+# spice.run stands in for ngspice: it writes the sweeps that the control block would, from a
+# table of full scale a code, with the positive pattern on outp and the negative one on outn.
+
+def sweep_table(path, selectors, full_scale, scale=1.0):
+    lines = [" v-sweep v(select) i(vvldp) i(vvldn)"]
+    for selector in selectors:
+        code, negative = divmod(selector, 2)
+        current = full_scale[code] * scale
+        outp, outn = (0.0, current) if negative else (current, 0.0)
+        lines.append(f" {selector} {selector} {-outp:.12e} {-outn:.12e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def fake_run(full_scale, code, conditions, skip_trimmed=False):
+    def run(deck_text, run_dir, name):
+        assert "option noopiter" in deck_text and deck_text.rstrip().endswith("rusage all\n.endc\n.end")
+        sweep_table(run_dir / "trim_search_9.dat", [2 * c for c in trim.SEARCH_WINDOW], full_scale)
+        for index, (_, temp) in enumerate(conditions):
+            scale = 1.0 + temp * 1e-4
+            sweep_table(run_dir / f"trim_judge_{index}_nominal.dat", [32, 33], full_scale, scale)
+            if code != trim.NOMINAL_CODE and not skip_trimmed:
+                sweep_table(run_dir / f"trim_judge_{index}_trimmed.dat", [2 * code, 2 * code + 1], full_scale, scale)
+        return f"trim code {code}\n"
+    return run
+
+
+def test_search_and_judge_reads_both_codes_at_each_condition(tmp_path, monkeypatch):
+    full_scale = rising(18)
+    conditions = [(1.62, -40), (1.62, 125)]
+    monkeypatch.setattr(spice, "run", fake_run(full_scale, 18, conditions))
+    code, searched, judged = trim.search_and_judge("h.spice", "n.spice", tmp_path, conditions)
+    assert code == 18 and sorted(searched) == list(trim.SEARCH_WINDOW)
+    for (_, temp), by_code in zip(conditions, judged):
+        assert by_code[18] == pytest.approx(FULL_SCALE_A * (1 + temp * 1e-4))
+        assert by_code[16] == pytest.approx(full_scale[16] * (1 + temp * 1e-4))
+
+
+def test_search_and_judge_at_code_16_reads_one_pair(tmp_path, monkeypatch):
+    conditions = [(1.8, 27)]
+    monkeypatch.setattr(spice, "run", fake_run(rising(16), 16, conditions))
+    code, _, (judged,) = trim.search_and_judge("h.spice", "n.spice", tmp_path, conditions)
+    assert code == 16 and set(judged) == {16}
+
+
+def test_search_and_judge_without_the_trimmed_read_fails(tmp_path, monkeypatch):
+    conditions = [(1.8, 27)]
+    monkeypatch.setattr(spice, "run", fake_run(rising(18), 18, conditions, skip_trimmed=True))
+    with pytest.raises(FileNotFoundError):
+        trim.search_and_judge("h.spice", "n.spice", tmp_path, conditions)

@@ -2,7 +2,7 @@
 
 Without mismatch the trim search picks code 16 at every corner, so the locked fullscale rows never move the code, and a broken search or trim bit would pass them. The fullscale_samples bench (benches/fullscale_samples.py) runs the same search on bias, array and loads with a mismatch sample, then judges code 16 and the chosen code at the corner's supply and at -40, 27 and 125 C. It prints the chosen code, code_moved (1 where the code is not 16), the untrimmed and trimmed errors and the trimmed full scale at each temperature (suffixes n40, 27 and 125), and the worst of the three temperatures, untrimmed_error_pct and trimmed_error_pct. The own rows fullscale_untrimmed_samples (20%) and fullscale_trimmed_samples (2%) hold the worst figures in each of 10 samples at every corner.
 
-The search and the judgement run in two ngspice runs of one deck writer. Both hold the same instances in the same order, so they draw the same sample (see the note "Trim search: a separate deck trimmed another mismatch sample"). The search reads every code with the positive full-scale pattern alone, and the judgement reads both patterns at the two codes. The locked fullscale bench uses the same two runs, at the single temperature of its row.
+The search and the judgement run in one ngspice run, so they draw the same sample (see the note "Trim search: a separate deck trimmed another mismatch sample"). The deck holds both full-scale patterns of every code on its selector. The search reads the window of codes with the positive pattern alone, and the judgement reads both patterns at the two codes. The locked fullscale bench uses the same run, at the single temperature of its row.
 
 ## Results
 
