@@ -14,6 +14,9 @@ Vtrim4 trim4_src 0 {vdd}
 * The common node of the first cell of each tap is xtapNN_u0.common in the schematic array and the
 * label xtapNN_u0_common in the flat extracted one. Both names are saved, ngspice skips the one that
 * does not exist, and settle_post.py reads whichever settle_nodes.dat holds.
+
+* The step stays at 50 ps. With 0.5 ns between edges and 40 ps or less around the stopped edges,
+* settling and the clock path at slow moved by up to 11 ps and the common node's dip by 15 mV.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -25,5 +28,6 @@ save v(xdut.xarray.xtap00_u0.common) v(xdut.xarray.xtap01_u0.common) v(xdut.xarr
 tran 50p 156n
 wrdata settle.dat v(clk) v(outp) v(outn) v(vldp) v(vldn) i(vvldp) i(vvldn) v(xdut.vbn) v(xdut.vbc) v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2) v(xdut.dp3) v(xdut.dn3) v(xdut.dp4) v(xdut.dn4) v(xdut.dp5) v(xdut.dn5) v(xdut.dp6) v(xdut.dn6) v(xdut.dp7) v(xdut.dn7) v(xdut.dp8) v(xdut.dn8) v(xdut.dp9) v(xdut.dn9) v(xdut.dp10) v(xdut.dn10) v(xdut.dp11) v(xdut.dn11) v(xdut.dp12) v(xdut.dn12) v(xdut.dp13) v(xdut.dn13) v(xdut.dp14) v(xdut.dn14) v(xdut.dp15) v(xdut.dn15)
 wrdata settle_nodes.dat all
+rusage all
 .endc
 .end

@@ -199,8 +199,11 @@ def top_subcircuit():
 
 # DIN TIMING AT THE CLK PIN
 # Cycle m toggles din at its rising edge plus offset m, so each read of q0 says on which side
-# of the sampling instant that offset lies.
-PINS_OFFSETS_NS = tuple(round(-0.2 + 0.05 * m, 3) for m in range(25))
+# of the sampling instant that offset lies. din rises in even cycles and falls in odd ones, each
+# direction in steps of 0.1 ns from 0.15 to 0.95 ns, which holds the window at every corner
+# (0.35 to 0.80 ns) with a step or more to spare. The first change comes well ahead of the edge,
+# where the pin load is read.
+PINS_OFFSETS_NS = (-0.2,) + tuple(round(0.15 + 0.05 * m, 3) for m in range(17))
 
 
 def pins_sources():
@@ -208,6 +211,11 @@ def pins_sources():
     rises = Clock(cycles).rises
     data_edges = [(rise + offset, (m + 1) % 2) for m, (rise, offset) in enumerate(zip(rises, PINS_OFFSETS_NS))]
     return pin_sources([0] * cycles, data_edges=data_edges)
+
+
+# PIN LOADS
+# Each pin's charge is read over its first rising edge, in these windows (ns).
+PINS_LOAD_WINDOWS_NS = {"clk": (9.9, 11.0), "din": (9.4, 9.9), "rst_n": (5.8, 6.8)}
 
 
 def write_stimuli():
