@@ -17,6 +17,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
+option klu
 tran 50p 105n
 wrdata pins.dat v(clk) v(xdut.q0) v(iref) i(vclk_src) i(vdin_src) i(vrst_src)
 rusage all

@@ -25,6 +25,7 @@ save v(clk) v(outp) v(outn) v(vldp) v(vldn) i(vvldp) i(vvldn) v(xdut.vbn) v(xdut
 save v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2) v(xdut.dp3) v(xdut.dn3) v(xdut.dp4) v(xdut.dn4) v(xdut.dp5) v(xdut.dn5) v(xdut.dp6) v(xdut.dn6) v(xdut.dp7) v(xdut.dn7) v(xdut.dp8) v(xdut.dn8) v(xdut.dp9) v(xdut.dn9) v(xdut.dp10) v(xdut.dn10) v(xdut.dp11) v(xdut.dn11) v(xdut.dp12) v(xdut.dn12) v(xdut.dp13) v(xdut.dn13) v(xdut.dp14) v(xdut.dn14) v(xdut.dp15) v(xdut.dn15)
 save v(xdut.xarray.xtap00_u0_common) v(xdut.xarray.xtap01_u0_common) v(xdut.xarray.xtap02_u0_common) v(xdut.xarray.xtap03_u0_common) v(xdut.xarray.xtap04_u0_common) v(xdut.xarray.xtap05_u0_common) v(xdut.xarray.xtap06_u0_common) v(xdut.xarray.xtap07_u0_common) v(xdut.xarray.xtap08_u0_common) v(xdut.xarray.xtap09_u0_common) v(xdut.xarray.xtap10_u0_common) v(xdut.xarray.xtap11_u0_common) v(xdut.xarray.xtap12_u0_common) v(xdut.xarray.xtap13_u0_common) v(xdut.xarray.xtap14_u0_common) v(xdut.xarray.xtap15_u0_common)
 save v(xdut.xarray.xtap00_u0.common) v(xdut.xarray.xtap01_u0.common) v(xdut.xarray.xtap02_u0.common) v(xdut.xarray.xtap03_u0.common) v(xdut.xarray.xtap04_u0.common) v(xdut.xarray.xtap05_u0.common) v(xdut.xarray.xtap06_u0.common) v(xdut.xarray.xtap07_u0.common) v(xdut.xarray.xtap08_u0.common) v(xdut.xarray.xtap09_u0.common) v(xdut.xarray.xtap10_u0.common) v(xdut.xarray.xtap11_u0.common) v(xdut.xarray.xtap12_u0.common) v(xdut.xarray.xtap13_u0.common) v(xdut.xarray.xtap14_u0.common) v(xdut.xarray.xtap15_u0.common)
+option klu
 tran 50p 156n
 wrdata settle.dat v(clk) v(outp) v(outn) v(vldp) v(vldn) i(vvldp) i(vvldn) v(xdut.vbn) v(xdut.vbc) v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2) v(xdut.dp3) v(xdut.dn3) v(xdut.dp4) v(xdut.dn4) v(xdut.dp5) v(xdut.dn5) v(xdut.dp6) v(xdut.dn6) v(xdut.dp7) v(xdut.dn7) v(xdut.dp8) v(xdut.dn8) v(xdut.dp9) v(xdut.dn9) v(xdut.dp10) v(xdut.dn10) v(xdut.dp11) v(xdut.dn11) v(xdut.dp12) v(xdut.dn12) v(xdut.dp13) v(xdut.dn13) v(xdut.dp14) v(xdut.dn14) v(xdut.dp15) v(xdut.dn15)
 wrdata settle_nodes.dat all
