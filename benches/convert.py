@@ -28,7 +28,7 @@ def deck(header, netlist, code=NOMINAL_CODE):
         "set wr_vecnames",
         "option numdgt=8",
         "save " + " ".join(PROBES),
-        "option klu",
+        "option klu",  # Sparse 1.3 spends half of a whole-macro transient factoring
         f"tran 50p {bench.Clock(len(bench.convert_bits())).end_ns + 5.0:.1f}n",
         "wrdata convert.dat " + " ".join(PROBES),
         "rusage all",

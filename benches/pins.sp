@@ -12,6 +12,7 @@ Vtrim4 trim4_src 0 {vdd}
 
 * The stop is the last cycle's end (crosstap.bench.pins_sources). The step stays at 50 ps: with
 * 0.5 ns between edges the window of a rising din at slow read 0.1 ns earlier.
+* The transient solves with KLU, where Sparse 1.3 spends about half of it factoring.
 .control
 set wr_singlescale
 set wr_vecnames

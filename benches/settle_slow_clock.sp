@@ -17,6 +17,7 @@ Vtrim4 trim4_src 0 {vdd}
 
 * The step stays at 50 ps. With 0.5 ns between edges and 40 ps or less around the stopped edges,
 * settling and the clock path at slow moved by up to 11 ps and the common node's dip by 15 mV.
+* The transient solves with KLU, where Sparse 1.3 spends about half of it factoring.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -70,7 +70,7 @@ def run(header, netlist, run_dir, vdd, temp):
         f"wrdata check.dat {PROBES}",
         *restore,
         f"option trtol={TRTOL}",
-        "option klu",
+        "option klu",  # Sparse 1.3 spends half of a whole-macro transient factoring
         f"tran 50p {tstop_ns:.3f}n 0 {MAX_STEP_NS}n",
         f"wrdata impulse.dat {PROBES}",
     ]), run_dir, "impulse")

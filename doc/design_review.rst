@@ -6,7 +6,9 @@ the plan. A second set of cases came later from a reading of the plan, and a thi
 from a review of the first cut, which read its netlists, benches and waveforms and ran it
 again. A fourth (G1 to G11) came from a review of the signed-off macro, and a fifth (H2 to H6)
 from a reading of the plan as revised for it; H1 belongs to the two-path mode, which is not built
-yet. Each case below was checked against the design, and the fix stands in the plan or in
+yet. A sixth (J1 to J5) came from a review of the landing that chose the tap weights on the grid,
+run again on a clean clone, and a seventh (K1 to K10) from a review of the two-path mode's plan,
+whose parts are not built yet. Each case below was checked against the design, and the fix stands in the plan or in
 the project. Where the part that covers a case is not built yet, the table says so, and the
 part stands in ``signoff/pending``.
 
@@ -330,3 +332,106 @@ part stands in ``signoff/pending``.
      - minor
      - The fault uncrosses tap 11, the heaviest odd tap.
      - The planted fault tap11_uncrossed, failing impulse_tt.
+   * - J1
+     - The model's switching charge was wrong on outn: the preamble's two-period toggle read 0.37,
+       1.63 and -0.76 fC on the transistors at tt, slow and fast against 7.05, 8.61 and 5.09 fC in
+       the model, and charge_error passed with the charge right, zero or many times too large,
+       because a common delay absorbs most of it.
+     - serious
+     - J1_FIX
+     - J1_COVER
+   * - J2
+     - The model gives every cell one linear conductance, so cascode_cost read about zero whatever
+       the cascode does, and the cascode's real effect at ss, 1.62 V, 125 C, code 31, a cell
+       current that sags only when most cells sit on one side, was measured by no bench.
+     - serious
+     - Each side's current against the count of cells on it (0 to 64) on the extracted array at
+       that corner and code, and the differential transfer played through all 432 grid records
+       against a straight line. The loss reads -0.0002 dB (0.0000 dB at slow and fast), far
+       under 0.1 dB, so the cascode stays as it is and the model keeps one conductance a cell.
+     - ``cascode_transfer`` in ``benches/crossed`` (``make crossed-corners``), recorded in
+       ``doc/crossed_corners.md`` run 5 and the datasheet; ``tests/test_transfer.py``.
+   * - J3
+     - The ground note said the source contacts belong to the device, but neither the extraction
+       nor the model holds them: 17 contacts on a 6 um source are 11 to 18 ohm, 0.4 to 0.7 mV at
+       a cell's current.
+     - minor
+     - The ground command counts the drawn source's licon and mcon cuts and prints their share
+       beside the metal network (0.43 mV at 27 C typical, 0.71 mV at high sheet resistance), which
+       the bias's unit source copy, drawn with the same cuts at the same current, cancels to
+       first order. The 1 mV gate stays on the metal network.
+     - ``make layout`` (``crosstap.ground``), ``tests/test_ground.py`` (counts on a drawn cell,
+       parallel cuts, kit values); ``doc/notes/unit_array-ground.md``.
+   * - J4
+     - The clock path read 0.412 ns in the README and 0.406 ns in the clock driver's note, from
+       runs that neither named.
+     - minor
+     - J4_FIX
+     - settle_slow_clock at slow, which prints clock_path_ns.
+   * - J5
+     - The whole CI took 2548 s and 276 core-minutes on a clean clone (2021 s and 226 in the
+       project's own run), and 7844 s on two cores, past CI's limit.
+     - serious
+     - J5_FIX
+     - ``.ci/run``, which prints its wall and CPU time, and ``make cpu-table`` (README, CI time).
+   * - K1
+     - Each latch was transparent during its own slot, so a stale bit showed for the select-to-
+       output delay and the runt took dp and dn through mid-rail together.
+     - serious
+     - In two-path mode each latch is transparent during the other path's slot and holds while
+       selected.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K2
+     - An image row at -50 dBc measured the wanted lower sideband, which an ideal DAC gives at
+       +0.17 dB.
+     - serious
+     - The image row is replaced by skew2 and spur2, and the datasheet describes two sidebands.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K3
+     - The output pole costs the 200 MHz carrier 0.89 dB at slow, so the mode's rejection at 1 pF
+       falls below 38 dB.
+     - serious
+     - The mode is specified at 0.5 pF a side, and the model bench also prints its figure at 1 pF.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K4
+     - A 6-bit binary skew line cannot reach +/-100 ps with 4 ps steps at every corner, and a
+       delay-only line adds 100 to 220 ps to slot B.
+     - serious
+     - 7 bits with unary upper bits and a replica line at its centre code in the falling path, the
+       clk duty cycle held to 50 +/- 1% for the mode.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K5
+     - A skew code found at 27 C with 100 ps edges does not hold over temperature and slower edges.
+     - serious
+     - The search runs at each corner's temperature and supply with 200 ps edges, and the drift
+       with the 27 C code is printed.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K6
+     - The mode adds about 1,000 transistors to every whole-macro run while the CI already spent
+       226 to 283 core-minutes.
+     - minor
+     - The CI comes down first (J5), and the mode's CPU is planned.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K7
+     - The mapping fault named no tap, and taps 15 and 1 stay inside the 3% row.
+     - minor
+     - The fault feeds tap 11 of path A from the wrong stream.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K8
+     - The multiplexer adds 60 to 110 ps to the clock path in both modes, and a running path B adds
+       power and feedthrough in single-path mode.
+     - minor
+     - The clock path is budgeted at 0.5 ns with the multiplexer, and path B's clocks stop in
+       single-path mode.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K9
+     - An asynchronous mode change while clk is high makes a runt select pulse.
+     - minor
+     - mode is sampled on a falling edge and applied through glitch-free clock gates; the output is
+       valid 16 periods after a change.
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
+   * - K10
+     - 277 ohm x 1.374 pF x ln 128 is 1.847 ns, so the settling budget is 2.25 ns, not 2.23 ns.
+     - minor
+     - Corrected in the plan's budgets.
+     - The settling row (2.5 ns), which the budget serves; the budget figure itself is in the plan.

@@ -30,6 +30,12 @@ A transient timepoint takes about 5.5 Newton iterations of about 25 ms each (14 
 - **Merging settle and settle_slow_clock into one deck.** One expansion, load and parse is about 7 s of a 400 s run, and the unit_array configuration runs the settle deck without the slow-clock transient.
 - **trtol 50 in the impulse deck.** At tt it cut the transient's iterations by a further 18% (726 timepoints) and moved no tap by more than 1.8 nA, but it was not run at the other corners.
 
+## KLU for the whole-macro transients
+
+A whole-macro transient spent most of its time factoring under Sparse 1.3. The convert deck at tt (48 periods, 6331 accepted timepoints, 26,281 iterations) took 641 s with Sparse 1.3, of which 189 s factoring and 84 s solving, and 333 s with `option klu` before the transient, of which 35 s factoring and 9 s solving, run side by side by hand on the deck that `signoff sim signoff/crosstap.toml convert --corner tt` wrote at commit 217896a, with signoff's start-up file (2026-12-21). The two runs took the same timepoints and iterations, and their outputs differ by at most 1.1 uV and 3 nA. The convert, impulse (and so model_match), settle, settle_slow_clock and pins decks now switch to KLU for their transient, and each reads the same figures as before to the printed digit: convert at tt 0.031%, 0.0499% and 0.35 fC, impulse at tt 0.033% at code 16, settle at slow 2.2582 ns with the clock path at 0.3483 ns, and pins at tt identical in every figure (`signoff sim signoff/crosstap.toml BENCH --corner CORNER` at commit 36cff16's parent with the change, 2026-12-21). Their transients took 333, 91, 179 and 145 s against about 640, 168, 400 and 290 s.
+
+KLU stays out of the dc sweeps, where it fails to converge the model's block deck (gmin stepping fails at the first point), and out of .noise, which it breaks. The model's block deck keeps Sparse 1.3 for its transient as well: with KLU the same 613 timepoints and 1965 iterations took 57 s against 31 s, its device load doubling, when both ran side by side.
+
 ## Results
 
 The runs before the cuts are the decks and benches of commit 217896a, run by hand (ngspice with signoff's start-up file, on the netlists that signoff wrote) or by `signoff sim`. The runs after are `signoff sim signoff/crosstap.toml BENCH --corner CORNER` on the working tree of this change. All are from 2026-12-21, with the unit array extracted and the other blocks schematic, and with up to four other ngspice runs on the 8-core machine, so the seconds (ngspice's elapsed time, summed over a bench run's ngspice runs) vary by about 20% with the load.
