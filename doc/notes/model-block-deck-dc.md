@@ -1,6 +1,6 @@
 # Model block deck: every dc point solved from scratch
 
-The block deck's dc sweep of 21 selector states took about 58 s of the deck's 88 s at slow without mismatch. Run with the `.spiceinit` that signoff gives its benches (`ngbehavior=hsa`), every point of the sweep started dynamic gmin stepping, whatever the step: a sweep of the Iref source in 50 nA steps did so at each of its 5 points as well, while the same deck without that `.spiceinit` converged from the previous point at all but 4 of the 21. Raising the sweep's iteration limit (itl2 of 150 or 400) changed no count, so the plain attempt from the previous point fails at once and each point costs a whole operating point. The cause inside the simulator was not found.
+The block deck's dc sweep of 21 selector states took about 58 s of the deck's 88 s at slow without mismatch. Run with the `.spiceinit` that signoff gives its benches (`ngbehavior=hsa`), every point of the sweep started dynamic gmin stepping, whatever the step: a sweep of the Iref source in 50 nA steps did so at each of its 5 points as well, while the same deck without that `.spiceinit` converged from the previous point at all but 4 of the 21. Raising the sweep's iteration limit (itl2 of 150 or 400) changed no count, so the plain attempt from the previous point fails at once and each point costs a whole operating point. The cause inside the simulator was not found. The plain attempt does converge from the previous point when its limit is raised far enough: on the bias block alone, swept in 1 nA steps of Iref with signoff's `.spiceinit`, `option itl1=500` left gmin stepping only at the first point, but each point then took about 250 iterations, against about 70 for gmin stepping with `option noopiter` and the same solutions (ngspice by hand, 2026-12-21). Without `ngbehavior=hsa` the same sweep needed gmin stepping at 2 of its 7 points.
 
 Fix: the block deck sets `option noopiter`, which skips the plain Newton attempt that each operating point makes before gmin stepping. The solutions are those of gmin stepping in either case.
 
