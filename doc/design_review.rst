@@ -319,7 +319,7 @@ part stands in ``signoff/pending``.
        array.
      - minor
      - One figure, 0.4 ns from pin to crossing with 1 ns edges, and 50 fF a side outside the
-       array. The extracted array reads 0.406 ns at slow (a departure in the README).
+       array. The extracted array reads 0.412 ns at slow (a departure in the README, J4).
      - settle and settle_slow_clock rows, which print clock_path_ns.
    * - H5
      - Code 31 puts the output pin at 0.895 V at 125 C, not 0.90 V.
@@ -338,8 +338,16 @@ part stands in ``signoff/pending``.
        the model, and charge_error passed with the charge right, zero or many times too large,
        because a common delay absorbs most of it.
      - serious
-     - J1_FIX
-     - J1_COVER
+     - The block run switches every tap at two falling edges, each followed by a whole period, and
+       the switching charge per unit and cell direction is the load charge of that period beyond
+       the side's own settled current and the model's own response, shared by even and odd taps
+       alike, with the pole fitted after each edge. The model's toggle now reads 0.78 / 0.73 fC at
+       tt against 0.48 / 0.37 fC on the transistors (0.35 / 0.45 / 0.28 fC apart at tt / slow /
+       fast, CI run of 36cff16).
+     - The own row toggle_error (convert.toggle_error_fc, 2 fC, every corner);
+       ``tests/test_blocks.py`` (a synthetic transient of known charge on each side and edge,
+       swapped sides, a sign, a factor of 2, missing and garbled records); ``doc/notes/model-
+       switching-charge-toggle.md``.
    * - J2
      - The model gives every cell one linear conductance, so cascode_cost read about zero whatever
        the cascode does, and the cascode's real effect at ss, 1.62 V, 125 C, code 31, a cell
@@ -366,13 +374,20 @@ part stands in ``signoff/pending``.
      - The clock path read 0.412 ns in the README and 0.406 ns in the clock driver's note, from
        runs that neither named.
      - minor
-     - J4_FIX
+     - One figure from a named run: 0.412 ns at slow with 1 ns edges, 12 ps over the 0.4 ns budget,
+       from settle_slow_clock in the whole CI run of commit 36cff16 (0.406 ns was the array before
+       its trunk shields). Settling holds at 2.320 ns. It is read again once the latch row is
+       drawn.
      - settle_slow_clock at slow, which prints clock_path_ns.
    * - J5
      - The whole CI took 2548 s and 276 core-minutes on a clean clone (2021 s and 226 in the
        project's own run), and 7844 s on two cores, past CI's limit.
      - serious
-     - J5_FIX
+     - KLU for the whole-macro transients, noopiter in the dc sweeps, a two-edge block run, the
+       trim search in the same ngspice process as its use, a coarser impulse step and a shorter din
+       sweep. The whole CI of 36cff16 took 1368 s and 143 core-minutes with every row, corner and
+       sample kept: inside 30 minutes and the 160 core-minute ceiling, but not the aim of about 100
+       (120 at most). What is left is in the README's CI time section.
      - ``.ci/run``, which prints its wall and CPU time, and ``make cpu-table`` (README, CI time).
    * - K1
      - Each latch was transparent during its own slot, so a stale bit showed for the select-to-

@@ -29,8 +29,8 @@ in steps of 0.02, six carriers from 100.37 to 102.0 MHz, and two starting states
 
 ## Results
 
-Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit 3c784b1
-on 2026-12-20 from 21:26 UTC, which ran `signoff run` on `signoff/crosstap.toml` and
+Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit 36cff16
+on 2026-12-21 from 06:09 UTC, which ran `signoff run` on `signoff/crosstap.toml` and
 `signoff/unit_array.toml` (their `build/signoff/NAME/spec/values.csv` and run folders). In every
 transistor bench the unit array is its Magic extraction (capacitance only), and the clock driver,
 latches, register, bias and loads are schematic, with junction areas, the top's estimated wire
@@ -48,10 +48,10 @@ source, the timing, power by supply, noise, trim and plots.
 | impulse, worst tap after trim (% of 2 mA) | 3 | 0.033 | 0.054 | 0.008 |
 | fullscale_untrimmed and fullscale_trimmed, code 16, at -40 / 27 / 125 C (%) | 20 and 2 | 0.345 / 0.302 / 0.245 | 0.488 / 0.444 / 0.464 | 0.213 / 0.163 / 0.075 |
 | settling, 1 pF per side, crosstap and unit_array (ns) | 2.5 | | 2.258 and 2.258 | |
-| rejection, share of 40 samples at 38 dB or more on the grid, model | 0.95 | | 1 (38.29 to 38.93 dB) | |
+| rejection, share of 40 samples at 38 dB or more on the grid, model | 0.95 | | 1 (38.29 to 38.94 dB) | |
 | rejection_stretch, the same at 45 dB, model (stretch) | 0.95 | | 0 | |
 | power while converting (mW) | 9 | 5.568 | | |
-| model_match, model against the transistor impulse, worst tap (%) | 2 | 0.0018 | 0.0021 | 0.0016 |
+| model_match, model against the transistor impulse, worst tap (%) | 2 | 0.0019 | 0.0021 | 0.0017 |
 | logic_bench and logic_reset, mismatches and unknown outputs (Icarus) | 0 | 0 and 0 | | |
 | flow_setup, flow_hold (ns) and flow_route, routed register | 0 or more, 0 | 0.425, 0.210, 0 | | |
 
@@ -69,7 +69,8 @@ nothing, so it is printed and left unmet.
 
 | Row | Limit | Result |
 |---|---|---|
-| charge_error, each period's differential charge, model against transistors on the convert record (% of 10 pC) | 0.1 | 0.0328 / 0.0334 / 0.0265 at tt / slow / fast |
+| charge_error, each period's differential charge, model against transistors on the convert record (% of 10 pC) | 0.1 | 0.0499 / 0.0500 / 0.0431 at tt / slow / fast |
+| toggle_error, the larger side's difference of the preamble's two-period toggle charge, model against transistors (fC) | 2 | 0.35 / 0.45 / 0.28 at tt / slow / fast |
 | settle_slow_clock, settling at slow with clk edges of 1.0 ns from 10 to 90% (ns) | 2.5 | 2.320 |
 | din_setup, din_hold at the clk pin (ns) | -2.5 to 2, 2 | -0.45 / -0.55 / -0.35 and 0.60 / 0.80 / 0.50 |
 | impulse_tt, impulse at tt alone (%) | 3 | 0.033 |
@@ -80,15 +81,22 @@ nothing, so it is printed and left unmet.
 | tap_skew, all 16 taps, 40 samples at slow (ps) | 10 | 3.62 to 7.36 |
 | fullscale_untrimmed_samples, fullscale_trimmed_samples, 10 a corner (%) | 20, 2 | worst 2.73 and 1.07 |
 | model_match_rejection, model's impulse rejection less the transistors' (dB) | 0.5 | 0.000 at every corner |
-| rejection_nominal, model at slow without mismatch, worst of 40 grid records (dB) | 38 or more | 38.660 |
+| rejection_nominal, model at slow without mismatch, worst of 40 grid records (dB) | 38 or more | 38.661 |
 
 The settle benches also print, without a row, the lowest switch common node (node_min_v, 0.515 V
 at slow against the 0.45 V that the cell stack needs), the output error left by the bias lines
 one period after a full-scale step (kick_lsb, 0.017 LSB at slow) and the clock path from the
 clk pin to the latest tap crossing (clock_path_ns, 0.348 ns with 100 ps edges and 0.412 ns with
-1 ns edges at slow). The convert bench prints the delay fitted between model and transistors
-(-8.1 to -8.8 ps) and the charge of the preamble's two-period toggle on each side, 0.5 and 0.4 fC
-at tt on the transistors against 1.0 and 7.1 fC in the model, well inside the charge row.
+1 ns edges at slow, settle and settle_slow_clock in the run above). The convert bench prints the
+delay fitted between model and transistors (-9.5 to -10.1 ps) and the charge of the preamble's
+two-period toggle on each side: 0.48 and 0.37 fC at tt on the transistors against 0.78 and
+0.73 fC in the model, -0.79 and 1.63 against -0.33 and 1.91 fC at slow, and 1.24 and -0.76
+against 1.46 and -0.49 fC at fast. The model's switching charge is taken per unit and cell
+direction from whole periods of its block run, referred to that run's own settled currents
+(`doc/notes/model-switching-charge-toggle.md`). Before, the model read 7.05, 8.61 and 5.09 fC on
+outn, and charge_error, which a common delay satisfies, could not see it. That row now reads
+0.043 to 0.050%, up from 0.027 to 0.033%, because the old charges happened to cancel part of a
+slow offset between the block run's dc levels and its transient.
 
 ### Planted faults
 
@@ -115,6 +123,7 @@ impulse_rejection at tt in a run on a copy of the project with the slip applied
 | Wiring on outp / outn, every capacitor on the net in the extraction | 92.8 / 94.9 fF |
 | Wiring on each tap line | 69.2 to 71.2 fF |
 | Ground drop from any cell's source to the vss ports at code 31 (2.417 mA) | 0.225 mV at 27 C, 0.358 mV at worst (125 C, high sheet resistance); `make layout` in the CI run |
+| Source contacts of a cell (17 licon, 16 mcon), outside that figure | 11.3 ohm and 0.43 mV at 27 C, 0.71 mV at high sheet resistance and 125 C; the bias's unit source copy cancels them to first order (`doc/notes/unit_array-ground.md`) |
 | Ideal rejection under a 3% gradient across the array, x / y | 38.85 / 38.87 dB, worst of the grid (`tests/test_placement.py`, ideal FIR, no circuit) |
 
 The 64 cells sit in an 8 x 8 core inside a ring of 36 dummies, with the even-tap and odd-tap
@@ -130,23 +139,59 @@ vss port on each side, and a vss shield runs beside every metal 4 tap-line trunk
 
 ### CI time
 
-The run printed 2691 s of wall time and 283 core-minutes of CPU on 8 cores. After it the
-impulse_samples row was moved ahead of the shorter rows in `signoff/crosstap.toml`, because
-signoff queues runs in row order and its three 7-minute runs were the last to start. The whole CI
-of the next commit, 28b6a09 (that order, documents and plots), on a clean clone from 22:14 UTC,
-gave every figure above unchanged in 2133 s and 239 core-minutes. The last whole CI, of 35784ec (one interval-charge helper shared by
-three measurements), again gave every figure unchanged, in 2021 s and 226 core-minutes. Both miss the 30 minutes and
-about 200 core-minutes that CI aims at, and at 239 core-minutes a 2-core machine would need about
-120 minutes if its runs went no faster than under this load, at CI's limit. The earlier runs of this configuration took 1596 to
-1980 s and 162 to 178 core-minutes. Summed from the run folders' times of the first run, with
-every core busy, the model bench takes 107 minutes (41 runs, about 2.6 minutes each), convert
-41, impulse 36, fullscale_samples 27, model_match 25 and pins 21, and the planted faults 4 to 6
-minutes after the spec check. The model bench's block deck alone, run by hand with at most one
-other job on the machine, took 59 s (23 s of model expansion, 14 s of dc, 21 s of transient),
-against about 2 minutes under the CI's load. The cuts not made yet are the block deck's
-four-edge transient (two edges would serve if the switching charge were taken per cell
-direction instead of per tap parity), the fixed tones in every model sample, and a shorter din
-sweep.
+The run above printed 1368 s of wall time and 143 core-minutes of CPU on 8 cores, against 2021 s
+and 226 core-minutes in the last whole CI of the weights' landing (35784ec). It misses the aim of
+about 100 core-minutes, and 120 at most, which the second mode and the drawn blocks need before
+they add their runs; it keeps the 30 minutes of wall and the 160 core-minute ceiling. Every row,
+corner and sample count of that run is kept.
+
+`make cpu-table` sums the ngspice runs of that run's folders from the rusage lines at the end of
+each deck's control block. Elapsed time is ngspice's own, one thread a run, which is close to its
+CPU time while eight or fewer runs share the 8 cores and above it while both configurations run
+more:
+
+| Configuration, bench | ngspice runs | Core-minutes | Expansion | Analyses |
+|---|---|---|---|---|
+| crosstap, model | 41 | 47.6 | 2.5 | 44.5 |
+| crosstap, convert | 6 | 20.9 | 0.6 | 20.1 |
+| crosstap, fullscale_samples | 30 | 15.3 | 0.9 | 14.0 |
+| crosstap, impulse | 6 | 11.7 | 0.7 | 11.0 |
+| crosstap, model_match | 6 | 8.1 | 0.5 | 7.5 |
+| crosstap, pins | 3 | 6.5 | 0.3 | 6.2 |
+| unit_array, array_settle | 1 | 3.6 | 0.1 | 3.4 |
+| crosstap, settle | 1 | 3.3 | 0.1 | 3.2 |
+| crosstap, fullscale | 9 | 3.2 | 0.3 | 2.7 |
+| crosstap, settle_slow_clock | 1 | 2.9 | 0.1 | 2.8 |
+| fault tap11_uncrossed, impulse at tt | 1 | 1.6 | 0.1 | 1.4 |
+| fault tap11_cell_short, model at slow | 1 | 0.9 | 0.1 | 0.9 |
+| total | 106 | 125.5 | 6.2 | 117.7 |
+
+The other 17.5 core-minutes are the Python and the model's player in the command benches, about
+20 s a model run (the grid's quadratic forms about 5 s, eight records through the player about
+7 s, imports about 3 s) or 14 core-minutes over the model bench's 41 runs, then pytest, the
+layout and its ground figure, the stock flow, Icarus, and the unit array's drc, lvs and pex.
+
+With signoff's start-up file for ngspice (`ngbehavior=hsa`) the kit's expansion is 3 to 8 s a
+run, so the analyses set the CPU: the model's block run spends about 23 s on its 21 dc points,
+each solved from scratch by gmin stepping in about 75 iterations, about 27 s on its transient
+and about 2 s on its noise, and a whole-macro transient costs about 7 s a clock period with KLU.
+The cuts that brought the run here, each with the runs that measured it:
+
+- KLU for every whole-macro transient, the same timepoints and figures in about half the time
+  (`doc/notes/macro-bench-cpu.md`).
+- `option noopiter` in every dc sweep, which halves its iterations with the same solutions
+  (`doc/notes/model-block-deck-dc.md`).
+- The model's block run with two edges instead of four and no ONES state, and the fixed tones
+  in the nominal model run only (`doc/notes/model-design.md`).
+- The trim search and the runs that use its code in one ngspice process (impulse, model_match,
+  fullscale, fullscale_samples), the impulse transient's step let grow to 0.5 ns, and a din
+  sweep of 18 cycles instead of 26 (`doc/notes/macro-bench-cpu.md`).
+
+What is left for the aim: the model's dc points, which restart gmin stepping at every point
+under the start-up file, whose cause in the simulator was not found; the player, which plays a
+record of 66,560 periods in about 0.85 s; and the 50 ps step that convert, pins and the settle
+benches keep because a coarser one moved their charges, windows and settling (each tried and
+measured in those notes).
 
 ## Pins
 
@@ -193,8 +238,9 @@ bench also reads each pin's load, 28 to 38 fF on clk (77 to 92 fF before the pin
   (`doc/notes/tap_latch-feedthrough.md`). clkl is gone. clkl_b comes from the clk pin through a
   three-stage pin buffer skewed toward the falling edge (`doc/notes/clock_driver-design.md`).
 - The clock path from the clk pin to the latest tap crossing reads 0.412 ns at slow with 1 ns
-  clk edges on the extracted array, 12 ps over the 0.4 ns that the settling budget gives it. The
-  settle_slow_clock row still holds at 2.320 ns (`doc/notes/clock_driver-slow-edge.md`).
+  clk edges on the extracted array (clock_path_ns of settle_slow_clock in the run above), 12 ps
+  over the 0.4 ns that the settling budget gives it. The settle_slow_clock row still holds at
+  2.320 ns (`doc/notes/clock_driver-slow-edge.md`).
 - The odd taps' sign is made in the top level, which crosses dp and dn of every odd tap at the
   array's inputs, as the architecture allows. Every cell is then wired alike, and the planted
   fault that leaves tap 11 uncrossed is a patch on the top netlist, which still acts once the
@@ -203,10 +249,18 @@ bench also reads each pin's load, 28 to 38 fF on clk (77 to 92 fF before the pin
   architecture's table of tap weights normalised at half the clock, which reads high at
   102.0 MHz, so the chosen set scores 38.87 dB on the grid against the 39.18 dB quoted there, and
   45 dB needs 54 units a sign with 16 taps instead of 48 (`doc/coefficients.md`).
-- The convert record is 24 preamble bits and 24 modulator bits, not 100, and a run of its 48
-  periods still takes about 8 minutes of one core (`doc/notes/convert-cpu-time.md`). Each
-  ngspice run spends 20 to 30 s expanding the kit's device models before it simulates, which
-  sets much of the CI's CPU time (`doc/notes/model-design.md`).
+- The convert record is 24 preamble bits and 24 modulator bits, not 100. With the start-up file
+  that signoff gives ngspice (`ngbehavior=hsa`), the kit's device expansion takes only 3 to 8 s
+  a run, so a bench's CPU follows its timepoints and dc points (`doc/notes/macro-bench-cpu.md`).
+  Every whole-macro transient solves with KLU, which gives the same timepoints and figures in
+  about half the time of Sparse 1.3. The dc sweeps and the model's block deck keep Sparse 1.3,
+  because KLU fails their dc points and breaks .noise, and every dc sweep skips the plain Newton
+  attempt (`option noopiter`), which failed at every point under that start-up file
+  (`doc/notes/model-block-deck-dc.md`).
+- The impulse bench's transient lets its step grow to 0.5 ns between edges with three times
+  ngspice's default truncation tolerance, because it reads only settled currents. The settle,
+  settle_slow_clock, pins and convert decks keep the 50 ps step, which their tails and charges
+  need.
 - The convert bench is a command bench. It runs the macro deck, then the model's block deck at
   the same corner and trim code, then the model on the same bits, and prints charge_error_pct
   beside the tracking error and power (`doc/notes/convert-charge-error.md`).
@@ -232,8 +286,10 @@ bench also reads each pin's load, 28 to 38 fF on clk (77 to 92 fF before the pin
   starts at the taps' mean switching instant, and the output pole weights the spectrum of that
   charge. Windows that started at the falling edge and took the load current turned the common
   296 ps delay and the pole into a false 1.3 dB loss (`doc/notes/model-design.md`). The block
-  run cannot switch one tap alone, so the switching charge is solved per unit for even and odd
-  taps and rising and falling data, and each tap takes it times its cells.
+  run switches every tap at two falling edges, toward outn and back, each followed by a whole
+  period, and the switching charge per unit and cell direction is what each side's load
+  delivers over that period beyond its own settled current and the model's own response, shared
+  by even and odd taps alike (`doc/notes/model-switching-charge-toggle.md`).
 - The model bench runs its block runs at the mid trim code, because each record is normalised
   to its own gain at its carrier and trim moves every tap alike. model_match runs at the code
   that its own trim search picks. The model bench plays the 40 grid records with the lowest
@@ -278,6 +334,7 @@ Other targets:
 | `make trim-table` | Runs the trim table bench at tt, slow and fast, for the datasheet's trim plot |
 | `make coefficients` | Exact search of the tap weights on the grid, with their ideal figures, into `doc/coefficients_search.txt` (about 1 minute) |
 | `make placement` | Searches the array placement again and rewrites its table |
+| `make cpu-table` | Sums the ngspice runs of a whole signoff run under `build/signoff` by bench and planted fault, from each log's rusage lines, in core-minutes |
 | `make test` | Runs pytest alone |
 
 One bench at one corner runs with `signoff sim signoff/crosstap.toml BENCH --corner tt`.

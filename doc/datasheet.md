@@ -47,7 +47,7 @@ The pin loads are the charge that a 50 ohm source with 100 ps edges delivers ove
 
 ## Performance
 
-Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit 3c784b1 on 2026-12-20 from 21:26 UTC, which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml`. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low). The source column says what was simulated: "extracted array" means the unit array as its Magic extraction (capacitance only) with the clock driver, latches, register, bias and loads as transistor schematics, "model" the real-number model with parameters from block runs on the same netlists, "RTL" the register and model in Icarus, and "routed" the register after the stock OpenROAD flow.
+Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone of commit 36cff16 on 2026-12-21 from 06:09 UTC, which ran `signoff run` on `signoff/crosstap.toml` and `signoff/unit_array.toml`. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low). The source column says what was simulated: "extracted array" means the unit array as its Magic extraction (capacitance only) with the clock driver, latches, register, bias and loads as transistor schematics, "model" the real-number model with parameters from block runs on the same netlists, "RTL" the register and model in Icarus, and "routed" the register after the stock OpenROAD flow.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone 
 | Rejection of the shaped noise, DC to 60 MHz, worst grid record, share of 40 mismatch samples at 38 dB or more | 0.95 | | 1 (40 of 40) | | model |
 | Rejection at 45 dB, stretch (share of 40 samples) | 0.95 | | 0 | | model |
 | Power while converting (mW) | 9 | 5.568 | 4.795 | 6.595 | extracted array |
-| Model against the transistor impulse, worst tap (% of 2 mA) | 2 | 0.0018 | 0.0021 | 0.0016 | model and extracted array |
+| Model against the transistor impulse, worst tap (% of 2 mA) | 2 | 0.0019 | 0.0021 | 0.0017 | model and extracted array |
 | Self-checking RTL bench, mismatches | 0 | 0 | | | RTL |
 | Outputs unknown after reset | 0 | 0 | | | RTL |
 | Worst setup slack at the slow and fast Liberty corners, 5% derate (ns) | 0 or more | 0.425 | | | routed |
@@ -68,13 +68,14 @@ Every figure below comes from one whole CI run, `bash .ci/run` in a clean clone 
 
 The full-scale rows are trimmed at the corner's process, 1.8 V and 27 C, where every corner picks code 16 without mismatch, so the two full-scale rows read alike. They include the drop of the array's ground mesh, which the top carries as a kit metal 3 resistor. Power is the specification's row at tt only, and the slow and fast figures are the same bench's readings.
 
-Rejection is judged on the input grid: levels 0.10 to 0.80 of full scale in steps of 0.02, carriers on the odd bins nearest 100.37, 100.6, 101.0, 101.45, 101.9 and 102.0 MHz, and the modulator's integrators starting at zero and at (-0.238, -0.202), 432 records of 2^16 bits, each normalised to the DAC's own gain at its carrier (`doc/coefficients.md`). Between grid points the figure can fall a few hundredths of a dB further. Each mismatch sample plays the 8 records whose ideal figure is lowest for the weights, and the run without mismatch the 40 lowest. The 40 samples read 38.29 dB at worst (second 38.38 dB, third 38.40 dB, median 38.65 dB, best 38.93 dB), against 38.87 dB for the ideal weights. On the three fixed tones of the first design they read 39.05 to 39.59 dB. The whole grid, played on the model at slow without mismatch and in three samples, holds no record below 38 dB (worst 38.58 dB, `doc/rejection_sweep.txt`). The weights were chosen for the grid's worst record with the bench's modulator. On a white-noise model of the modulator they score about 2 dB below the first weights (the architecture's figure, not run here), so their lead belongs to the bench's modulator, whose shaped noise is far from white.
+Rejection is judged on the input grid: levels 0.10 to 0.80 of full scale in steps of 0.02, carriers on the odd bins nearest 100.37, 100.6, 101.0, 101.45, 101.9 and 102.0 MHz, and the modulator's integrators starting at zero and at (-0.238, -0.202), 432 records of 2^16 bits, each normalised to the DAC's own gain at its carrier (`doc/coefficients.md`). Between grid points the figure can fall a few hundredths of a dB further. Each mismatch sample plays the 8 records whose ideal figure is lowest for the weights, and the run without mismatch the 40 lowest. The 40 samples read 38.29 dB at worst (second 38.38 dB, third 38.40 dB, median 38.65 dB, best 38.94 dB), against 38.87 dB for the ideal weights. The three fixed tones of the first design are played in the run without mismatch alone, where they read 39.37 dB at worst. The whole grid, played on the model at slow without mismatch and in three samples, holds no record below 38 dB (worst 38.58 dB, `doc/rejection_sweep.txt`). The weights were chosen for the grid's worst record with the bench's modulator. On a white-noise model of the modulator they score about 2 dB below the first weights (the architecture's figure, not run here), so their lead belongs to the bench's modulator, whose shaped noise is far from white.
 
 The project adds its own rows, in the same run:
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Each period's differential charge, model against transistors on the convert record, RMS after a common gain and delay (% of 10 pC) | 0.1 | 0.0328 / 0.0334 / 0.0265 at tt / slow / fast | model and extracted array |
+| Each period's differential charge, model against transistors on the convert record, RMS after a common gain and delay (% of 10 pC) | 0.1 | 0.0499 / 0.0500 / 0.0431 at tt / slow / fast | model and extracted array |
+| Two-period toggle charge of the convert record's preamble, model against transistors, larger side (fC) | 2 | 0.35 / 0.45 / 0.28 at tt / slow / fast | model and extracted array |
 | Settling at slow with clk edges of 1.0 ns from 10 to 90% (ns) | 2.5 | 2.320 | extracted array |
 | din setup at the clk pin (ns, negative: din may change after the edge) | -2.5 to 2 | -0.45 / -0.55 / -0.35 at tt / slow / fast | extracted array |
 | din hold at the clk pin (ns) | 2 | 0.60 / 0.80 / 0.50 | extracted array |
@@ -118,25 +119,27 @@ ngspice has no periodic noise analysis, so the output noise is an estimate. The 
 
 ## Trim
 
-Full scale follows the 5-bit trim code as full scale x (56 + code) / 72, within 0.035% of 2 mA at every code at 1.8 V and 27 C. One step is 1.38% of 2 mA, so the code set at 27 C leaves at most 0.7% plus drift. Without mismatch code 16 is nearest 2 mA at every corner. With mismatch the search picks codes 15 to 18 in the 30 full-scale samples of the CI run (code 17 in 12 of them), and 15, 17 and 17 in the three impulse samples.
+Full scale follows the 5-bit trim code as the full scale of code 16 times (56 + code) / 72, within 0.04% of 2 mA at every code at 1.8 V and 27 C. One step is 1.38% of 2 mA, so the code set at 27 C leaves at most 0.7% plus drift. Without mismatch code 16 is nearest 2 mA at every corner. With mismatch the search picks codes 15 to 18 in the 30 full-scale samples of the CI run (code 17 in 12 of them), and 15, 17 and 17 in the three impulse samples.
 
 | Code | tt (mA) | slow at 1.8 V, 27 C (mA) | fast at 1.8 V, 27 C (mA) |
 |---|---|---|---|
-| 0 | 1.5526 | 1.5521 | 1.5532 |
-| 8 | 1.7741 | 1.7736 | 1.7748 |
-| 15 | 1.9680 | 1.9674 | 1.9687 |
-| 16 | 1.9956 | 1.9950 | 1.9964 |
-| 17 | 2.0233 | 2.0227 | 2.0241 |
-| 24 | 2.2171 | 2.2164 | 2.2179 |
-| 31 | 2.4108 | 2.4100 | 2.4116 |
+| 0 | 1.5514 | 1.5508 | 1.5522 |
+| 8 | 1.7727 | 1.7720 | 1.7736 |
+| 15 | 1.9663 | 1.9655 | 1.9673 |
+| 16 | 1.9940 | 1.9931 | 1.9950 |
+| 17 | 2.0216 | 2.0208 | 2.0226 |
+| 24 | 2.2151 | 2.2142 | 2.2162 |
+| 31 | 2.4086 | 2.4075 | 2.4097 |
 
-The table comes from the trim_table bench without mismatch (`make trim-table`, 2026-12-20 13:20 UTC, `doc/notes/trim_table-bench.md`, which lists every code at each corner's own supply and temperature too). That run used the array of the first weights and no ground resistor; it was not run again for the redrawn array, whose 64 cells and bias are the same.
+The table comes from the trim_table bench without mismatch on the array as drawn now, with the top's ground resistor (`make trim-table` at commit af77c4a, 2026-12-21, `doc/notes/trim_table-bench.md`, which lists every code at each corner's own supply and temperature too).
 
 ## Output conductance, headroom and pin loads
 
-Each unit cell's output resistance, with the switch in the stack, reads 145 to 183 Mohm over the 40 samples at slow in the CI run. At ss, 1.62 V and 125 C the cascode leaves saturation at code 31 (common node below its saturation level by up to 0.13 V while switching), and the cell's resistance falls from 21.5 Mohm at code 16 to 2.50 Mohm. The model at that crossed corner shows the cost (`signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --schematic`, 2026-12-20): the worst of the 8 lowest grid records reads 38.669 dB at code 16 and 38.629 dB at code 31, and removing the output conductance moves it by 0.004 dB, both under the 0.1 dB that the headroom budget allows. The bias was left as it is, because keeping the cascode saturated there would take vbc 0.07 to 0.13 V lower at every corner, beyond the source transistor's 0.10 V margin (`doc/crossed_corners.md`, `doc/notes/bias-design.md`).
+Each unit cell's output resistance, with the switch in the stack, reads 145 to 183 Mohm over the 40 samples at slow in the CI run. At ss, 1.62 V and 125 C the cascode leaves saturation at code 31 (common node below its saturation level by up to 0.13 V while switching), and the cell's resistance falls from 21.5 Mohm at code 16 to 2.50 Mohm. The model at that crossed corner shows the cost of the lower output resistance (`signoff sim benches/crossed/crossed.toml cascode_cost --corner ss_hot_low --schematic`, 2026-12-20): the worst of the 8 lowest grid records reads 38.669 dB at code 16 and 38.629 dB at code 31, and removing the output conductance moves it by 0.004 dB, both under the 0.1 dB that the headroom budget allows. The bias was left as it is, because keeping the cascode saturated there would take vbc 0.07 to 0.13 V lower at every corner, beyond the source transistor's 0.10 V margin (`doc/crossed_corners.md`, `doc/notes/bias-design.md`).
 
 The lowest output at code 31 is 0.905 V at ss, 1.62 V, 125 C and 0.897 V at ff with high passives and 125 C, from array_block at the six crossings of the specification's ranges (run 4 of `doc/crossed_corners.md`, array as schematic).
+
+At trim code 31 the cell's cascode leaves saturation at ss, 1.62 V and 125 C, and each output's cell current then falls by 0.194% as the count of cells on that side goes from 1 to 64. Both outputs sag alike, so the differential current departs from a straight line through its end points by at most 0.0056 of one cell's step. Played through this measured transfer, no record of the rejection grid loses rejection (worst 38.868 dB, as through a straight transfer). At ss, 1.62 V, -40 C and at ff, 1.98 V, 125 C the sag is 0.013% and 0.007%. These come from a dc sweep of bias, extracted array and loads against the count of cells on each side (`signoff sim benches/crossed/crossed.toml cascode_transfer --corner ss_hot_low,slow,fast`, commit 5463e02, 2026-12-21, run 5 of `doc/crossed_corners.md`), so the model keeps one output conductance a cell.
 
 The iref pin sits at 0.954 / 1.031 / 0.871 V at tt / slow / fast in the pins bench of the CI run, and at 0.872 to 1.032 V over the crossed corners (bias_block), so the reference source must reach 0.87 to 1.03 V.
 
@@ -148,7 +151,7 @@ The stretch row asks for 45 dB of rejection. The weights come from an exact sear
 
 ## Model
 
-The real-number model (model/crosstap_fir_dac_model.sv) gives each tap its own current, its own switching instants for rising and falling data and the charge that each of its transitions puts on either output, each output its load, capacitance and the units' output conductance, and integrates each output exactly over every clock period. Its parameters come from one ngspice run of the clock driver, latches, extracted array, bias and loads at the corner and sample (`doc/notes/model-design.md`). It is held against the transistors twice: on the impulse response at the same trim code (model_match), and on each period's differential charge of the convert record after one common gain and delay are removed (charge_error).
+The real-number model (model/crosstap_fir_dac_model.sv) gives each tap its own current, its own switching instants for rising and falling data and the charge that each of its transitions puts on either output, each output its load, capacitance and the units' output conductance, and integrates each output exactly over every clock period. Its parameters come from one ngspice run of the clock driver, latches, extracted array, bias and loads at the corner and sample (`doc/notes/model-design.md`). Its switching charge comes per unit and cell direction from whole periods of that run, referred to the run's own settled currents. It is held against the transistors three times: on the impulse response at the same trim code (model_match), on each period's differential charge of the convert record after one common gain and delay are removed (charge_error), and on each side's two-period toggle charge of the convert record's preamble (toggle_error), which a common delay cannot absorb.
 
 ## Plots
 
@@ -164,4 +167,4 @@ The real-number model (model/crosstap_fir_dac_model.sv) gives each tap its own c
 
 ![Layout of the unit array](unit_array_layout.png)
 
-Each plot names the run folder and the date of the files it read. `make datasheet-plots` redraws the first four from a whole signoff run, and the full-scale plot from `make trim-table`.
+Each plot names the run that made it by its command and commit, with the date of the files it read. `make datasheet-plots` redraws the first four from a whole signoff run, and the full-scale plot from `make trim-table`.

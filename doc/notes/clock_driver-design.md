@@ -45,8 +45,10 @@ The settle testbenches print the same path on the macro, from the falling edge a
 | settle_slow_clock | schematic | 1.25 ns | 0.351 | 2.130 | 0.628 |
 | settle | extracted | 0.1 ns | 0.342 | 2.258 | 0.533 |
 | settle_slow_clock | extracted | 1.25 ns | 0.406 | 2.320 | 0.531 |
+| settle | extracted, with the trunk shields | 0.1 ns | 0.348 | 2.258 | 0.515 |
+| settle_slow_clock | extracted, with the trunk shields | 1.25 ns | 0.412 | 2.320 | 0.508 |
 
-The schematic rows ran with `signoff sim signoff/crosstap.toml settle --corner slow --schematic` and the same for settle_slow_clock, the extracted rows without `--schematic` on the array as redrawn for set A (the GDS that `make layout` wrote at 19:25 that day), all on 2026-12-20 with the weights of set A. On the extracted array the 1 ns edge costs 64 ps of clock path and 62 ps of settling, and the clock path exceeds its 0.4 ns budget by 6 ps, while settling keeps 0.18 ns below the 2.5 ns row. The extracted tap lines carry about 63 fF of wiring each, which slows the latch outputs, so the extraction adds about 0.06 ns to the path at both edge rates. With the single inverter that this buffer replaced, the same testbenches read 0.578 ns of clock path and 2.364 ns of settling with 1.25 ns edges, and 0.245 and 2.027 ns with 100 ps edges (`doc/notes/clock_driver-slow-edge.md`). The buffer costs 39 ps with fast edges and saves 227 ps with slow ones.
+The last two rows are the whole CI run of commit 36cff16 (`bash .ci/run` in a clean clone, 2026-12-21 from 06:09 UTC), on the array as drawn now with the vss shields beside its tap-line trunks; they are the clock path that the README and the datasheet give. The other rows ran with `signoff sim signoff/crosstap.toml settle --corner slow --schematic` and the same for settle_slow_clock, the extracted rows without `--schematic` on the array as redrawn for set A (the GDS that `make layout` wrote at 19:25 that day), all on 2026-12-20 with the weights of set A. On the extracted array the 1 ns edge costs 64 ps of clock path and 62 ps of settling, and the clock path exceeds its 0.4 ns budget by 6 ps, while settling keeps 0.18 ns below the 2.5 ns row. The extracted tap lines carry about 63 fF of wiring each, which slows the latch outputs, so the extraction adds about 0.06 ns to the path at both edge rates. With the single inverter that this buffer replaced, the same testbenches read 0.578 ns of clock path and 2.364 ns of settling with 1.25 ns edges, and 0.245 and 2.027 ns with 100 ps edges (`doc/notes/clock_driver-slow-edge.md`). The buffer costs 39 ps with fast edges and saves 227 ps with slow ones.
 
 ### Timing against the register
 
@@ -61,7 +63,7 @@ The pins testbench reads 32.9, 27.8 and 38.0 fF on clk at tt, slow and fast, by 
 ## Open points
 
 - b1's trip point lies above mid-rail, so with slow edges the cells switch earlier against the 50% point, most at ff and 125 C, where b1 trips at 69% of vddd. settle_slow_clock at fast reads the latest dp/dn crossing 0.017 ns after the 50% point and settles in 1.134 ns (`signoff sim signoff/crosstap.toml settle_slow_clock --corner fast --schematic`, 2026-12-20), so the outputs there start to move just before the 50% point. The settling reading therefore counts an output as switched on the wrong edge only if it moves before the clk edge starts (`doc/notes/clock_driver-slow-edge.md`).
-- The clock path reads 0.406 ns on the extracted array with 1 ns edges, 6 ps over its budget. On the driver testbench of the slow-edge note, a b1 of 0.75/16 um with a 12 um nfet in b2 and a 120 um pfet in the clkl_b stage gained 14 ps, at the cost of about 15% more pin load and a closing edge 0.13 ns later. It was not taken, because settling keeps 0.18 ns of margin and the change would move the din timing again.
+- The clock path reads 0.412 ns on the extracted array with 1 ns edges in the CI run of 36cff16, 12 ps over its budget (0.406 ns, 6 ps over, on the array before its trunk shields). On the driver testbench of the slow-edge note, a b1 of 0.75/16 um with a 12 um nfet in b2 and a 120 um pfet in the clkl_b stage gained 14 ps, at the cost of about 15% more pin load and a closing edge 0.13 ns later. It was not taken, because settling keeps 0.18 ns of margin and the change would move the din timing again.
 - The rising clk edge passes b1's weak nfet, so the latches close 0.46 ns after the rising edge at the pin at slow, and about 0.73 ns with 1 ns edges. Nothing waits on that edge but the register, whose din timing moves with it.
 
 ## Not run
