@@ -71,12 +71,6 @@ def _output_wire_loads(top_text):
     return lines
 
 
-def _selected(name, node, levels):
-    if len(set(levels)) == 1:
-        return f"B{name} {node} 0 V = v(vdda)*{levels[0]}"
-    return f"B{name} {node} 0 V = v(vdda)*{trim.selector_table(levels)}"
-
-
 def array_view(netlist_text):
     """"extracted" or "schematic": which array a netlist holds, from the name of a cell's common node."""
     if re.search(r"\bxtap00_u0_common\b", netlist_text, re.I):
@@ -101,47 +95,14 @@ def sweep_deck(header, netlist, vdd, temp, data_path, code=HIGHEST_CODE, points=
     if not 0 <= code < trim.CODES:
         raise ValueError(f"no trim code {code}")
     top = (bench.ROOT / "cells" / "crosstap_fir_dac.spice").read_text()
-    ground, returns = trim.array_ground(top)
-    levels = [array_levels(on_outp) for _, _, on_outp in points]
-    lines = [
-        "* side currents of bias, array and loads against the count of cells on each side",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vvdda vdda 0 {vdd}",
-        f"Vvldp vldp 0 {vdd}",
-        f"Vvldn vldn 0 {vdd}",
-        "Iref 0 iref 50u",
-        "Rref iref 0 10meg",
-        "Vselect select 0 0",
-    ]
-    for bit in range(5):
-        lines.append(_selected(f"trim{bit}", f"trim{bit}_src", [(code >> bit) & 1]))
-        lines.append(f"Rtrim{bit} trim{bit}_src trim{bit} 50")
-    for tap in range(TAPS):
-        for side, name in enumerate(("dp", "dn")):
-            lines.append(_selected(f"{name}{tap}", f"{name}{tap}_src", [level[tap][side] for level in levels]))
-            lines.append(f"R{name}{tap} {name}{tap}_src {name}{tap} 50")
-    taps = " ".join(f"dp{tap} dn{tap}" for tap in range(TAPS))
-    lines += [
-        "Xbias iref trim0 trim1 trim2 trim3 trim4 vbn vbc vdda 0 crosstap_bias",
-        f"Xarray {taps} vbn vbc outp outn {ground} crosstap_unit_array",
-        *returns,
-        "Xload outp outn vldp vldn 0 crosstap_load",
-        "XCoutp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4",
-        "XCoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4",
-        *_output_wire_loads(top),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        f"option temp={temp}",
-        f"dc vselect 0 {len(points) - 1} 1",
-        f"wrdata {data_path} {' '.join([*COLUMNS, *extra])}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    loads = ["XCoutp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4",
+             "XCoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4",
+             *_output_wire_loads(top)]
+    control = [f"option temp={temp}",
+               f"dc vselect 0 {len(points) - 1} 1",
+               f"wrdata {data_path} {' '.join([*COLUMNS, *extra])}"]
+    levels = [(code, array_levels(on_outp)) for _, _, on_outp in points]
+    return trim.block_deck(header, netlist, levels, vdd, control, loads)
 
 
 # READS

@@ -68,8 +68,11 @@ def array_ground(top_text):
     return node, [re.sub(r"\bvss\b", "0", line) for line in returns]
 
 
-def block_deck(header, netlist, states, vdd, control):
-    """Deck of bias, array and loads whose selector steps through states, given as (code, levels)."""
+def block_deck(header, netlist, states, vdd, control, loads=()):
+    """Deck of bias, array and loads whose selector steps through states, given as (code, levels).
+
+    loads are further element lines on the outputs, such as the macro bench's capacitors.
+    """
     if len(states) < 2:
         raise ValueError("a sweep needs at least two states")
     for code, levels in states:
@@ -100,6 +103,7 @@ def block_deck(header, netlist, states, vdd, control):
         f"Xarray {taps} vbn vbc outp outn {ground} crosstap_unit_array",
         *returns,
         "Xload outp outn vldp vldn 0 crosstap_load",
+        *loads,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
