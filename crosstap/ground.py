@@ -365,13 +365,13 @@ def _diffusion_contacts(layout, device, cut=MCON):
     layers = [layout.find_layer(*number) for number in (POLY, DIFF, cut)]
     if any(layer is None for layer in layers):
         raise GroundError(f"{device.name}: poly, diffusion or contacts missing")
-    poly, diff, mcon = (kdb.Region(device.begin_shapes_rec(layer)) for layer in layers)
+    poly, diff, cuts = (kdb.Region(device.begin_shapes_rec(layer)) for layer in layers)
     gate_region = poly & diff
     if gate_region.is_empty():
         raise GroundError(f"{device.name}: no gate")
     gate = gate_region.bbox()
     diffusion = diff.bbox()
-    contacts = [p.bbox().center() for p in mcon.each()
+    contacts = [p.bbox().center() for p in cuts.each()
                 if diffusion.contains(p.bbox().center()) and not gate.contains(p.bbox().center())]
     # the channel runs along x when the diffusion reaches past the gate in x
     return contacts, _Gate(gate, diffusion.left < gate.left)
