@@ -39,7 +39,9 @@ crosstap labels these figures "on the schematic", because that configuration lis
 blocks beside the drawn one, while each run's `cells.spice` holds the extracted array. The model
 rows come from the real-number model, whose parameters come from block runs on the same
 netlists, the logic rows from Icarus, and the flow rows from the routed register. Both
-configurations end SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives every row with its
+configurations end SIGNOFF PASS. `signoff/pending` also lists what is not built yet: the drawn
+latch row, bias and loads with their locked limits, the assembled macro's layout, and the
+second path at 180 degrees. The datasheet (`doc/datasheet.md`) gives every row with its
 source, the timing, power by supply, noise, trim and plots.
 
 | Row | Limit | tt | slow | fast |
@@ -329,7 +331,7 @@ Other targets:
 | `make flow` | Runs the stock OpenROAD flow on the shift register into `build/flow/` (about 2 minutes) |
 | `make rejection-sweep` | Runs the model bench at slow without mismatch and in three samples, then the model over every grid record of each, into `doc/rejection_sweep.txt` (outside CI) |
 | `make stretch-attempts` | Plays three weight sets on the model at slow, for the stretch row, into `doc/stretch_attempts.txt` (outside CI) |
-| `make crossed-corners` | Block benches, settling and full scale at the crossings of the specification's ranges (outside CI, about 70 minutes of one core, `doc/crossed_corners.md`) |
+| `make crossed-corners` | Block benches, settling and full scale at the crossings of the specification's ranges, the cascode's cost at code 31 and its transfer against the count of cells (outside CI, about 85 minutes of one core, `doc/crossed_corners.md`) |
 | `make datasheet-plots` | Redraws the datasheet's plots from the run folders of a whole signoff run |
 | `make trim-table` | Runs the trim table bench at tt, slow and fast, for the datasheet's trim plot |
 | `make coefficients` | Exact search of the tap weights on the grid, with their ideal figures, into `doc/coefficients_search.txt` (about 1 minute) |
@@ -361,8 +363,8 @@ PyPI. signoff itself runs KLayout and Netgen for the array's DRC and LVS.
 | `rtl/` | The shift register in SystemVerilog and its Yosys script |
 | `model/` | The real-number model of the macro and the player that streams a bitstream through it |
 | `flow/` | The OpenROAD flow settings, constraints and timing script of the shift register |
-| `benches/` | The macro benches (convert, impulse, fullscale, settle, settle_slow_clock, pins), the model benches (model, model_match), the mismatch bench fullscale_samples, the logic bench in `benches/rtl/` with its script, the flow bench, the trim table, generated stimuli, the block benches in `benches/blocks/` and the crossed corners in `benches/crossed/` |
-| `crosstap/` | Python: modulator, rejection grid, coefficient search and its lattice enumeration, spectrum, measurements, trim search, block runs and model runs, rejection sweep and stretch attempts, array ground drop, flow and logic report readers, netlist and stimulus writers, plots |
-| `signoff/` | `crosstap.toml` and `unit_array.toml`, the locked `crosstap.limits.toml` and `unit_array.limits.toml`, and `pending` |
+| `benches/` | The macro benches (convert, impulse, fullscale, settle, settle_slow_clock, pins), the model benches (model, model_match), the mismatch bench fullscale_samples, the logic bench in `benches/rtl/` with its script, the flow bench, the trim table, generated stimuli, the block benches in `benches/blocks/` and the crossed corners in `benches/crossed/` (with the cascode's transfer bench) |
+| `crosstap/` | Python: modulator, rejection grid, coefficient search and its lattice enumeration, spectrum, measurements, trim search, block runs and model runs, rejection sweep and stretch attempts, array ground drop and source contacts, the cascode's transfer against the count of cells, flow and logic report readers, netlist and stimulus writers, plots, and the CPU table of a signoff run's ngspice logs |
+| `signoff/` | `crosstap.toml` and `unit_array.toml`, the locked `crosstap.limits.toml` and `unit_array.limits.toml`, the locked `latch_row.limits.toml`, `bias.limits.toml` and `load.limits.toml` that wait for their drawn blocks, and `pending` |
 | `tests/` | pytest tests with known answers, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, coefficient note, crossed corners, rejection sweep, block notes and design failures in `doc/notes/` |
