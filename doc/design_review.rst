@@ -299,6 +299,14 @@ part stands in ``signoff/pending``.
        28b6a09 took 2133 s and 239 core-minutes, most of it the model bench's 41 block runs.
      - ``.ci/run``, which prints its wall and CPU time (README, CI time, with the cuts still to
        make).
+   * - H1
+     - Two paths whose cells hold for a whole 5 ns period, offset by half a period, add a factor (1
+       + z^-1) at 400 MS/s, which is zero at 200 MHz, and a 2% duty error of clk moves path B by
+       100 ps.
+     - serious
+     - The plan now meets the two paths at the switch gates, one array switching at 400 MS/s, with
+       a centred skew trim (the plan's Two-path mode, reviewed again as K1 to K10).
+     - Not built yet: the two-path mode stands in ``signoff/pending`` (two_path_mode).
    * - H2
      - Between the first grid's levels the figures fell further, and the mismatch allowance was
        taken at 0.45% while cell_sigma allows 0.8%.
