@@ -141,34 +141,38 @@ vss port on each side, and a vss shield runs beside every metal 4 tap-line trunk
 
 ### CI time
 
-The run above printed 1368 s of wall time and 143 core-minutes of CPU on 8 cores, against 2021 s
-and 226 core-minutes in the last whole CI of the weights' landing (35784ec). It misses the aim of
-about 100 core-minutes, and 120 at most, which the second mode and the drawn blocks need before
-they add their runs; it keeps the 30 minutes of wall and the 160 core-minute ceiling. Every row,
-corner and sample count of that run is kept.
+Three whole CI runs on clean clones gave every figure above unchanged: 36cff16 (the run above)
+in 1368 s and 143 core-minutes while other simulations shared the machine, 9750694 (documents
+after it) in 1324 s and 134 core-minutes beside one other simulation, and d1f8467 (documents
+and the cascode transfer deck built on the trim module's) in 1172 s and 124 core-minutes alone
+on the machine, all on 8 cores. The last whole CI of the weights' landing (35784ec) took 2021 s
+and 226 core-minutes. Every row, corner and sample count is kept. The runs keep the 30 minutes
+of wall and the 160 core-minute ceiling, but miss the aim of about 100 core-minutes, and 120 at
+most, which the second mode (about 50 more by estimate) and the drawn blocks (about 10 more)
+need before they add their runs.
 
-`make cpu-table` sums the ngspice runs of that run's folders from the rusage lines at the end of
-each deck's control block. Elapsed time is ngspice's own, one thread a run, which is close to its
-CPU time while eight or fewer runs share the 8 cores and above it while both configurations run
-more:
+`make cpu-table` sums the ngspice runs of a whole run's folders from the rusage lines at the end
+of each deck's control block. Elapsed time is ngspice's own, one thread a run, which is close to
+its CPU time while eight or fewer runs share the 8 cores and above it while both configurations
+run more. From the run of d1f8467:
 
 | Configuration, bench | ngspice runs | Core-minutes | Expansion | Analyses |
 |---|---|---|---|---|
-| crosstap, model | 41 | 47.6 | 2.5 | 44.5 |
-| crosstap, convert | 6 | 20.9 | 0.6 | 20.1 |
-| crosstap, fullscale_samples | 30 | 15.3 | 0.9 | 14.0 |
-| crosstap, impulse | 6 | 11.7 | 0.7 | 11.0 |
-| crosstap, model_match | 6 | 8.1 | 0.5 | 7.5 |
-| crosstap, pins | 3 | 6.5 | 0.3 | 6.2 |
-| unit_array, array_settle | 1 | 3.6 | 0.1 | 3.4 |
-| crosstap, settle | 1 | 3.3 | 0.1 | 3.2 |
-| crosstap, fullscale | 9 | 3.2 | 0.3 | 2.7 |
-| crosstap, settle_slow_clock | 1 | 2.9 | 0.1 | 2.8 |
-| fault tap11_uncrossed, impulse at tt | 1 | 1.6 | 0.1 | 1.4 |
-| fault tap11_cell_short, model at slow | 1 | 0.9 | 0.1 | 0.9 |
-| total | 106 | 125.5 | 6.2 | 117.7 |
+| crosstap, model | 41 | 37.5 | 2.0 | 35.0 |
+| crosstap, convert | 6 | 18.7 | 0.5 | 18.0 |
+| crosstap, fullscale_samples | 30 | 13.5 | 0.8 | 12.3 |
+| crosstap, impulse | 6 | 10.5 | 0.5 | 9.9 |
+| crosstap, model_match | 6 | 6.8 | 0.3 | 6.3 |
+| crosstap, pins | 3 | 6.7 | 0.3 | 6.4 |
+| unit_array, array_settle | 1 | 3.2 | 0.1 | 3.1 |
+| crosstap, settle_slow_clock | 1 | 3.0 | 0.1 | 2.9 |
+| crosstap, settle | 1 | 2.9 | 0.1 | 2.8 |
+| crosstap, fullscale | 9 | 2.7 | 0.3 | 2.2 |
+| fault tap11_uncrossed, impulse at tt | 1 | 1.4 | 0.1 | 1.3 |
+| fault tap11_cell_short, model at slow | 1 | 0.8 | 0.0 | 0.8 |
+| total | 106 | 107.6 | 5.1 | 101.1 |
 
-The other 17.5 core-minutes are the Python and the model's player in the command benches, about
+The other 16 core-minutes are the Python and the model's player in the command benches, about
 20 s a model run (the grid's quadratic forms about 5 s, eight records through the player about
 7 s, imports about 3 s) or 14 core-minutes over the model bench's 41 runs, then pytest, the
 layout and its ground figure, the stock flow, Icarus, and the unit array's drc, lvs and pex.
