@@ -98,7 +98,9 @@ direction from whole periods of its block run, referred to that run's own settle
 (`doc/notes/model-switching-charge-toggle.md`). Before, the model read 7.05, 8.61 and 5.09 fC on
 outn, and charge_error, which a common delay satisfies, could not see it. That row now reads
 0.043 to 0.050%, up from 0.027 to 0.033%, because the old charges happened to cancel part of a
-slow offset between the block run's dc levels and its transient.
+slow offset between the block run's dc levels and its transient. The model's rejection at
+slow without mismatch moved from 38.660 to 38.661 dB and its fixed tones from 39.362 to
+39.367 dB with the new charges.
 
 ### Planted faults
 
@@ -264,9 +266,11 @@ bench also reads each pin's load, 28 to 38 fF on clk (77 to 92 fF before the pin
   attempt (`option noopiter`), which failed at every point under that start-up file
   (`doc/notes/model-block-deck-dc.md`).
 - The impulse bench's transient lets its step grow to 0.5 ns between edges with three times
-  ngspice's default truncation tolerance, because it reads only settled currents. The settle,
-  settle_slow_clock, pins and convert decks keep the 50 ps step, which their tails and charges
-  need.
+  ngspice's default truncation tolerance, because it reads only settled currents. That moved
+  model_match from 0.0018 to 0.0019% at tt and from 0.0016 to 0.0017% at fast, and the impulse's
+  worst tap at tt from tap 10 to tap 11, whose errors differ by under 0.001% (the CI runs of
+  35784ec and 36cff16). The settle, settle_slow_clock, pins and convert decks keep the 50 ps
+  step, which their tails and charges need.
 - The convert bench is a command bench. It runs the macro deck, then the model's block deck at
   the same corner and trim code, then the model on the same bits, and prints charge_error_pct
   beside the tracking error and power (`doc/notes/convert-charge-error.md`).
