@@ -5,3 +5,5 @@ The first convert deck asked ngspice for 10 ps output steps, which also capped i
 The record is now 24 preamble bits and 40 modulator bits, 64 periods, which is as long as the tracking row needs. With the array extracted it took 684 s of one core a corner in the whole CI run of 2026-12-20 (`bash .ci/run` in a clean clone, all benches sharing 8 cores), and 630 s at tt alone on the schematic array with the machine half loaded. The time per period grows when the cores are shared, so the figure from a whole run is the one to budget.
 
 With the model and its samples in CI, the modulator part of the record was cut from 40 to 24 bits, 48 periods in all, which still scores 24 reads after the preamble against the ideal FIR.
+
+The 50 s of expansion above was measured by hand without the start-up file that signoff gives ngspice. Under that file (`ngbehavior=hsa`) the expansion of the whole macro takes 3 to 8 s, and the transient is nearly all of a run; with KLU for the transient a convert run now takes about 5.5 minutes of one core a corner (`doc/notes/macro-bench-cpu.md`).
