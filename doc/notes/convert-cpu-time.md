@@ -6,4 +6,4 @@ The record is now 24 preamble bits and 40 modulator bits, 64 periods, which is a
 
 With the model and its samples in CI, the modulator part of the record was cut from 40 to 24 bits, 48 periods in all, which still scores 24 reads after the preamble against the ideal FIR.
 
-The 50 s of expansion above was measured by hand without the start-up file that signoff gives ngspice. Under that file (`ngbehavior=hsa`) the expansion of the whole macro takes 3 to 8 s, and the transient is nearly all of a run; with KLU for the transient a convert run now takes about 5.5 minutes of one core a corner (`doc/notes/macro-bench-cpu.md`).
+The 50 s of expansion above was measured by hand without the start-up file that signoff gives ngspice. Under that file (`ngbehavior=hsa`) the expansion of the whole macro takes 3 to 8 s, and the transient is nearly all of a run; with KLU for the transient the convert bench now takes about 6 minutes of one core a corner, its block run included (the whole CI run of d1f8467, `doc/notes/macro-bench-cpu.md`).
