@@ -191,6 +191,17 @@ def command_environment():
             float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
 
 
+def wire_loads(top_text, nodes=None):
+    """The top's estimated wire loads (Cw_ capacitors to vss) as element lines to node 0, every
+    one or those on the given nodes; each of outp and outn (or of the given nodes) must have one."""
+    wires = re.findall(r"^(Cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$", top_text, re.M)
+    wanted = ("outp", "outn") if nodes is None else tuple(nodes)
+    missing = [node for node in wanted if node not in {found for _, found, _ in wires}]
+    if missing:
+        raise RuntimeError(f"the top level has no estimated wire load on {', '.join(missing)}")
+    return [f"{name} {node} 0 {value}" for name, node, value in wires if nodes is None or node in nodes]
+
+
 def top_subcircuit():
     """The top level without its .include lines, which the netlist from signoff replaces."""
     text = (ROOT / "cells" / "crosstap_fir_dac.spice").read_text()

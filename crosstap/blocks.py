@@ -7,7 +7,6 @@ with clk low, where the latches are transparent, and in the transient the select
 through a sequence of patterns while clk runs.
 """
 
-import re
 
 import numpy as np
 
@@ -125,12 +124,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
         f"XCoutp outp 0 {OUTPUT_CAP}",
         f"XCoutn outn 0 {OUTPUT_CAP}",
     ]
-    wires = re.findall(r"^(Cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$", top_text, re.M)
-    if not wires:
-        raise RuntimeError("no estimated wire load found in the top level")
-    if not {"outp", "outn"} <= {node for _, node, _ in wires}:
-        raise RuntimeError("the top level has no estimated wire load on outp and outn")
-    lines += [f"{name} {node} 0 {value}" for name, node, value in wires]
+    lines += bench.wire_loads(top_text)
 
     saved = " ".join(PROBES)
     lines += [
@@ -141,7 +135,7 @@ def deck(header, netlist, code, vdd, top_text, data_prefix="blocks"):
         "option numdgt=10",
         # Every point of the sweep falls back to gmin stepping from scratch here, so the plain
         # Newton attempt ahead of it is skipped; the solutions are the same.
-        "option noopiter",
+        trim.NO_OP_ITERATION,
         f"dc vselect 0 {len(rows) - 1} 1",
         f"wrdata {data_prefix}_dc.dat v(select) i(vvldp) i(vvldn) v(outp) v(outn) v(vldp) v(vldn)",
         f"save {saved}",

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from crosstap import bench, trim
+from crosstap import bench, blocks, trim
 from crosstap.coefficients import SIGNS, TAPS, UNITS, WEIGHTS
 from crosstap.grid import grid_bits, records, tone_power
 from crosstap.modulator import WARMUP_BITS
@@ -60,17 +60,6 @@ def array_levels(on_outp):
 # macro bench and the top's wire loads on the outputs. They hold no dc current, but keep the
 # outputs as the macro loads them.
 
-def _output_wire_loads(top_text):
-    lines = []
-    for line in top_text.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0].lower().startswith("cw_") and fields[1] in ("outp", "outn"):
-            lines.append(" ".join([fields[0], fields[1], "0" if fields[2] == "vss" else fields[2], fields[3]]))
-    if len(lines) != 2:
-        raise RuntimeError("the top level holds no wire load on each output")
-    return lines
-
-
 def array_view(netlist_text):
     """"extracted" or "schematic": which array a netlist holds, from the name of a cell's common node."""
     if re.search(r"\bxtap00_u0_common\b", netlist_text, re.I):
@@ -95,9 +84,8 @@ def sweep_deck(header, netlist, vdd, temp, data_path, code=HIGHEST_CODE, points=
     if not 0 <= code < trim.CODES:
         raise ValueError(f"no trim code {code}")
     top = (bench.ROOT / "cells" / "crosstap_fir_dac.spice").read_text()
-    loads = ["XCoutp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4",
-             "XCoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4",
-             *_output_wire_loads(top)]
+    loads = [f"XCoutp outp 0 {blocks.OUTPUT_CAP}", f"XCoutn outn 0 {blocks.OUTPUT_CAP}",
+             *bench.wire_loads(top, ("outp", "outn"))]
     control = [f"option temp={temp}",
                f"dc vselect 0 {len(points) - 1} 1",
                f"wrdata {data_path} {' '.join([*COLUMNS, *extra])}"]

@@ -135,3 +135,27 @@ def test_every_deck_reports_its_cpu():
     for name in ("pins.sp", "settle.sp", "settle_slow_clock.sp"):
         control = (bench.ROOT / "benches" / name).read_text().split(".control")[1]
         assert control.split(".endc")[0].strip().splitlines()[-1] == "rusage all"
+
+
+# WIRE LOADS OF THE TOP
+
+TOP = """.subckt crosstap_fir_dac outp outn vss
+Cw_clks clks vss 50f
+Cw_outp outp vss 15f
+Cw_outn outn vss 16f
+Rground_array vss_array vss 1
+.ends crosstap_fir_dac
+"""
+
+
+def test_wire_loads_every_one_or_those_on_the_nodes():
+    assert bench.wire_loads(TOP) == ["Cw_clks clks 0 50f", "Cw_outp outp 0 15f", "Cw_outn outn 0 16f"]
+    assert bench.wire_loads(TOP, ("outn", "outp")) == ["Cw_outp outp 0 15f", "Cw_outn outn 0 16f"]
+
+
+@pytest.mark.parametrize("nodes", [None, ("outp", "outn")])
+def test_wire_loads_fail_without_one_on_an_output(nodes):
+    with pytest.raises(RuntimeError, match="outn"):
+        bench.wire_loads(TOP.replace("Cw_outn outn vss 16f\n", ""), nodes)
+    with pytest.raises(RuntimeError, match="outp"):
+        bench.wire_loads("", nodes)
