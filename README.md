@@ -147,7 +147,9 @@ Three whole CI runs on clean clones gave every figure above unchanged: 36cff16 (
 in 1368 s and 143 core-minutes while other simulations shared the machine, 9750694 (documents
 after it) in 1324 s and 134 core-minutes beside one other simulation, and d1f8467 (documents
 and the cascode transfer deck built on the trim module's) in 1172 s and 124 core-minutes alone
-on the machine, all on 8 cores. The last whole CI of the weights' landing (35784ec) took 2021 s
+on the machine, all on 8 cores. The last, of 3461ff7 (one reader of the top's wire loads for
+the block and transfer decks, whose decks are unchanged), gave them unchanged again in 1281 s and
+134 core-minutes. The last whole CI of the weights' landing (35784ec) took 2021 s
 and 226 core-minutes. Every row, corner and sample count is kept. The runs keep the 30 minutes
 of wall and the 160 core-minute ceiling, but miss the aim of about 100 core-minutes, and 120 at
 most, which the second mode (about 50 more by estimate) and the drawn blocks (about 10 more)
