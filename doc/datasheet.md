@@ -93,8 +93,8 @@ The project adds its own rows, in the same run:
 | Figure | Value |
 |---|---|
 | clk edges | 1.0 ns from 10 to 90% at the slowest; the settle_slow_clock row holds settling at 2.320 ns at slow with such edges, measured from the 50% point of the falling edge at the pin |
-| din sampled | on the rising edge of clk, through the clock driver, about 0.45 to 0.8 ns after the edge at the pin. The pins bench reads setup -0.45 / -0.55 / -0.35 ns and hold 0.60 / 0.80 / 0.50 ns at tt / slow / fast, each data direction read on its own in 0.1 ns steps of the din edge; the worse of the two directions is given. |
-| din changes | on the falling edge of clk, which leaves more than 1.7 ns on either side of the sampling window |
+| din sampled | on the rising edge of clk, through the clock driver, about 0.45 to 0.8 ns after the edge at the pin with 100 ps clk edges, and later with slower clk edges. The pins bench, which drives clk with 100 ps edges, reads setup -0.45 / -0.55 / -0.35 ns and hold 0.60 / 0.80 / 0.50 ns at tt / slow / fast, each data direction read on its own in 0.1 ns steps of the din edge; the worse of the two directions is given. |
+| din changes | on the falling edge of clk. With 100 ps clk edges this leaves 1.7 ns or more after the sampling window. With clk edges of 1.0 ns the window lies later, and less than 1.7 ns remains before the next falling edge. |
 | Cells switch | 0.35 ns at slow after the falling edge at the clk pin with 100 ps edges, 0.41 ns with 1 ns edges (clock_path_ns of the settle benches), all 16 taps within 7.4 ps of each other in every mismatch sample |
 | Latency | a bit sampled on a rising edge reaches tap 0 at the next falling edge, so tap k carries it from falling edge k after its own, and the output settles to half an LSB within 2.26 ns of that edge |
 | Reset | rst_n low clears the register at once. The latches pass the cleared register while clk is low, so from the next falling edge every tap holds 0, even taps steer to outn and odd taps to outp, and the differential output is zero. At power-up the latches are unknown until the first falling edge. |

@@ -17,4 +17,4 @@ The sweep also grew from -0.2 to 0.8 ns to -0.2 to 1.0 ns, because the pin buffe
 
 From `signoff sim signoff/crosstap.toml pins --corner tt,slow,fast --schematic` on 2026-12-20, with the array as schematic while its layout was being redrawn, and the clock driver with its pin buffer. The slow run is the one whose sweep was refused, and the figures of all three corners come from their waveforms read again by the reading split by direction. Each direction steps 0.1 ns, so each figure is exact to one such step, on the safe side.
 
-A negative setup means that din may still change after the rising edge at the clk pin. The window now lies later than with the single-inverter clock driver, by the buffer's delay on the rising edge (about 0.37 ns at slow), and ends 1.7 ns or more before the next falling edge, on which din changes.
+A negative setup means that din may still change after the rising edge at the clk pin. The window now lies later than with the single-inverter clock driver, by the buffer's delay on the rising edge (about 0.37 ns at slow), and with 100 ps clk edges, as the pins bench drives them, ends 1.7 ns or more before the next falling edge, on which din changes. With clk edges of 1.0 ns the window lies later, and less than 1.7 ns remains before that edge.
